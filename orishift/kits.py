@@ -1,0 +1,127 @@
+from dataclasses import dataclass, field
+import os
+from pathlib import Path
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    """One kit device flavour as the tool uses it."""
+
+    model: str  # model or subcircuit name in the kit's ngspice library
+    polarity: str  # "n" or "p"
+    primitive: str  # attribute name in the kit's Hdl21 primitives
+    min_w: float  # um
+    min_l: float  # um
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    vddh: float
+    vddl: float
+    temps: tuple
+    processes: tuple
+    devices: dict  # role -> Device
+    layout: bool  # drawn in this release
+    pdk_dir: str
+    library: str  # model library, relative to the kit's folder
+    spiceinit: tuple = field(default_factory=tuple)
+
+    def device(self, role):
+        try:
+            return self.devices[role]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no device for role '{role}'") from None
+
+    def library_path(self):
+        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk_dir / self.library
+
+    def model_lines(self, process):
+        if process not in self.processes:
+            raise KitError(f"kit {self.name} has no process corner '{process}'")
+        section = self.section(process)
+        return [f".lib {self.library_path()} {section}"]
+
+    def section(self, process):
+        return process if self.name == "sky130" else f"mos_{process}"
+
+    def hdl21_pdk(self):
+        if self.name == "sky130":
+            import sky130_hdl21 as pdk
+        else:
+            import ihp_hdl21 as pdk
+        return pdk
+
+    def length_unit(self):
+        """Factor from um to the unit that the kit's Hdl21 parameters expect."""
+        return 1.0 if self.name == "sky130" else 1e-6
+
+
+# DEVICE ROLES
+# stack     converter pull-down inputs, gated at VDDL swing
+# vddl_n/p  predecoder and other VDDL logic
+# vddh_n/p  load, bypass, driver and periphery at VDDH
+# cell_n/p  bit cell
+
+_SKY130_N = Device("sky130_fd_pr__nfet_01v8", "n", "NMOS_1p8V_STD", 0.42, 0.15)
+_SKY130_NLVT = Device("sky130_fd_pr__nfet_01v8_lvt", "n", "NMOS_1p8V_LOW", 0.42, 0.15)
+_SKY130_P = Device("sky130_fd_pr__pfet_01v8", "p", "PMOS_1p8V_STD", 0.42, 0.15)
+_SKY130_PLVT = Device("sky130_fd_pr__pfet_01v8_lvt", "p", "PMOS_1p8V_LOW", 0.42, 0.35)
+_SG13_N = Device("sg13_lv_nmos", "n", "LV_NMOS", 0.15, 0.13)
+_SG13_P = Device("sg13_lv_pmos", "p", "LV_PMOS", 0.15, 0.13)
+
+KITS = {
+    "sky130": Kit(
+        name="sky130",
+        vddh=1.8,
+        vddl=0.9,
+        temps=(-40, 27, 125),
+        processes=("tt", "ss", "ff", "sf", "fs"),
+        devices={
+            "stack": _SKY130_NLVT,
+            "vddl_n": _SKY130_NLVT,
+            "vddl_p": _SKY130_PLVT,
+            "vddh_n": _SKY130_N,
+            "vddh_p": _SKY130_P,
+            "cell_n": _SKY130_N,
+            "cell_p": _SKY130_P,
+        },
+        layout=True,
+        pdk_dir="sky130A",
+        library="libs.tech/combined/sky130.lib.spice",
+    ),
+    "sg13g2": Kit(
+        name="sg13g2",
+        vddh=1.2,
+        vddl=0.6,
+        temps=(-40, 27, 125),
+        processes=("tt", "ss", "ff", "sf", "fs"),
+        devices={
+            "stack": _SG13_N,
+            "vddl_n": _SG13_N,
+            "vddl_p": _SG13_P,
+            "vddh_n": _SG13_N,
+            "vddh_p": _SG13_P,
+            "cell_n": _SG13_N,
+            "cell_p": _SG13_P,
+        },
+        layout=False,
+        pdk_dir="ihp-sg13g2",
+        library="libs.tech/ngspice/models/cornerMOSlv.lib",
+        spiceinit=(
+            "osdi '{pdk}/libs.tech/ngspice/osdi/psp103.osdi'",
+        ),
+    ),
+}
+
+
+def get_kit(name):
+    try:
+        return KITS[name]
+    except KeyError:
+        known = ", ".join(sorted(KITS))
+        raise KitError(f"unknown kit '{name}'; known kits: {known}") from None

@@ -1,0 +1,69 @@
+import json
+from pathlib import Path
+
+from .kits import get_kit
+
+
+class SizingError(ValueError):
+    pass
+
+
+ROLES = {
+    "bitcell": {"pd": "cell_n", "ac": "cell_n", "pu": "cell_p"},
+    "lcdrv": {
+        "mna": "stack",
+        "mnb": "stack",
+        "mpl": "vddh_p",
+        "mpy": "vddh_p",
+        "inv1n": "vddh_n",
+        "inv1p": "vddh_p",
+        "inv2n": "vddh_n",
+        "inv2p": "vddh_p",
+        "inv3n": "vddh_n",
+        "inv3p": "vddh_p",
+    },
+}
+
+
+def load(path, kit_name):
+    """Read and check a sizing file; every problem raises SizingError."""
+    path = Path(path)
+    kit = get_kit(kit_name)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the sizing file ({error.strerror})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not valid JSON ({error.msg}, line {error.lineno})") from None
+    if not isinstance(data, dict):
+        raise SizingError(f"{path}: the top level must be an object")
+    if not isinstance(data.get("source"), str) or not data["source"].strip():
+        raise SizingError(f"{path}: a 'source' field must say where the sizing came from")
+    if data.get("kit") != kit.name:
+        raise SizingError(f"{path}: written for kit '{data.get('kit')}', not '{kit.name}'")
+
+    for cell, devices in ROLES.items():
+        block = data.get(cell)
+        if not isinstance(block, dict):
+            raise SizingError(f"{path}: no '{cell}' section")
+        for name, role in devices.items():
+            entry = block.get(name)
+            if not isinstance(entry, dict):
+                raise SizingError(f"{path}: {cell}.{name} is missing")
+            device = kit.device(role)
+            w, l, fingers = entry.get("w"), entry.get("l"), entry.get("fingers")
+            for key, value in (("w", w), ("l", l)):
+                if not isinstance(value, (int, float)) or isinstance(value, bool):
+                    raise SizingError(f"{path}: {cell}.{name}.{key} must be a number")
+            if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+                raise SizingError(f"{path}: {cell}.{name}.fingers must be a whole number of at least 1")
+            if w < device.min_w - 1e-9:
+                raise SizingError(f"{path}: {cell}.{name}.w = {w} um is below the {device.model} minimum of {device.min_w} um")
+            if l < device.min_l - 1e-9:
+                raise SizingError(f"{path}: {cell}.{name}.l = {l} um is below the {device.model} minimum of {device.min_l} um")
+    stack = data["lcdrv"]
+    if stack["mna"]["fingers"] != stack["mnb"]["fingers"]:
+        raise SizingError(f"{path}: lcdrv.mna and lcdrv.mnb must have the same finger count, one series chain each")
+    return data
