@@ -8,6 +8,9 @@ class SizingError(ValueError):
     pass
 
 
+CELL_RATIO_MIN = 1.5  # pull-down over access, by W/L
+PULL_UP_RATIO_MAX = 1.0  # pull-up over access, by W/L
+
 ROLES = {
     "bitcell": {"pd": "cell_n", "ac": "cell_n", "pu": "cell_p"},
     "lcdrv": {
@@ -63,6 +66,13 @@ def load(path, kit_name):
                 raise SizingError(f"{path}: {cell}.{name}.w = {w} um is below the {device.model} minimum of {device.min_w} um")
             if l < device.min_l - 1e-9:
                 raise SizingError(f"{path}: {cell}.{name}.l = {l} um is below the {device.model} minimum of {device.min_l} um")
+    cell = data["bitcell"]
+    strength = {name: cell[name]["w"] * cell[name]["fingers"] / cell[name]["l"] for name in ("pd", "ac", "pu")}
+    if strength["pd"] < CELL_RATIO_MIN * strength["ac"] - 1e-9:
+        raise SizingError(f"{path}: bit cell ratio {strength['pd'] / strength['ac']:.3f} is below {CELL_RATIO_MIN}")
+    if strength["pu"] > PULL_UP_RATIO_MAX * strength["ac"] + 1e-9:
+        raise SizingError(f"{path}: bit cell pull-up ratio {strength['pu'] / strength['ac']:.3f} is above {PULL_UP_RATIO_MAX}")
+
     stack = data["lcdrv"]
     if stack["mna"]["fingers"] != stack["mnb"]["fingers"]:
         raise SizingError(f"{path}: lcdrv.mna and lcdrv.mnb must have the same finger count, one series chain each")

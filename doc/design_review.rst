@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a case that they worked through the plan and showed to fail. The plan has been corrected for every one. The last column names the test or run that covers the case, or the part that will cover it when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At ss, -40 C and VDDL 0.81 V the bypass PMOS is fully on while the stack pulls X down, so X stays near 1.35 V, above INV1's trip, and the word line never rises.
+     - critical
+     - MPY is a long-channel keeper (L of 1 um in both sizing files), and its full-on current enters the selecting edge and the conversion bound I_stack(V_trip) >= 1.25 (I_MPL + I_MPY).
+     - ``tests/test_netlist.py::test_mpy_is_a_long_channel_keeper`` for the drawn length. The conversion bound is not covered yet; it comes with the sizing tool and the convert bench at ss_cold and 0.81 V.
+   * - DR-2
+     - The SKY130 models have no flavour-wide threshold parameter, so a shift set that way moves nothing and the 0.10 V guard stops every sizing run.
+     - critical
+     - The shift is the BSIM4 instance parameter ``delvto``, set with ``alter`` on every nfet_01v8_lvt found by model name. SG13G2 uses the ``sg13g2_lv_nmos_vfbo`` multiplier and shifts every NMOS.
+     - Not covered yet. The fit tests and the accuracy bench will cover it.
+   * - DR-3
+     - With the halved replica the selected slice copies the replica, and a narrow MPR puts VBIAS below INV1's trip at SS, so the faulted decoder still converts and the fault is missed.
+     - major
+     - MPR is an even number of fingers of at least 0.42 um, and the sizing requires VBIAS of the halved case 0.1 V above INV1's trip at SS, with a low trip point.
+     - Not covered yet. A tool test on the patched sizing and the ``replica_bias_halved`` fault entry will cover it.
+   * - R2-1
+     - With k of 2.5 at ss, halving MPR raises the load only to 0.8 of the stack current, so X still falls below INV1's trip and the halved replica converts.
+     - major
+     - The sizing evaluates the halved MPR at the chosen k, with MPY included, and requires X to stay above INV1's trip at SS.
+     - Not covered yet. The rule is in the ``faults:replica_bias_halved`` row of the pending list and will be tested with the sizing tool.
+   * - DR-4
+     - The accuracy code compared predicted rise with simulated fall, so the error was bounded by the mismatch row and a swapped edge passed.
+     - major
+     - The tool's simulated edges are compared with signoff's delay figures at tt within 5 %, and a k = 3 case with unequal edges is checked by hand in both orders.
+     - Not covered yet. The accuracy tests will cover it.
+   * - DR-5
+     - An alpha-power fit over the full sweep of sg13_lv_nmos at ss, -40 C is 84 % low at 0.50 V and zero at 0.44 V, exactly where worst-case sizing looks.
+     - major
+     - Each device is fitted over the gate window it sees, with the overdrive continued smoothly below threshold.
+     - Not covered yet. A fit test against ngspice at 0.44 V and 0.50 V on SG13G2 will cover it.
+   * - DR-6
+     - About 150 ngspice runs and the extracted array take 38 to 45 min on two cores before SG13G2, over the CI limit.
+     - major
+     - Short convert walk and pattern, serial accuracy runs inside signoff, and a budget rebuilt from measured times on two cores.
+     - ``doc/ci_budget.rst``, from timed runs of ``.ci/run`` on all cores and under ``taskset -c 0,1``. The benches are not built yet, so the budget holds only the steps that exist.
+   * - DR-7
+     - At ss, -40 C and VDDL 0.9 V the predecoders alone take 0.45 to 0.54 ns of the 1.0 ns word-line delay.
+     - major
+     - All VDDL logic uses nfet_01v8_lvt and pfet_01v8_lvt, and the tool sizes the predecoders against a stage budget of about 0.3 ns.
+     - ``tests/test_kits.py::test_sky130_vddl_logic_is_low_threshold`` for the device choice. The stage budget is not covered yet; it comes with the sizing tool.
+   * - DR-8
+     - Magic's extraction holds only the wiring of the word line, so a model fed from it alone is 2 to 4 times low, and a hand sum of its own inputs cannot show that.
+     - major
+     - The model is compared with a simulation of the extracted 16-cell row at tt, with C taken as the integral of I dt over VDDH.
+     - Not covered yet. The capmodel bench on the extracted ``row16`` will cover it.
+   * - DR-9
+     - A slice with an N row under a P row needs 1.9 um before wiring, and a bounding-box height lets a bit cell with shapes across its boundary look taller than its pitch.
+     - major
+     - The bit cell's form and pitch are chosen first, the slice places its devices side by side in one row, and every shape of both cells lies inside the pitch.
+     - The goal ``driver_pitch_margin_um`` of ``signoff/rowdec_sky130.toml`` on the drawn ``bitcell`` and ``lcdrv``.
+   * - DR-10
+     - A full-size replica draws 60 to 150 uA at all times, so the static row is out of reach and the energy saving reads about -300 %, and equal sizing was undefined.
+     - major
+     - The reference decoder is defined as the same widths at VDDH with static NAND2 gates and no replica, and the replica is scaled down as far as the mismatch row allows.
+     - Not covered yet. The static and energy benches will measure both stretch rows.
+   * - DR-11
+     - With VDDH up and VDDL off, VBIAS floats high, MPL is nearly off, and an X node that starts low holds its word line high.
+     - minor
+     - A VDDH-side clamp pulls VBIAS to VSS while VDDL is absent.
+     - Not covered yet. The power-sequence study (``study:power_sequence``) will cover it after the decoder is signed off.

@@ -1,0 +1,49 @@
+# orishift
+
+orishift sizes, draws and signs off a dual-VDD level-converting row decoder for a 16-word register file. The decoder takes its address and enable at VDDL and drives its word lines at VDDH through replica-biased pseudo-NMOS level converters. SKY130 (0.9 V and 1.8 V) is laid out and signed off in this release. SG13G2 (0.6 V and 1.2 V) is sized and netlisted from the same Hdl21 generators, and its layout follows in the next release.
+
+## Set-up
+
+On a fresh machine of the project's kind, from the project's root:
+
+```
+make        # builds every netlist and layout from source and runs signoff on SKY130
+make test   # the tests
+```
+
+`make` creates the project's venv (`.venv`, from `requirements.txt`) on first use.
+
+## Tools
+
+The project needs these tools on the machine, as installed on its kind:
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: kit DRC (KLayout and Magic), LVS, parasitic extraction, benches against the specification table |
+| ngspice | the tool's own simulations |
+| Magic, Netgen, KLayout | called by `signoff` |
+| the SKY130 and SG13G2 kits under `PDK_ROOT` | models and rules |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints on every run.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| `orishift/` | the tool: kit table, sizing file reader, netlist writer, command line |
+| `orishift/circuits/` | Hdl21 generators (bitcell, lcdrv, row16) |
+| `layout/sky130/` | klayout.db generators, one per cell, writing `build/gds/` |
+| `sizing/K.json` | the sizing of each kit (a hand sizing until `orishift size` exists, as its `source` field says) |
+| `netlist/K/` | generated netlists, committed; `make views` refreshes them after a sizing change |
+| `signoff/` | sign-off configuration, locked limits (copies), pending list |
+| `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
+| `doc/` | design review table, CI budget |
+
+## Commands
+
+```
+.venv/bin/orishift netlist --kit sky130 [--sizing FILE] [--out DIR]
+.venv/bin/python -m layout.sky130.bitcell
+```
+
+Every package named in the plan is served by PyPI at the pinned version, so no stand-in is used.
