@@ -1,0 +1,42 @@
+import copy
+
+import klayout.db as db
+import pytest
+
+from layout.sky130 import lcdrv, tech
+
+
+def draw_with(monkeypatch, change):
+    sizing = copy.deepcopy(tech.sizing())
+    change(sizing["lcdrv"])
+    monkeypatch.setattr(tech, "sizing", lambda *args: sizing)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return lcdrv.draw(layout).dbbox()
+
+
+def test_slice_is_one_row_high(monkeypatch):
+    cell = draw_with(monkeypatch, lambda sizes: None)
+    assert cell.bottom >= 0
+    assert cell.top <= tech.ROW_PITCH + 1e-9
+
+
+def test_widest_finger_that_fits(monkeypatch):
+    cell = draw_with(monkeypatch, lambda sizes: sizes["inv3p"].update(w=lcdrv.WIDEST))
+    assert cell.top <= tech.ROW_PITCH + 1e-9
+
+
+def test_finger_past_the_row_is_refused(monkeypatch):
+    with pytest.raises(ValueError, match="does not fit"):
+        draw_with(monkeypatch, lambda sizes: sizes["inv3p"].update(w=lcdrv.WIDEST + 0.005))
+
+
+def test_stack_widths_must_agree(monkeypatch):
+    with pytest.raises(ValueError, match="same finger width"):
+        draw_with(monkeypatch, lambda sizes: sizes["mnb"].update(w=sizes["mna"]["w"] - 0.05))
+
+
+def test_finger_count_follows_the_sizing(monkeypatch):
+    few = draw_with(monkeypatch, lambda sizes: sizes["inv3p"].update(fingers=4))
+    many = draw_with(monkeypatch, lambda sizes: sizes["inv3p"].update(fingers=8))
+    assert many.width() > few.width()
