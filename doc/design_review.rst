@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - With k of 2.5 at ss, halving MPR raises the load only to 0.8 of the stack current, so X still falls below INV1's trip and the halved replica converts.
      - major
      - The sizing evaluates the halved MPR at the chosen k, with MPY included, and requires X to stay above INV1's trip at SS.
-     - Not covered yet. The rule is in the ``faults:replica_bias_halved`` row of the pending list and will be tested with the sizing tool.
+     - The case holds for the hand sizing. ``tests/cases/probes/halved_replica.sp`` (DC, schematic slice with a two-chain replica, ss, -40 C, VDDL 0.81 V) leaves X at 0.25 V with the mirror halved at k = 2.5 and at 0.15 V at k = 3, so both convert, and only k = 2 fails (X at 1.61 V). The sizing check is not built yet. The rule is in the ``faults:replica_bias_halved`` row of the pending list.
    * - DR-4
      - The accuracy code compared predicted rise with simulated fall, so the error was bounded by the mismatch row and a swapped edge passed.
      - major
