@@ -1,0 +1,28 @@
+* bit cell write and read probe, schematic, one corner per run
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include ../../../netlist/sky130/bitcell.spice
+.temp -40
+vh vddh 0 1.8
+* write 0 at 1 ns, read it back at 4 ns with both bit lines floating from 1.8 V
+vwl wl 0 pwl(0 0 1n 0 1.05n 1.8 2n 1.8 2.05n 0 4n 0 4.05n 1.8 5n 1.8 5.05n 0)
+swbl bl drvbl wen 0 sw
+vdrv drvbl 0 pwl(0 1.8 0.9n 1.8 0.95n 0 2.1n 0 2.15n 1.8)
+vwen wen 0 pwl(0 1 3n 1 3.05n 0)
+swblb blb 1.8v wen 0 sw
+v18 1.8v 0 1.8
+.model sw sw vt=0.5 ron=100 roff=1e12
+cbl bl 0 20f
+cblb blb 0 20f
+xc bl blb wl vddh 0 bitcell
+.ic v(xc.Q)=1.8 v(xc.QB)=0
+.control
+set num_threads=1
+tran 5p 6n uic
+meas tran q_written find v(xc.Q) at=2.5n
+meas tran qb_written find v(xc.QB) at=2.5n
+meas tran q_read_peak max v(xc.Q) from=4n to=5n
+meas tran split find v(blb) at=5n
+let sp = v(blb) - v(bl)
+meas tran bl_split find sp at=5n
+.endc
+.end
