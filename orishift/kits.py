@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 import os
 from pathlib import Path
 
@@ -29,7 +29,6 @@ class Kit:
     layout: bool  # drawn in this release
     pdk_dir: str
     library: str  # model library, relative to the kit's folder
-    spiceinit: tuple = field(default_factory=tuple)
 
     def device(self, role):
         try:
@@ -112,9 +111,6 @@ KITS = {
         layout=False,
         pdk_dir="ihp-sg13g2",
         library="libs.tech/ngspice/models/cornerMOSlv.lib",
-        spiceinit=(
-            "osdi '{pdk}/libs.tech/ngspice/osdi/psp103.osdi'",
-        ),
     ),
 }
 
