@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+import importlib
 import os
 from pathlib import Path
 
@@ -23,12 +24,15 @@ class Kit:
     name: str
     vddh: float
     vddl: float
-    temps: tuple
     processes: tuple
     devices: dict  # role -> Device
-    layout: bool  # drawn in this release
     pdk_dir: str
     library: str  # model library, relative to the kit's folder
+    section: str  # library section of a process corner
+    hdl21_module: str
+    params_class: str
+    finger_key: str
+    micro: bool  # Hdl21 parameters in metres rather than um
 
     def device(self, role):
         try:
@@ -37,27 +41,26 @@ class Kit:
             raise KitError(f"kit {self.name} has no device for role '{role}'") from None
 
     def library_path(self):
-        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk_dir / self.library
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set, so the kit's models cannot be found")
+        return Path(root) / self.pdk_dir / self.library
 
     def model_lines(self, process):
         if process not in self.processes:
             raise KitError(f"kit {self.name} has no process corner '{process}'")
-        section = self.section(process)
-        return [f".lib {self.library_path()} {section}"]
-
-    def section(self, process):
-        return process if self.name == "sky130" else f"mos_{process}"
+        return [f".lib {self.library_path()} {self.section.format(process=process)}"]
 
     def hdl21_pdk(self):
-        if self.name == "sky130":
-            import sky130_hdl21 as pdk
-        else:
-            import ihp_hdl21 as pdk
-        return pdk
+        return importlib.import_module(self.hdl21_module)
 
-    def length_unit(self):
-        """Factor from um to the unit that the kit's Hdl21 parameters expect."""
-        return 1.0 if self.name == "sky130" else 1e-6
+    def mos_params(self, w, l):
+        """Hdl21 parameters of one single-finger device, sizes in um."""
+        if self.micro:
+            from hdl21.prefix import Prefix, Prefixed
+
+            w, l = Prefixed.new(w, Prefix.MICRO), Prefixed.new(l, Prefix.MICRO)
+        return getattr(self.hdl21_pdk(), self.params_class)(w=w, l=l, **{self.finger_key: 1})
 
 
 # DEVICE ROLES
@@ -78,7 +81,6 @@ KITS = {
         name="sky130",
         vddh=1.8,
         vddl=0.9,
-        temps=(-40, 27, 125),
         processes=("tt", "ss", "ff", "sf", "fs"),
         devices={
             "stack": _SKY130_NLVT,
@@ -89,15 +91,18 @@ KITS = {
             "cell_n": _SKY130_N,
             "cell_p": _SKY130_P,
         },
-        layout=True,
         pdk_dir="sky130A",
         library="libs.tech/combined/sky130.lib.spice",
+        section="{process}",
+        hdl21_module="sky130_hdl21",
+        params_class="Sky130MosParams",
+        finger_key="nf",
+        micro=False,
     ),
     "sg13g2": Kit(
         name="sg13g2",
         vddh=1.2,
         vddl=0.6,
-        temps=(-40, 27, 125),
         processes=("tt", "ss", "ff", "sf", "fs"),
         devices={
             "stack": _SG13_N,
@@ -108,9 +113,13 @@ KITS = {
             "cell_n": _SG13_N,
             "cell_p": _SG13_P,
         },
-        layout=False,
         pdk_dir="ihp-sg13g2",
         library="libs.tech/ngspice/models/cornerMOSlv.lib",
+        section="mos_{process}",
+        hdl21_module="ihp_hdl21",
+        params_class="IhpMosParams",
+        finger_key="ng",
+        micro=True,
     ),
 }
 

@@ -48,3 +48,9 @@ def test_unknown_role_and_process():
         kit.model_lines("xx")
     assert kit.model_lines("ss")[0].endswith("sky130.lib.spice ss")
     assert get_kit("sg13g2").model_lines("ff")[0].endswith("cornerMOSlv.lib mos_ff")
+
+
+def test_models_need_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        get_kit("sky130").model_lines("tt")

@@ -76,3 +76,11 @@ def test_bitcell_refuses_devices_taller_than_the_row(monkeypatch):
 
     with pytest.raises(ValueError, match="too tall"):
         bitcell_box(monkeypatch, tall)
+
+
+@pytest.mark.parametrize("path", ["tests/cases/sizing/garbled.json", "tests/cases/sizing/nothing.json"])
+def test_layout_refuses_a_garbled_or_missing_sizing(path):
+    from orishift.sizing import SizingError
+
+    with pytest.raises(SizingError):
+        tech.sizing(path)

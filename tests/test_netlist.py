@@ -38,7 +38,7 @@ def test_no_multiplier_on_own_subcircuits(written):
     own = {"bitcell", "lcdrv", "row16"}
     for text in texts.values():
         for name, body in instances(text):
-            if body.split()[-1] in own or any(word in own for word in body.split()):
+            if own & set(body.split()):
                 assert not re.search(r"\bm\s*=", body), name
 
 

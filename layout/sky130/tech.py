@@ -1,7 +1,8 @@
-import json
 from pathlib import Path
 
 import klayout.db as db
+
+from orishift.sizing import load
 
 DBU = 0.001  # um
 ROW_PITCH = 2.0  # um, shared by the bit cell and the converter row
@@ -72,7 +73,7 @@ def pin(layout, cell, metal, text, x1, y1, x2, y2):
 
 
 def sizing(path="sizing/sky130.json"):
-    return json.loads(Path(path).read_text())
+    return load(path, "sky130")
 
 
 def write(layout, path):
