@@ -3,9 +3,9 @@ ORISHIFT := .venv/bin/orishift
 KITS := sky130 sg13g2
 CELLS_SKY130 := bitcell lcdrv row16
 
-.PHONY: all venv netlist views layout signoff test clean
+.PHONY: all venv fit netlist views layout signoff test clean
 
-all: netlist layout signoff
+all: fit netlist layout signoff
 
 venv: .venv/.installed
 
@@ -15,12 +15,17 @@ venv: .venv/.installed
 	.venv/bin/pip install -q --no-deps -e .
 	touch $@
 
+# FITS
+fit: venv
+	for kit in $(KITS); do $(ORISHIFT) fit --kit $$kit --out build/fits/$$kit.json || exit 1; done
+
 # NETLISTS
 netlist: venv
 	for kit in $(KITS); do $(ORISHIFT) netlist --kit $$kit --out build/netlist/$$kit || exit 1; done
 
-# Refresh the committed netlists after a sizing change.
+# Refresh the committed fits, their plots and the netlists.
 views: venv
+	for kit in $(KITS); do $(ORISHIFT) fit --kit $$kit --plots doc/fits || exit 1; done
 	for kit in $(KITS); do $(ORISHIFT) netlist --kit $$kit || exit 1; done
 
 # LAYOUTS

@@ -21,7 +21,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - The SKY130 models have no flavour-wide threshold parameter, so a shift set that way moves nothing and the 0.10 V guard stops every sizing run.
      - critical
      - The shift is the BSIM4 instance parameter ``delvto``, set with ``alter`` on every nfet_01v8_lvt found by model name. SG13G2 uses the ``sg13g2_lv_nmos_vfbo`` multiplier and shifts every NMOS.
-     - Not covered yet. The fit tests and the accuracy bench will cover it.
+     - Every ``orishift fit`` run measures V_TH of a 1 um device before and after each shift at every corner and stops outside 0.10 V ± 10 mV (``doc/fits.rst``). ``tests/test_shift.py`` refuses a shift just past either limit or of the wrong sense and checks in ngspice that ``delvto`` is added to the kit's own value on every stack device. ``tests/test_fit.py::test_wrong_shift_is_refused_and_leaves_no_fit_file`` runs the fit with an SG13G2 multiplier scaled for twice the flat-band voltage and expects the stop. The accuracy bench is not built yet.
    * - DR-3
      - With the halved replica the selected slice copies the replica, and a narrow MPR puts VBIAS below INV1's trip at SS, so the faulted decoder still converts and the fault is missed.
      - major
@@ -41,7 +41,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - An alpha-power fit over the full sweep of sg13_lv_nmos at ss, -40 C is 84 % low at 0.50 V and zero at 0.44 V, exactly where worst-case sizing looks.
      - major
      - Each device is fitted over the gate window it sees, with the overdrive continued smoothly below threshold.
-     - Not covered yet. A fit test against ngspice at 0.44 V and 0.50 V on SG13G2 will cover it.
+     - ``tests/test_fit.py::test_near_threshold_on_sg13g2`` compares the fit with ngspice for sg13_lv_nmos at ss and -40 C, and lists a miss beyond 30 %. The errors at this commit are -2.1 % at 0.44 V and +0.1 % at 0.50 V.
    * - DR-6
      - About 150 ngspice runs and the extracted array take 38 to 45 min on two cores before SG13G2, over the CI limit.
      - major

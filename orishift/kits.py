@@ -20,6 +20,18 @@ class Device:
 
 
 @dataclass(frozen=True)
+class FitDevice:
+    """One device geometry that the alpha-power fit covers, with the supplies it sees."""
+
+    name: str
+    role: str
+    w: float  # um, one finger
+    l: float  # um
+    gate: str  # "vddl" or "vddh", the gate swing
+    drain: str  # "vddl" or "vddh", the supply the drain swings from
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     vddh: float
@@ -33,6 +45,10 @@ class Kit:
     params_class: str
     finger_key: str
     micro: bool  # Hdl21 parameters in metres rather than um
+    fit_devices: tuple
+    shift_param: str  # model-card multiplier of the shift, or "" for the delvto instance parameter
+    shift_vfbo: float  # V; magnitude of the flat-band voltage that shift_param scales
+    init: tuple = ()  # .spiceinit lines, with {pdk_root}
 
     def device(self, role):
         try:
@@ -40,16 +56,33 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name} has no device for role '{role}'") from None
 
-    def library_path(self):
+    def pdk_root(self):
         root = os.environ.get("PDK_ROOT")
         if not root:
             raise KitError("PDK_ROOT is not set, so the kit's models cannot be found")
-        return Path(root) / self.pdk_dir / self.library
+        return Path(root)
+
+    def library_path(self):
+        return self.pdk_root() / self.pdk_dir / self.library
 
     def model_lines(self, process):
         if process not in self.processes:
             raise KitError(f"kit {self.name} has no process corner '{process}'")
         return [f".lib {self.library_path()} {self.section.format(process=process)}"]
+
+    def spice_init(self):
+        return [line.format(pdk_root=self.pdk_root()) for line in self.init]
+
+    def shifted(self, role):
+        """True where the V_TH,LOW shift reaches the role's device: every device of the stack's model."""
+        return self.device(role).model == self.device("stack").model
+
+    def instance(self, name, role, d, g, s, b, w, l):
+        """One single-finger kit device as a SPICE line, sizes in um."""
+        model = self.device(role).model
+        if self.micro:
+            return f"x{name} {d} {g} {s} {b} {model} w={w}u l={l}u {self.finger_key}=1"
+        return f"x{name} {d} {g} {s} {b} {model} w={w} l={l} {self.finger_key}=1"
 
     def hdl21_pdk(self):
         return importlib.import_module(self.hdl21_module)
@@ -98,6 +131,20 @@ KITS = {
         params_class="Sky130MosParams",
         finger_key="nf",
         micro=False,
+        fit_devices=(
+            FitDevice("stack", "stack", 0.55, 0.15, "vddl", "vddh"),
+            FitDevice("vddl_n", "vddl_n", 0.55, 0.15, "vddl", "vddl"),
+            FitDevice("vddl_p", "vddl_p", 0.55, 0.35, "vddl", "vddl"),
+            FitDevice("vddh_n", "vddh_n", 0.55, 0.15, "vddh", "vddh"),
+            FitDevice("vddh_p", "vddh_p", 0.55, 0.15, "vddh", "vddh"),
+            FitDevice("load", "vddh_p", 0.55, 0.50, "vddh", "vddh"),
+            FitDevice("keeper", "vddh_p", 0.42, 1.00, "vddh", "vddh"),
+            FitDevice("cell_pd", "cell_n", 0.42, 0.15, "vddh", "vddh"),
+            FitDevice("cell_access", "cell_n", 0.42, 0.25, "vddh", "vddh"),
+            FitDevice("cell_pu", "cell_p", 0.42, 0.30, "vddh", "vddh"),
+        ),
+        shift_param="",
+        shift_vfbo=0.0,
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -120,6 +167,25 @@ KITS = {
         params_class="IhpMosParams",
         finger_key="ng",
         micro=True,
+        fit_devices=(
+            FitDevice("stack", "stack", 0.55, 0.13, "vddl", "vddh"),
+            FitDevice("vddl_n", "vddl_n", 0.55, 0.13, "vddl", "vddl"),
+            FitDevice("vddl_p", "vddl_p", 0.55, 0.13, "vddl", "vddl"),
+            FitDevice("vddh_n", "vddh_n", 0.55, 0.13, "vddh", "vddh"),
+            FitDevice("vddh_p", "vddh_p", 0.55, 0.13, "vddh", "vddh"),
+            FitDevice("load", "vddh_p", 0.55, 0.50, "vddh", "vddh"),
+            FitDevice("keeper", "vddh_p", 0.30, 1.00, "vddh", "vddh"),
+            FitDevice("cell_pd", "cell_n", 0.30, 0.13, "vddh", "vddh"),
+            FitDevice("cell_access", "cell_n", 0.30, 0.20, "vddh", "vddh"),
+            FitDevice("cell_pu", "cell_p", 0.30, 0.26, "vddh", "vddh"),
+        ),
+        # vfbo of sg13_lv_nmos is -0.94312 V times this multiplier, so 0.894 moves V_TH up by about 0.10 V.
+        shift_param="sg13g2_lv_nmos_vfbo",
+        shift_vfbo=0.94312,
+        init=(
+            "osdi {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
+            "osdi {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi",
+        ),
     ),
 }
 

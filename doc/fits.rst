@@ -1,0 +1,134 @@
+Alpha-power fits
+================
+
+``orishift fit --kit K`` fits the alpha-power law of eq. (1.3) of the low-power SRAM thesis (section 1.2) to each kit's own ngspice I-V curves, at every corner of the kit's locked limits. The delay model and the sizing read the result from ``fits/K.json``. The exponent is fitted for every device, corner and temperature, never taken as 1.3.
+
+The law
+-------
+
+In saturation the drain current is
+
+    I_D = k_sat (W/L) V_ov^alpha,    V_ov = n phi_t ln(1 + exp((V_GS - V_TH) / n phi_t)),    n = alpha m
+
+so above threshold V_ov is the plain overdrive and the law is Sakurai's. Below threshold the current falls one decade per m phi_t ln 10 of gate voltage and never reaches zero, which keeps the near-threshold worst case of DR-5 finite. Below the saturation voltage V_D0 = p_v V_ov^(alpha/2) the current is (2 - v) v times the saturation current, with v = V_DS / V_D0. V_TH rises by eta per volt that V_DS falls below the drain supply of the transfer fit, which carries the drain-induced barrier lowering that the stack and the near-threshold devices show on their output curves.
+
+Each device is fitted in two steps. First V_TH, alpha, k_sat and m are fitted to the transfer curve at V_DS equal to the supply its drain swings from, inside the device's gate window. Then p_v and eta are fitted to output curves at two gate levels with the first four held. Errors are taken in log current, so every point of the window weighs alike.
+
+Windows
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate swing
+     - Window of abs(V_GS)
+     - Devices
+   * - VDDL
+     - 0.9 VDDL to 1.1 VDDL, at each of the shifts -0.10, 0 and +0.10 V where the device is shifted
+     - stack, VDDL logic
+   * - VDDH
+     - VDDH/2 to VDDH
+     - load, keeper, driver, bit cell
+
+A shifted device is fitted once over all three shifted sweeps, with V_TH moved by the shift measured at that corner. Its constants then hold over VDDL ±10 % widened by ±0.10 V, and the delay model applies a shift by moving V_TH alone. On SKY130 the shift reaches nfet_01v8_lvt only. On SG13G2 it reaches every sg13_lv_nmos, the driver and the bit cell included.
+
+The fitted geometries are listed per kit in ``orishift/kits.py`` (``fit_devices``). A test holds every device of ``sizing/K.json`` to one of them, so the sizing can only pick a length and finger width that has a fit.
+
+Threshold shift
+---------------
+
+On SKY130 the shift is added to the ``delvto`` that the kit's subcircuit already gives each instance, by ``alter`` on every nfet_01v8_lvt. The kit sets a nonzero ``delvto`` per size and corner (0.054 V on a 1/0.15 um device at ss and -40 C), so the tool saves each instance's own value and adds to it rather than overwriting it. Instances are found by model name in the netlist (``orishift/shift.py``). On SG13G2 the shift is ``alterparam sg13g2_lv_nmos_vfbo`` followed by ``reset``, with the multiplier 1 - shift / 0.94312 V (0.894 for +0.10 V).
+
+Before any fit the tool reads V_TH of a 1 um wide stack device at a current of 0.1 uA per square and V_DS = 50 mV, before and after each shift, and stops if the move is not the asked one within 10 mV in the asked sense. The moves measured by ``make views`` at this commit are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - +0.10 V asked (mV)
+     - -0.10 V asked (mV)
+   * - sky130
+     - +96.5 to +98.9
+     - -95.4 to -98.2
+   * - sg13g2
+     - +100.0
+     - -100.0
+
+On SKY130 the constant-current threshold moves by 1 to 5 mV less than ``delvto``, most at 125 C.
+
+Runs
+----
+
+Each corner is one ngspice run holding every fitted device, the threshold probe, the transfer sweeps at each shift and the output curves, so a kit takes five runs. ``orishift fit`` refuses a batch of more runs than one per corner. The runs go to ``build/runs/fit_K/``, one folder each, with one thread and a fixed seed. On eight cores the two kits take about 17 s and 9 s.
+
+Results
+-------
+
+alpha and V_TH (V) of the main devices, from ``make views`` at this commit (``fits/sky130.json``, ``fits/sg13g2.json``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - sky130 stack (nfet_01v8_lvt 0.55/0.15)
+     - 1.15 / 0.658
+     - 1.24 / 0.743
+     - 1.11 / 0.709
+     - 1.15 / 0.622
+     - 1.10 / 0.567
+   * - sky130 vddh_n (nfet_01v8 0.55/0.15)
+     - 1.08 / 0.808
+     - 1.12 / 0.870
+     - 1.10 / 0.798
+     - 0.95 / 0.803
+     - 0.97 / 0.726
+   * - sky130 vddh_p (pfet_01v8 0.55/0.15)
+     - 1.49 / 0.704
+     - 1.54 / 0.883
+     - 1.40 / 0.657
+     - 1.59 / 0.695
+     - 1.43 / 0.484
+   * - sg13g2 stack (sg13_lv_nmos 0.55/0.13)
+     - 2.67 / 0.334
+     - 2.34 / 0.468
+     - 2.32 / 0.360
+     - 2.71 / 0.322
+     - 1.89 / 0.342
+   * - sg13g2 vddh_p (sg13_lv_pmos 0.55/0.13)
+     - 1.63 / 0.487
+     - 1.85 / 0.521
+     - 1.62 / 0.488
+     - 1.70 / 0.451
+     - 1.44 / 0.450
+
+The worst error of the saturation current in its window is 9.05 % on SKY130 (keeper, ss_cold) and 12.93 % on SG13G2 (vddh_n, ss_cold). The worst error on the output curves, above 5 % of the drain supply, is 15.95 % on SKY130 (stack, ss_cold) and 38.21 % on SG13G2 (vddl_n, ss_cold). ``orishift fit`` prints the first figure for every device and corner, and both are stored in the fit file.
+
+The SG13G2 input devices sit close to threshold over their whole window (V_TH near 0.47 V at ss_cold against gates of 0.44 to 0.76 V, shift included), so their fitted alpha is 1.9 to 2.7 and their m runs to its lower bound of 1.0. Within the window the fit holds (2.5 % at ss_cold). Below the window it falls faster than the device, because m = 1 is steeper than the device's own subthreshold slope.
+
+The PNGs in ``doc/fits/`` show every device at every corner, ngspice as lines and the fit as dashes, and are rewritten by ``make views``. The grey band marks the window at tt without a shift.
+
+Tests
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - What it holds
+   * - ``tests/test_fit.py::test_hand_calculation_matches_ngspice``
+     - I_D of the stack device at V_GS = VDDL and V_DS = VDDH at tt, worked by hand from the fitted constants, within 10 % of ngspice on both kits (SKY130 49.57 against 49.66 uA, SG13G2 11.99 against 11.96 uA)
+   * - ``tests/test_fit.py::test_near_threshold_on_sg13g2``
+     - sg13_lv_nmos at ss and -40 C, unshifted, at V_GS 0.44 and 0.50 V (DR-5). It prints its error and lists a miss beyond 30 %. The errors are -2.1 % and +0.1 %
+   * - ``tests/test_fit.py::test_fit_recovers_known_constants``
+     - V_TH, alpha, k_sat and m of synthetic curves made with known values
+   * - ``tests/test_fit.py::test_wrong_shift_is_refused_and_leaves_no_fit_file``
+     - a multiplier scaled for twice the flat-band voltage is caught by the V_TH probe in ngspice
+   * - ``tests/test_shift.py``
+     - shift size and sense just past both limits, instances found by model name, ``delvto`` added to the kit's own value in ngspice
+   * - ``tests/test_spice.py``
+     - the runner fails on a missing tool, model file or value, an error line, a non-zero exit and garbled data

@@ -7,7 +7,7 @@ orishift sizes, draws and signs off a dual-VDD level-converting row decoder for 
 On a fresh machine of the project's kind, from the project's root:
 
 ```
-make        # builds every netlist and layout from source and runs signoff on SKY130
+make        # fits both kits, builds every netlist and layout from source and runs signoff on SKY130
 make test   # the tests
 ```
 
@@ -20,7 +20,7 @@ The project needs these tools on the machine, as installed on its kind:
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: kit DRC (KLayout and Magic), LVS, parasitic extraction, benches against the specification table |
-| ngspice | the tool's own simulations |
+| ngspice | the tool's own simulations, among them the alpha-power fits |
 | Magic, Netgen, KLayout | called by `signoff` |
 | the SKY130 and SG13G2 kits under `PDK_ROOT` | models and rules |
 
@@ -30,20 +30,24 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | path | content |
 |---|---|
-| `orishift/` | the tool: kit table, sizing file reader, netlist writer, command line |
+| `orishift/` | the tool: kit table, ngspice runner, alpha-power fit, threshold shift, sizing file reader, netlist writer, command line |
 | `orishift/circuits/` | Hdl21 generators (bitcell, lcdrv, row16) |
 | `layout/sky130/` | klayout.db generators, one per cell, writing `build/gds/` |
+| `fits/K.json` | the alpha-power fit of each kit, written by `orishift fit`; `make views` refreshes it and the plots in `doc/fits/` |
 | `sizing/K.json` | the sizing of each kit (a hand sizing until `orishift size` exists, as its `source` field says) |
 | `netlist/K/` | generated netlists, committed; `make views` refreshes them after a sizing change |
 | `signoff/` | sign-off configuration, locked limits (copies), pending list |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
-| `doc/` | design review table, CI budget |
+| `doc/` | design review table, notes on the cells and the fits, CI budget |
 
 ## Commands
 
 ```
+.venv/bin/orishift fit --kit sky130 [--out FILE] [--plots DIR] [--workers N]
 .venv/bin/orishift netlist --kit sky130 [--sizing FILE] [--out DIR]
 .venv/bin/python -m layout.sky130.bitcell
 ```
 
-Every package named in the plan is served by PyPI at the pinned version, so no stand-in is used.
+Every package named in the plan is served by PyPI at the pinned version, so no stand-in is used. matplotlib draws the fit plots.
+
+Tests that fail on a known weakness stay in as listed misses: they are marked expected failures with their reason, and pytest prints each one.
