@@ -121,7 +121,9 @@ Tests
    * - Test
      - What it holds
    * - ``tests/test_fit.py::test_hand_calculation_matches_ngspice``
-     - I_D of the stack device at V_GS = VDDL and V_DS = VDDH at tt, worked by hand from the fitted constants, within 10 % of ngspice on both kits (SKY130 49.57 against 49.66 uA, SG13G2 11.99 against 11.96 uA)
+     - I_D of the stack device at tt and V_GS = VDDL, worked by hand from the fitted constants, within 10 % of ngspice on both kits and within the reported error figure. At V_DS = VDDH SKY130 gives 49.57 against 49.66 uA and SG13G2 11.99 against 11.96 uA. At V_DS = VDDH/2 they give 39.19 against 39.25 uA and 8.72 against 9.08 uA
+   * - ``tests/test_fit.py::test_measured_shift_matches_a_second_simulation``
+     - V_TH of the SG13G2 probe at tt and its move under the +0.10 V multiplier, read by ngspice's own ``meas``, within 1 mV of the fit file
    * - ``tests/test_fit.py::test_near_threshold_on_sg13g2``
      - sg13_lv_nmos at ss and -40 C, unshifted, at V_GS 0.44 and 0.50 V (DR-5). It prints its error and lists a miss beyond 30 %. The errors are -2.1 % and +0.1 %
    * - ``tests/test_fit.py::test_fit_recovers_known_constants``

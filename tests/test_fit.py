@@ -198,56 +198,108 @@ def test_every_sized_device_has_a_fit(kit_name, sizing_data):
 # AGAINST NGSPICE
 
 
-def ngspice_current(kit, device, corner, vgs, vds, tmp_path):
+def ngspice_currents(kit, device, corner, biases):
+    """|I_D| of one fitted device at each (Vgs, Vds), from one ngspice run."""
     sign = 1 if kit.device(device.role).polarity == "n" else -1
+    control = []
+    for index, (vgs, vds) in enumerate(biases):
+        control += [f"alter vg dc = {sign * vgs}", f"alter vd dc = {sign * vds}", "op", f"let id{index} = abs(i(vd))", f"print id{index}"]
     deck = "\n".join(
         [
-            f"* one device at one bias, {kit.name}",
+            f"* one device at a few biases, {kit.name}",
             *kit.model_lines(corner.process),
             f".temp {corner.temp}",
-            f"vg g 0 {sign * vgs}",
-            f"vd d 0 {sign * vds}",
+            "vg g 0 0",
+            "vd d 0 0",
             kit.instance("dut", device.role, "d", "g", "0", "0", device.w, device.l),
             ".control",
-            "op",
-            "let id = abs(i(vd))",
-            "print id",
+            *control,
             ".endc",
             ".end",
             "",
         ]
     )
-    run = Run(f"{kit.name}_{corner.name}_{vgs}", deck, init=kit.spice_init())
-    return run_all([run], "hand", limit=1)[0].value("id")
+    result = run_all([Run(f"{kit.name}_{corner.name}", deck, init=kit.spice_init())], "hand", limit=1)[0]
+    return [result.value(f"id{index}") for index in range(len(biases))]
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_hand_calculation_matches_ngspice(kit_name, tmp_path):
-    """I_D of the stack device at Vgs = VDDL and Vds = VDDH at tt, worked from the fitted constants by hand."""
+def test_hand_calculation_matches_ngspice(kit_name):
+    """I_D of the stack device at tt, worked by hand from the fitted constants.
+
+    Saturation at Vgs = VDDL and Vds = VDDH, and the output curve at Vds = VDDH/2. Each point lies inside
+    the span of its reported error figure, so neither error may exceed that figure.
+    """
     kit = get_kit(kit_name)
     device = [entry for entry in kit.fit_devices if entry.name == "stack"][0]
     corner = corners(kit_name)[0]
     constants = json.loads(Path(f"fits/{kit_name}.json").read_text())["devices"]["stack"]["corners"]["tt"]
-
+    ratio = device.w / device.l
     thermal = 8.617333e-5 * (27 + 273.15)
     n = constants["alpha"] * constants["m"]
-    overdrive = n * thermal * math.log(1 + math.exp((corner.vddl - constants["vth"]) / (n * thermal)))
-    by_hand = constants["k_sat"] * 1e-6 * (device.w / device.l) * overdrive ** constants["alpha"]
 
-    simulated = ngspice_current(kit, device, corner, corner.vddl, corner.vddh, tmp_path)
-    print(f"{kit_name} stack at tt: {by_hand * 1e6:.2f} uA by hand, {simulated * 1e6:.2f} uA in ngspice")
-    assert by_hand == pytest.approx(simulated, rel=0.10)
+    def overdrive(vth):
+        return n * thermal * math.log(1 + math.exp((corner.vddl - vth) / (n * thermal)))
+
+    saturated = constants["k_sat"] * 1e-6 * ratio * overdrive(constants["vth"]) ** constants["alpha"]
+
+    half = corner.vddh / 2
+    vth_half = constants["vth"] + constants["eta"] * (constants["vds_ref"] - half)
+    knee = constants["p_v"] * overdrive(vth_half) ** (constants["alpha"] / 2)
+    at_half = constants["k_sat"] * 1e-6 * ratio * overdrive(vth_half) ** constants["alpha"]
+    if half < knee:
+        at_half *= (2 - half / knee) * (half / knee)
+
+    simulated = ngspice_currents(kit, device, corner, [(corner.vddl, corner.vddh), (corner.vddl, half)])
+    for name, by_hand, spice_value, reported in (
+        ("saturation", saturated, simulated[0], constants["error_pct"]),
+        ("Vds = VDDH/2", at_half, simulated[1], constants["linear_error_pct"]),
+    ):
+        error = 100 * abs(by_hand / spice_value - 1)
+        print(f"{kit_name} stack at tt, {name}: {by_hand * 1e6:.2f} uA by hand, {spice_value * 1e6:.2f} uA in ngspice")
+        assert by_hand == pytest.approx(spice_value, rel=0.10)
+        assert error <= reported + 0.05
+
+
+def test_measured_shift_matches_a_second_simulation():
+    """V_TH of the 1 um probe at tt, read by ngspice's own meas, before and after the +0.10 V multiplier."""
+    kit = get_kit("sg13g2")
+    document = json.loads(Path("fits/sg13g2.json").read_text())["shift"]["tt"]
+    level = fit.PROBE_CURRENT * fit.PROBE_W / kit.device("stack").min_l
+    deck = "\n".join(
+        [
+            "* threshold of the shift probe",
+            *kit.model_lines("tt"),
+            ".temp 27",
+            "vg g 0 0",
+            f"vd d 0 {fit.PROBE_VDS}",
+            kit.instance("probe", "stack", "d", "g", "0", "0", fit.PROBE_W, kit.device("stack").min_l),
+            ".control",
+            "dc vg 0 1.2 0.001",
+            f"meas dc before find v(g) when i(vd)=-{level}",
+            "alterparam sg13g2_lv_nmos_vfbo = 0.893969",
+            "reset",
+            "dc vg 0 1.2 0.001",
+            f"meas dc after find v(g) when i(vd)=-{level}",
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+    result = run_all([Run("probe", deck, init=kit.spice_init())], "hand", limit=1)[0]
+    assert document["vth_probe"] == pytest.approx(result.value("before"), abs=1e-3)
+    assert document["plus"] == pytest.approx(result.value("after") - result.value("before"), abs=1e-3)
 
 
 @pytest.mark.parametrize("vgs", [0.44, 0.50])
-def test_near_threshold_on_sg13g2(vgs, tmp_path):
+def test_near_threshold_on_sg13g2(vgs):
     """The sg13_lv_nmos stack device at ss and -40 C, unshifted, at the bottom of the shifted window."""
     kit = get_kit("sg13g2")
     device = [entry for entry in kit.fit_devices if entry.name == "stack"][0]
     corner = [entry for entry in corners("sg13g2") if entry.name == "ss_cold"][0]
     constants = json.loads(Path("fits/sg13g2.json").read_text())["devices"]["stack"]["corners"]["ss_cold"]
     predicted = float(saturation_current(vgs, constants, device.w / device.l, corner.temp))
-    simulated = ngspice_current(kit, device, corner, vgs, corner.vddh, tmp_path)
+    simulated = ngspice_currents(kit, device, corner, [(vgs, corner.vddh)])[0]
     error = 100 * (predicted / simulated - 1)
     print(f"sg13_lv_nmos ss_cold Vgs {vgs} V: fit {predicted * 1e6:.3f} uA, ngspice {simulated * 1e6:.3f} uA, error {error:+.1f} %")
     if abs(error) > 30:
