@@ -275,6 +275,8 @@ def current_column(data, file, name):
 def sweep_scale(data, file):
     """The swept voltage in the device's own sense, positive where it turns the device on."""
     sign = -1.0 if file.split("_")[1] == "p" else 1.0
+    if file not in data:
+        raise FitError(f"{file}: not among the run's data")
     for key in ("v-sweep", "v(v-sweep)"):
         if key in data[file]:
             return sign * np.array(data[file][key], dtype=float)
@@ -284,13 +286,12 @@ def sweep_scale(data, file):
 def fit_corner(kit, corner, result):
     data = result.data
     temp = corner.temp
-    probe = PROBE
     level = PROBE_CURRENT * PROBE_W / _probe_length(kit)
 
     # SHIFT CHECK
     def probe_vth(amount):
         file = f"transfer_n_{SHIFT_TAGS[amount]}.txt"
-        return vshift.vth_constant_current(sweep_scale(data, file), current_column(data, file, probe), level)
+        return vshift.vth_constant_current(sweep_scale(data, file), current_column(data, file, PROBE), level)
 
     moved = {}
     try:
