@@ -43,6 +43,6 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 90
      - 106
 
-The fits are five ngspice runs a kit, one per corner. On two cores the SKY130 runs, at about 4 s of model loading each, and the least-squares fits share the cores, so the step grows from 18 to 30 s. The tests run eight more ngspice decks (the runner, the shift and the hand checks), 2 to 5 s each.
+The fits are five ngspice runs a kit, one per corner. On two cores the SKY130 runs, at about 4 s of model loading each, and the least-squares fits share the cores, so the step grows from 18 to 30 s. The tests run about ten more ngspice decks (the runner, the shift and the hand checks), under 1 s each on SG13G2 and about 5 s on SKY130.
 
 At this commit the SKY130 sign-off runs DRC, LVS and extraction on three small cells and plants one layout fault. No bench exists yet, so the planned times of the benches are still estimates. The budget will be rebuilt from measured time times run count, with 25 % margin, as each bench lands.
