@@ -91,12 +91,10 @@ def drain_current(vgs, vds, params, ratio, temp):
     V_TH rises by eta per volt that Vds falls below vds_ref, the drain voltage of the transfer fit (DIBL).
     """
     vds = np.asarray(vds, dtype=float)
-    vth = params["vth"] + params["eta"] * (params["vds_ref"] - vds)
-    vov = overdrive(vgs, vth, params["alpha"], params["m"], temp)
-    saturated = params["k_sat"] * 1e-6 * ratio * vov ** params["alpha"]
-    knee = params["p_v"] * vov ** (params["alpha"] / 2)
+    lowered = {**params, "vth": params["vth"] + params["eta"] * (params["vds_ref"] - vds)}
+    knee = params["p_v"] * overdrive(vgs, lowered["vth"], params["alpha"], params["m"], temp) ** (params["alpha"] / 2)
     v = np.minimum(vds / knee, 1.0)
-    return saturated * (2.0 - v) * v
+    return saturation_current(vgs, lowered, ratio, temp) * (2.0 - v) * v
 
 
 def fit_saturation(sweeps, ratio, temp, vth_guess=None):
@@ -206,15 +204,14 @@ def deck(kit, corner):
         polarity = kit.device(device.role).polarity
         lines.append(f"vi_{device.name} d{polarity}_{device.drain} d_{device.name} 0")
         lines.append(kit.instance(device.name, device.role, f"d_{device.name}", f"g{polarity}", "0", "0", device.w, device.l))
-    probe = PROBE
-    lines.append(f"vi_{probe} dn_probe d_{probe} 0")
-    lines.append(kit.instance(probe, "stack", f"d_{probe}", "gn", "0", "0", PROBE_W, _probe_length(kit)))
+    lines.append(f"vi_{PROBE} dn_probe d_{PROBE} 0")
+    lines.append(kit.instance(PROBE, "stack", f"d_{PROBE}", "gn", "0", "0", PROBE_W, kit.device("stack").min_l))
     lines.append("")
 
     nmos = [device for device in devices if kit.device(device.role).polarity == "n"]
     pmos = [device for device in devices if kit.device(device.role).polarity == "p"]
     shifted = [device for device in nmos if kit.shifted(device.role)]
-    paths = [f"x{device.name}" for device in shifted] + [f"x{probe}"]
+    paths = vshift.device_paths("\n".join(lines), kit.device("stack").model)
 
     def currents(group, extra=()):
         return " ".join([f"i(vi_{device.name})" for device in group] + [f"i(vi_{name})" for name in extra])
@@ -224,7 +221,7 @@ def deck(kit, corner):
         tag = SHIFT_TAGS[amount]
         control += vshift.apply_commands(kit, paths, amount)
         group = nmos if amount == 0 else shifted
-        control += [f"dc vgn {SWEEP_START} {corner.vddh} {STEP}", f"wrdata transfer_n_{tag}.txt {currents(group, [probe])}"]
+        control += [f"dc vgn {SWEEP_START} {corner.vddh} {STEP}", f"wrdata transfer_n_{tag}.txt {currents(group, [PROBE])}"]
     control += vshift.apply_commands(kit, paths, 0.0)
     control += [f"dc vgp {-SWEEP_START} {-corner.vddh} {-STEP}", f"wrdata transfer_p_s0.txt {currents(pmos)}"]
 
@@ -241,10 +238,6 @@ def deck(kit, corner):
     for polarity, group in (("n", nmos), ("p", pmos)):
         data += [output_file(polarity, gate, drain, level) for gate, drain, _, level in output_sets(corner, group)]
     return Run(corner.name, "\n".join(lines + control), init=kit.spice_init(), data=data)
-
-
-def _probe_length(kit):
-    return kit.device("stack").min_l
 
 
 def output_sets(corner, group):
@@ -286,7 +279,7 @@ def sweep_scale(data, file):
 def fit_corner(kit, corner, result):
     data = result.data
     temp = corner.temp
-    level = PROBE_CURRENT * PROBE_W / _probe_length(kit)
+    level = PROBE_CURRENT * PROBE_W / kit.device("stack").min_l
 
     # SHIFT CHECK
     def probe_vth(amount):

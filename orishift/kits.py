@@ -48,7 +48,7 @@ class Kit:
     fit_devices: tuple
     shift_param: str  # model-card multiplier of the shift, or "" for the delvto instance parameter
     shift_vfbo: float  # V; magnitude of the flat-band voltage that shift_param scales
-    init: tuple = ()  # .spiceinit lines, with {pdk_root}
+    init: tuple = ()  # .spiceinit lines, with {kit_dir}
 
     def device(self, role):
         try:
@@ -71,7 +71,7 @@ class Kit:
         return [f".lib {self.library_path()} {self.section.format(process=process)}"]
 
     def spice_init(self):
-        return [line.format(pdk_root=self.pdk_root()) for line in self.init]
+        return [line.format(kit_dir=self.pdk_root() / self.pdk_dir) for line in self.init]
 
     def shifted(self, role):
         """True where the V_TH,LOW shift reaches the role's device: every device of the stack's model."""
@@ -183,8 +183,8 @@ KITS = {
         shift_param="sg13g2_lv_nmos_vfbo",
         shift_vfbo=0.94312,
         init=(
-            "osdi {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
-            "osdi {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi",
+            "osdi {kit_dir}/libs.tech/ngspice/osdi/psp103.osdi",
+            "osdi {kit_dir}/libs.tech/ngspice/osdi/psp103_nqs.osdi",
         ),
     ),
 }

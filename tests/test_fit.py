@@ -23,14 +23,12 @@ def runs_in_tmp(tmp_path, monkeypatch):
 
 
 def one_corner_limits(tmp_path, kit, corner):
-    source = Path(f"signoff/rowdec_{kit}.limits.toml").read_text()
     chosen = [entry for entry in corners(kit) if entry.name == corner][0]
     path = tmp_path / "limits.toml"
     path.write_text(
         f'[[corner]]\nname = "{chosen.name}"\nprocess = "{chosen.process}"\nvdd = {chosen.vddh}\n'
         f"temp = {chosen.temp}\nparams = {{vddl = {chosen.vddl}}}\n"
     )
-    assert "[[corner]]" in source
     return path
 
 
