@@ -3,9 +3,9 @@ ORISHIFT := .venv/bin/orishift
 KITS := sky130 sg13g2
 CELLS_SKY130 := bitcell lcdrv row16
 
-.PHONY: all venv fit netlist views layout signoff test clean
+.PHONY: all venv fit size netlist schematics views layout signoff signoff-sg13g2 test clean
 
-all: fit netlist layout signoff
+all: fit size netlist layout signoff
 
 venv: .venv/.installed
 
@@ -19,14 +19,23 @@ venv: .venv/.installed
 fit: venv
 	for kit in $(KITS); do $(ORISHIFT) fit --kit $$kit --out build/fits/$$kit.json || exit 1; done
 
+# SIZING
+size: venv
+	for kit in $(KITS); do $(ORISHIFT) size --kit $$kit --out build/sizing/$$kit.json || exit 1; done
+
 # NETLISTS
 netlist: venv
 	for kit in $(KITS); do $(ORISHIFT) netlist --kit $$kit --out build/netlist/$$kit || exit 1; done
 
-# Refresh the committed fits, their plots and the netlists.
+# The committed netlists from the committed sizing; signoff's replica fault rebuilds them in its copy.
+schematics: venv
+	for kit in $(KITS); do $(ORISHIFT) netlist --kit $$kit || exit 1; done
+
+# Refresh the committed fits, their plots, the sizing and the netlists.
 views: venv
 	for kit in $(KITS); do $(ORISHIFT) fit --kit $$kit --plots doc/fits || exit 1; done
-	for kit in $(KITS); do $(ORISHIFT) netlist --kit $$kit || exit 1; done
+	for kit in $(KITS); do $(ORISHIFT) size --kit $$kit --verify 2 || exit 1; done
+	$(MAKE) schematics
 
 # LAYOUTS
 layout: venv
@@ -35,6 +44,9 @@ layout: venv
 # SIGN-OFF
 signoff:
 	signoff run signoff/rowdec_sky130.toml
+
+signoff-sg13g2:
+	signoff run signoff/rowdec_sg13g2.toml
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -15,8 +15,8 @@ Each row is a fault of the plan that was found before design work began, with th
    * - DR-1
      - At ss, -40 C and VDDL 0.81 V the bypass PMOS is fully on while the stack pulls X down, so X stays near 1.35 V, above INV1's trip, and the word line never rises.
      - critical
-     - MPY is a long-channel keeper (L of 1 um in both sizing files), and its full-on current enters the selecting edge and the conversion bound I_stack(V_trip) >= 1.25 (I_MPL + I_MPY).
-     - ``tests/test_netlist.py::test_mpy_is_a_long_channel_keeper`` for the drawn length. The conversion bound is not covered yet; it comes with the sizing tool and the convert bench at ss_cold and 0.81 V.
+     - MPY is a long-channel keeper, its full-on current enters the selecting edge and the conversion bound I_stack(V_trip) >= 1.25 (I_MPL + I_MPY) at every corner, VDDL and shift. A keeper of 0.42/1.0 um still gives 9.8 uA at ss, -40 C, against 0.34 uA of one stack chain at VDDL 0.81 V and +0.10 V, so the keeper was lengthened to 8 um (1.3 uA) and the stack widened to 16 chains.
+     - ``tests/test_size.py::test_strong_bypass_breaks_the_margin`` (MPY of 20 fingers fails the bound at ss_cold, VDDL 0.81 V, +0.10 V, and the sized MPY passes it). The convert bench at ss_cold and 0.81 V in ``signoff/rowdec_sky130.toml``.
    * - DR-2
      - The SKY130 models have no flavour-wide threshold parameter, so a shift set that way moves nothing and the 0.10 V guard stops every sizing run.
      - critical
@@ -25,13 +25,13 @@ Each row is a fault of the plan that was found before design work began, with th
    * - DR-3
      - With the halved replica the selected slice copies the replica, and a narrow MPR puts VBIAS below INV1's trip at SS, so the faulted decoder still converts and the fault is missed.
      - major
-     - MPR is an even number of fingers of at least 0.42 um, and the sizing requires VBIAS of the halved case 0.1 V above INV1's trip at SS, with a low trip point.
-     - Not covered yet. A tool test on the patched sizing and the ``replica_bias_halved`` fault entry will cover it.
+     - MPR is an even number of MPL's own fingers, and the sizing requires X of the halved case 0.1 V above INV1's trip at ss_cold and ss_hot, with a low trip point and a wide, low-density mirror. The model finds this bound out of reach at VDDL nominal and +10 %, where the replica's larger current pulls VBIAS down, so the tool holds it at VDDL 0.81 V, where the fault must show.
+     - ``tests/test_replica_fault.py`` simulates the convert bench on the clean and the patched sizing at ss, 125 C and VDDL 0.81 V. The ``replica_bias_halved`` fault entry of ``signoff/rowdec_sky130.toml``.
    * - R2-1
      - With k of 2.5 at ss, halving MPR raises the load only to 0.8 of the stack current, so X still falls below INV1's trip and the halved replica converts.
      - major
      - The sizing evaluates the halved MPR at the chosen k, with MPY included, and requires X to stay above INV1's trip at SS.
-     - The case holds for the hand sizing. ``tests/cases/probes/halved_replica.sp`` (DC, schematic slice with a two-chain replica, ss, -40 C, VDDL 0.81 V) leaves X at 0.25 V with the mirror halved at k = 2.5 and at 0.15 V at k = 3, so both convert, and only k = 2 fails (X at 1.61 V). The sizing check is not built yet. The rule is in the ``faults:replica_bias_halved`` row of the pending list.
+     - ``tests/cases/probes/halved_replica.sp`` (DC, schematic slice of the first hand sizing with a two-chain replica, ss, -40 C, VDDL 0.81 V) leaves X at 0.25 V with the mirror halved at k = 2.5 and at 0.15 V at k = 3, so both convert, and only k = 2 fails (X at 1.61 V). The sizing tool evaluates the halved mirror with MPY on at the chosen k (``orishift/delaymodel.py``, ``x_halved``), and ``tests/test_size.py`` flags it just past 0.1 V.
    * - DR-4
      - The accuracy code compared predicted rise with simulated fall, so the error was bounded by the mismatch row and a swapped edge passed.
      - major
@@ -50,8 +50,8 @@ Each row is a fault of the plan that was found before design work began, with th
    * - DR-7
      - At ss, -40 C and VDDL 0.9 V the predecoders alone take 0.45 to 0.54 ns of the 1.0 ns word-line delay.
      - major
-     - All VDDL logic uses nfet_01v8_lvt and pfet_01v8_lvt, and the tool sizes the predecoders against a stage budget of about 0.3 ns.
-     - ``tests/test_kits.py::test_sky130_vddl_logic_is_low_threshold`` for the device choice. The stage budget is not covered yet; it comes with the sizing tool.
+     - All VDDL logic uses nfet_01v8_lvt and pfet_01v8_lvt, and the tool sizes the predecoders with the rest and prints each block's share of the slowest nominal corner against a budget of 0.3 ns each.
+     - ``tests/test_kits.py::test_sky130_vddl_logic_is_low_threshold`` for the device choice, ``tests/test_size.py::test_budget_sums_stages_into_blocks_and_flags_just_past`` for the budget lines. The sized decoder is over budget in every block at ss_cold (``doc/sizing.rst``).
    * - DR-8
      - Magic's extraction holds only the wiring of the word line, so a model fed from it alone is 2 to 4 times low, and a hand sum of its own inputs cannot show that.
      - major
@@ -66,7 +66,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - A full-size replica draws 60 to 150 uA at all times, so the static row is out of reach and the energy saving reads about -300 %, and equal sizing was undefined.
      - major
      - The reference decoder is defined as the same widths at VDDH with static NAND2 gates and no replica, and the replica is scaled down as far as the mismatch row allows.
-     - Not covered yet. The static and energy benches will measure both stretch rows.
+     - ``tests/test_netlist.py::test_reference_keeps_the_design_widths`` and ``test_reference_has_no_replica_and_no_vddl`` hold the reference netlist to that definition. The static and energy benches that measure both stretch rows are not built yet.
    * - DR-11
      - With VDDH up and VDDL off, VBIAS floats high, MPL is nearly off, and an X node that starts low holds its word line high.
      - minor

@@ -106,11 +106,43 @@ alpha and V_TH (V) of the main devices, from ``make views`` at this commit (``fi
      - 1.70 / 0.451
      - 1.44 / 0.450
 
-The worst error of the saturation current in its window is 9.05 % on SKY130 (keeper, ss_cold) and 12.93 % on SG13G2 (vddh_n, ss_cold). The worst error on the output curves, above 5 % of the drain supply, is 15.95 % on SKY130 (stack, ss_cold) and 38.21 % on SG13G2 (vddl_n, ss_cold). ``orishift fit`` prints the first figure for every device and corner, and both are stored in the fit file.
+The worst error of the saturation current in its window is 7.54 % on SKY130 (keeper, ff_cold) and 12.93 % on SG13G2 (vddh_n, ss_cold). The worst error on the output curves, above 5 % of the drain supply, is 15.95 % on SKY130 (stack, ss_cold) and 38.21 % on SG13G2 (vddl_n, ss_cold). ``orishift fit`` prints the first figure for every device and corner, and both are stored in the fit file.
 
 The SG13G2 input devices sit close to threshold over their whole window (V_TH near 0.47 V at ss_cold against gates of 0.44 to 0.76 V, shift included), so their fitted alpha is 1.9 to 2.7 and their m runs to its lower bound of 1.0. Within the window the fit holds (2.5 % at ss_cold). Below the window it falls faster than the device, because m = 1 is steeper than the device's own subthreshold slope.
 
 The PNGs in ``doc/fits/`` show every device at every corner, ngspice as lines and the fit as dashes, and are rewritten by ``make views``. The grey band marks the window at tt without a shift.
+
+Capacitance
+-----------
+
+The same command measures the gate and drain capacitance of one finger of every fitted device at every corner, one more ngspice run per corner, and stores them in the fit file under ``capacitance``. The gate is ramped over its own swing with drain and source held, and the drain over its supply with the device off. Each capacitance is the charge of the ramp over its swing, with the return ramp subtracted, so that leakage cancels. The SKY130 devices carry the 0.29 um of drain and source diffusion that Hdl21's netlists give every finger, because the kit's models take no junction without ``ad`` and ``pd``. The delay model takes every gate, drain and word-line load from this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device at tt
+     - sky130 gate / drain (fF)
+     - sg13g2 gate / drain (fF)
+   * - stack
+     - 0.551 / 0.358
+     - 0.792 / 0.509
+   * - vddh_n
+     - 0.692 / 0.416
+     - 0.932 / 0.509
+   * - vddh_p
+     - 0.599 / 0.306
+     - 0.778 / 0.420
+   * - load (MPL, MPR)
+     - 1.464 / 0.307
+     - 2.619 / 0.420
+   * - keeper (MPY, 0.42/8 and 0.15/8 um)
+     - 16.21 / 0.246
+     - 9.729 / 0.127
+   * - cell_access
+     - 0.794 / 0.323
+     - 0.708 / 0.285
+
+``tests/test_capacitance.py`` checks the gate figure of the SKY130 stack device at tt against the time constant of the same gate driven through 100 kOhm (0.499 against 0.551 fF) and against the charge through that resistor (within 2 %), and the drain figure of vddh_p against a 1 MOhm time constant within 20 %, both devices with the netlists' diffusion.
 
 Tests
 -----

@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+from .delaymodel import ModelError
 from .fit import FitError
 from .kits import KitError
 from .sizing import SizingError
@@ -20,6 +21,13 @@ def main(argv=None):
     fit.add_argument("--limits", help="locked limits with the corners (default signoff/rowdec_KIT.limits.toml)")
     fit.add_argument("--plots", help="folder for one PNG per device")
     fit.add_argument("--workers", type=int, help="parallel ngspice runs (default: one per core)")
+    size = commands.add_parser("size", help="size the decoder for the least worst-case word-line delay")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--fits", help="fit file (default fits/KIT.json)")
+    size.add_argument("--out", help="sizing file (default sizing/KIT.json)")
+    size.add_argument("--verify", type=int, default=0, metavar="N",
+                      help="simulate the N slowest cases in ngspice and print their stages against the model")
+    size.add_argument("--workers", type=int, help="parallel ngspice runs (default: one per core)")
     args = parser.parse_args(argv)
 
     try:
@@ -35,7 +43,17 @@ def main(argv=None):
             for line in quality_lines(document):
                 print(line)
             print(f"wrote {path} from {document['ngspice_runs']} ngspice runs")
-    except (KitError, SizingError, FitError, SpiceError) as error:
+        elif args.command == "size":
+            from .size import report_lines, size_kit, verify_lines
+
+            path, document, model, best, result, broken = size_kit(args.kit, args.fits, args.out)
+            for line in report_lines(document):
+                print(line)
+            if args.verify:
+                for line in verify_lines(args.kit, document, model, result, args.verify, args.workers):
+                    print(line)
+            print(f"wrote {path} after {document['search']['model_evaluations']} model evaluations")
+    except (KitError, SizingError, FitError, SpiceError, ModelError) as error:
         print(f"orishift: {error}", file=sys.stderr)
         return 2
     return 0

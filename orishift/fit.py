@@ -363,6 +363,11 @@ def fit_kit(kit_name, out=None, limits=None, workers=None, plots=None):
         for name, values in fits.items():
             table["devices"][name]["corners"][corner.name] = values
 
+    # CAPACITANCE
+    from .capacitance import RUNS_PER_CORNER as CAPACITANCE_RUNS, measure
+
+    table["capacitance"] = measure(kit.name, limits, workers)
+
     document = {
         "generated": f"orishift fit --kit {kit.name} wrote this file; rerun it rather than editing",
         "kit": kit.name,
@@ -372,7 +377,7 @@ def fit_kit(kit_name, out=None, limits=None, workers=None, plots=None):
             " V_TH = vth + eta (vds_ref - Vds); error_pct is the worst error in the window at Vds = vds_ref"
         ),
         "corners": {corner.name: {"process": corner.process, "vddh": corner.vddh, "vddl": corner.vddl, "temp": corner.temp} for corner in corner_list},
-        "ngspice_runs": len(runs),
+        "ngspice_runs": len(runs) + CAPACITANCE_RUNS * len(corner_list),
         **table,
     }
     path = Path(out or f"fits/{kit.name}.json")

@@ -49,6 +49,14 @@ class Kit:
     shift_param: str  # model-card multiplier of the shift, or "" for the delvto instance parameter
     shift_vfbo: float  # V; magnitude of the flat-band voltage that shift_param scales
     init: tuple = ()  # .spiceinit lines, with {kit_dir}
+    row_pitch: float = 2.0  # um, the bit cell's row, which the converter row must match
+    row_overhead: float = 1.45  # um of the row taken by rails, tracks and gate contacts
+    diffusion: float = 0.0  # um of drain and source diffusion that the netlists give a finger, 0 where the model derives it
+
+    @property
+    def row_widest(self):
+        """Widest finger that fits the row, um."""
+        return round(self.row_pitch - self.row_overhead, 4)
 
     def device(self, role):
         try:
@@ -77,23 +85,26 @@ class Kit:
         """True where the V_TH,LOW shift reaches the role's device: every device of the stack's model."""
         return self.device(role).model == self.device("stack").model
 
-    def instance(self, name, role, d, g, s, b, w, l):
-        """One single-finger kit device as a SPICE line, sizes in um."""
+    def instance(self, name, role, d, g, s, b, w, l, junctions=False):
+        """One single-finger kit device as a SPICE line, sizes in um; junctions adds the netlists' diffusion."""
         model = self.device(role).model
-        if self.micro:
-            return f"x{name} {d} {g} {s} {b} {model} w={w}u l={l}u {self.finger_key}=1"
-        return f"x{name} {d} {g} {s} {b} {model} w={w} l={l} {self.finger_key}=1"
+        unit = "u" if self.micro else ""
+        line = f"x{name} {d} {g} {s} {b} {model} w={w}{unit} l={l}{unit} {self.finger_key}=1"
+        if junctions and self.diffusion:
+            area, perimeter = w * self.diffusion, 2 * (w + self.diffusion)
+            line += f" ad={area:.5g} as={area:.5g} pd={perimeter:.5g} ps={perimeter:.5g}"
+        return line
 
     def hdl21_pdk(self):
         return importlib.import_module(self.hdl21_module)
 
-    def mos_params(self, w, l):
-        """Hdl21 parameters of one single-finger device, sizes in um."""
+    def mos_params(self, w, l, multiplier=1):
+        """Hdl21 parameters of single-finger devices in parallel, sizes in um."""
         if self.micro:
             from hdl21.prefix import Prefix, Prefixed
 
             w, l = Prefixed.new(w, Prefix.MICRO), Prefixed.new(l, Prefix.MICRO)
-        return getattr(self.hdl21_pdk(), self.params_class)(w=w, l=l, **{self.finger_key: 1})
+        return getattr(self.hdl21_pdk(), self.params_class)(w=w, l=l, m=multiplier, **{self.finger_key: 1})
 
 
 # DEVICE ROLES
@@ -138,13 +149,15 @@ KITS = {
             FitDevice("vddh_n", "vddh_n", 0.55, 0.15, "vddh", "vddh"),
             FitDevice("vddh_p", "vddh_p", 0.55, 0.15, "vddh", "vddh"),
             FitDevice("load", "vddh_p", 0.55, 0.50, "vddh", "vddh"),
-            FitDevice("keeper", "vddh_p", 0.42, 1.00, "vddh", "vddh"),
+            FitDevice("keeper", "vddh_p", 0.42, 8.00, "vddh", "vddh"),
             FitDevice("cell_pd", "cell_n", 0.42, 0.15, "vddh", "vddh"),
             FitDevice("cell_access", "cell_n", 0.42, 0.25, "vddh", "vddh"),
             FitDevice("cell_pu", "cell_p", 0.42, 0.30, "vddh", "vddh"),
         ),
         shift_param="",
         shift_vfbo=0.0,
+        # The kit's models take no junction without ad and pd, which Hdl21's netlists set from this.
+        diffusion=0.29,
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -174,7 +187,7 @@ KITS = {
             FitDevice("vddh_n", "vddh_n", 0.55, 0.13, "vddh", "vddh"),
             FitDevice("vddh_p", "vddh_p", 0.55, 0.13, "vddh", "vddh"),
             FitDevice("load", "vddh_p", 0.55, 0.50, "vddh", "vddh"),
-            FitDevice("keeper", "vddh_p", 0.30, 1.00, "vddh", "vddh"),
+            FitDevice("keeper", "vddh_p", 0.15, 8.00, "vddh", "vddh"),
             FitDevice("cell_pd", "cell_n", 0.30, 0.13, "vddh", "vddh"),
             FitDevice("cell_access", "cell_n", 0.30, 0.20, "vddh", "vddh"),
             FitDevice("cell_pu", "cell_p", 0.30, 0.26, "vddh", "vddh"),

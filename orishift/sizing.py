@@ -25,7 +25,19 @@ ROLES = {
         "inv3n": "vddh_n",
         "inv3p": "vddh_p",
     },
+    "predecoder": {
+        "ainv_n": "vddl_n",
+        "ainv_p": "vddl_p",
+        "nand_n": "vddl_n",
+        "nand_p": "vddl_p",
+        "inv_n": "vddl_n",
+        "inv_p": "vddl_p",
+    },
+    "replica": {"mpr": "vddh_p", "decap": "vddh_p"},
+    "bench": {"inv_n": "vddl_n", "inv_p": "vddl_p"},
 }
+DECAP_RATIO = 20  # VBIAS decoupling over the gate area of the sixteen MPL
+WORDS = 16
 
 
 def load(path, kit_name):
@@ -76,4 +88,31 @@ def load(path, kit_name):
     stack = data["lcdrv"]
     if stack["mna"]["fingers"] != stack["mnb"]["fingers"]:
         raise SizingError(f"{path}: lcdrv.mna and lcdrv.mnb must have the same finger count, one series chain each")
+    check_replica(path, data)
     return data
+
+
+def gate_area(entry):
+    return entry["w"] * entry["l"] * entry["fingers"]
+
+
+def check_replica(path, data):
+    replica, load = data["replica"], data["lcdrv"]["mpl"]
+    chains = replica.get("chains")
+    if not isinstance(chains, int) or isinstance(chains, bool) or chains < 1:
+        raise SizingError(f"{path}: replica.chains must be a whole number of at least 1")
+    if chains > data["lcdrv"]["mna"]["fingers"]:
+        raise SizingError(f"{path}: replica.chains = {chains} is more than the stack's {data['lcdrv']['mna']['fingers']}")
+    mpr = replica["mpr"]
+    if (mpr["w"], mpr["l"]) != (load["w"], load["l"]):
+        raise SizingError(f"{path}: replica.mpr must use MPL's finger ({load['w']} / {load['l']} um), so that MPL mirrors it")
+    need = DECAP_RATIO * WORDS * gate_area(load)
+    if gate_area(replica["decap"]) < need - 1e-9:
+        raise SizingError(f"{path}: VBIAS decoupling of {gate_area(replica['decap']):.1f} um2 is under "
+                          f"{DECAP_RATIO} times the sixteen MPL gates ({need:.1f} um2)")
+
+
+def ratio_k(data):
+    """k = I(stack) / I(MPL) as the mirror sets it: s times MPR's fingers over MPL's."""
+    lcdrv, replica = data["lcdrv"], data["replica"]
+    return lcdrv["mna"]["fingers"] / replica["chains"] * replica["mpr"]["fingers"] / lcdrv["mpl"]["fingers"]

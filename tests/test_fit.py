@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from orishift import fit, spice
+from orishift import capacitance, fit, spice
 from orishift.cli import main
 from orishift.fit import FitError, corners, drain_current, fit_kit, fit_linear, fit_saturation, quality_lines, saturation_current
 from orishift.kits import KITS, KitError, get_kit
@@ -172,7 +172,8 @@ def test_committed_fit_covers_every_corner(kit_name):
     document = json.loads(text)
     names = [corner.name for corner in corners(kit_name)]
     assert list(document["corners"]) == names
-    assert document["ngspice_runs"] == len(names) * fit.RUNS_PER_CORNER
+    assert document["ngspice_runs"] == len(names) * (fit.RUNS_PER_CORNER + capacitance.RUNS_PER_CORNER)
+    assert set(document["capacitance"]) == set(document["devices"])
     for corner in names:
         assert abs(document["shift"][corner]["plus"] - 0.10) <= 0.010
         assert abs(document["shift"][corner]["minus"] + 0.10) <= 0.010
@@ -189,6 +190,8 @@ def test_every_sized_device_has_a_fit(kit_name, sizing_data):
     sizing = sizing_data(kit_name)
     for cell, devices in ROLES.items():
         for name, role in devices.items():
+            if (cell, name) == ("replica", "decap"):
+                continue  # a capacitor, which the delay model does not drive
             entry = sizing[cell][name]
             assert (kit.device(role).model, entry["w"], entry["l"]) in fitted, f"{cell}.{name}"
 

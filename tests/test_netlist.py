@@ -6,7 +6,7 @@ import pytest
 from orishift.netlist import write_all
 from orishift.sizing import SizingError
 
-ROOT_CELLS = ("bitcell", "lcdrv", "row16")
+ROOT_CELLS = ("bitcell", "lcdrv", "row16", "predecoder", "replica", "rowdec", "reference", "inbuf")
 
 
 def instances(text):
@@ -35,7 +35,7 @@ def test_every_cell_is_written_with_its_generator_line(written):
 
 def test_no_multiplier_on_own_subcircuits(written):
     _, texts = written
-    own = {"bitcell", "lcdrv", "row16"}
+    own = set(ROOT_CELLS) | {"refslice", "refpredecoder"}
     for text in texts.values():
         for name, body in instances(text):
             if own & set(body.split()):
@@ -58,13 +58,52 @@ def test_stack_device_per_kit(written):
         assert all("sky130_fd_pr__nfet_01v8_lvt" not in body for body in driver)
 
 
-def test_fingers_are_repeated_instances(written, sizing_data):
+def fingers(bodies, device):
+    """Fingers of a device: its instances times their multipliers."""
+    return sum(int(re.search(r"\bm='(\d+)'", body).group(1))
+               for name, body in bodies if re.fullmatch(rf"x{device}(_\d+)?", name))
+
+
+def test_fingers_are_kept(written, sizing_data):
     kit, texts = written
     sizing = sizing_data(kit)["lcdrv"]
     bodies = instances(texts["lcdrv"])
     for device in ("inv3p", "mpl", "mna"):
-        count = len([name for name, _ in bodies if re.fullmatch(rf"x{device}(_\d+)?", name)])
-        assert count == sizing[device]["fingers"]
+        assert fingers(bodies, device) == sizing[device]["fingers"]
+    chains = [name for name, _ in bodies if name.startswith("xmna")]
+    assert len(chains) == sizing["mna"]["fingers"]
+
+
+def test_rowdec_has_every_slice_and_one_replica(written):
+    _, texts = written
+    bodies = instances(texts["rowdec"])
+    slices = [name for name, body in bodies if body.split()[-1] == "lcdrv"]
+    assert len(slices) == 16
+    assert [body.split()[-1] for name, body in bodies].count("replica") == 1
+    assert [body.split()[-1] for name, body in bodies].count("predecoder") == 2
+
+
+def test_word_takes_its_predecoded_lines(written):
+    """Word w is selected by PA[w mod 4] and PB[w div 4]."""
+    _, texts = written
+    for name, body in instances(texts["rowdec"]):
+        if body.split()[-1] == "lcdrv":
+            word = int(name[len("xslice"):])
+            assert body.split()[:4] == [f"PA{word % 4}", f"PB{word // 4}", "VBIAS", f"WL{word}"]
+
+
+def test_reference_has_no_replica_and_no_vddl(written):
+    _, texts = written
+    text = texts["reference"]
+    assert "replica" not in text and "VDDL" not in text.split(".SUBCKT reference")[1]
+
+
+def test_replica_chains_and_mirror(written, sizing_data):
+    kit, texts = written
+    sizing = sizing_data(kit)["replica"]
+    bodies = instances(texts["replica"])
+    assert len([name for name, _ in bodies if name.startswith("xmnra")]) == sizing["chains"]
+    assert fingers(bodies, "mpr") == sizing["mpr"]["fingers"]
 
 
 def test_mpy_is_a_long_channel_keeper(sizing_data):
@@ -112,6 +151,11 @@ def test_missing_or_garbled_sizing_writes_nothing(tmp_path, case):
     (lambda data: data["lcdrv"]["mnb"].update(fingers=data["lcdrv"]["mna"]["fingers"] + 1), "same finger count"),
     (lambda data: data["bitcell"]["pd"].update(l=0.42 / (0.42 / 0.25 * 1.49)), "cell ratio"),
     (lambda data: data["bitcell"]["pu"].update(l=0.249), "pull-up ratio"),
+    (lambda data: data["replica"].update(chains=0), "chains"),
+    (lambda data: data["replica"].update(chains=data["lcdrv"]["mna"]["fingers"] + 1), "more than the stack"),
+    (lambda data: data["replica"]["mpr"].update(l=1.0), "MPL's finger"),
+    (lambda data: data["replica"]["decap"].update(fingers=data["replica"]["decap"]["fingers"] - 1), "decoupling"),
+    (lambda data: data.pop("predecoder"), "no 'predecoder' section"),
 ])
 def test_bad_sizing_is_refused(tmp_path, change, words):
     out = tmp_path / "out"
@@ -127,3 +171,17 @@ def test_sizes_at_the_minimum_are_taken(tmp_path):
         data["bitcell"]["pu"].update(l=0.251)
 
     assert write_all("sky130", sizing_path=bad_file(tmp_path, at_minimum), out_dir=tmp_path / "out")
+
+
+def test_reference_keeps_the_design_widths(written, sizing_data):
+    """DR-10: the reference decoder is the same widths at VDDH, a NAND2 of the stack and two MPL-sized PMOS."""
+    kit, texts = written
+    lcdrv = sizing_data(kit)["lcdrv"]
+    text = texts["reference"]
+    bodies = instances(text[text.index(".SUBCKT refslice"):text.index(".ENDS", text.index(".SUBCKT refslice"))])
+    count = {prefix: fingers(bodies, prefix) for prefix in ("mna", "mpa", "mpb", "inv1n", "inv3p")}
+    assert count["mna"] == lcdrv["mna"]["fingers"]
+    assert count["mpa"] == count["mpb"] == lcdrv["mpl"]["fingers"]
+    assert count["inv1n"] == lcdrv["inv1n"]["fingers"] and count["inv3p"] == lcdrv["inv3p"]["fingers"]
+    supplies = [body.split()[-3] for name, body in instances(text) if body.split()[-1] == "refpredecoder"]
+    assert supplies == ["VDDH", "VDDH"]

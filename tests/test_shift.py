@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -51,7 +52,8 @@ def test_threshold_read_at_constant_current():
 def test_every_stack_device_of_the_slice_is_found():
     netlist = Path("netlist/sky130/lcdrv.spice").read_text() + "xdut pa pb vb wl vdd 0 lcdrv\n"
     paths = device_paths(netlist, LVT)
-    assert sorted(paths) == sorted([f"xdut.xmna_{i}" for i in range(4)] + [f"xdut.xmnb_{i}" for i in range(4)])
+    chains = json.loads(Path("sizing/sky130.json").read_text())["lcdrv"]["mna"]["fingers"]
+    assert sorted(paths) == sorted([f"xdut.xmna_{i}" for i in range(chains)] + [f"xdut.xmnb_{i}" for i in range(chains)])
 
 
 def test_standard_devices_are_not_shifted():
@@ -128,7 +130,7 @@ def test_delvto_adds_to_the_kit_value_in_ngspice(tmp_path, monkeypatch):
             "",
         ]
     )
-    assert len(paths) == 8
+    assert len(paths) == 2 * json.loads(Path("sizing/sky130.json").read_text())["lcdrv"]["mna"]["fingers"]
     result = run_all([Run("delvto", deck)], "shift", limit=1)[0]
     for index in range(len(paths)):
         assert result.value(f"after_{index}") - result.value(f"before_{index}") == pytest.approx(-0.10, abs=1e-6)

@@ -139,7 +139,11 @@ def draw(layout):
     chains, pa_pad = stack(layout, cell, STACK_X, sizes["mna"], sizes["mnb"])
     tech.box(layout, cell, "lvtn", chains.x0 - LVT_MARGIN, chains.y0 - LVT_MARGIN,
              chains.x1 + LVT_MARGIN, chains.y1 + LVT_MARGIN)
-    inv1n = inverter(layout, cell, chains.x1 + LVT_GAP, sizes["inv1n"], "VSS", "X", "XB")
+    # A long stack puts inv1n beyond latch-up reach of the first tap, so a second one follows the stack.
+    ptap_mid_x = snap(chains.x1 + LVT_GAP + CUT / 2 + 0.06)
+    ptap_mid = tap(layout, cell, ptap_mid_x, DIFF, DIFF + WIDEST)
+    source(layout, cell, DIFF + WIDEST / 2, ptap_mid_x, VSS_RAIL)
+    inv1n = inverter(layout, cell, ptap_mid[1] + TAP_TO_DIFF, sizes["inv1n"], "VSS", "X", "XB")
     inv2n = inverter(layout, cell, inv1n.x1 + GAP, sizes["inv2n"], "VSS", "XB", "WLB", drain_left=False)
 
     # N-WELL
@@ -150,11 +154,19 @@ def draw(layout):
     mpy = inverter(layout, cell, ntap[1] + TAP_TO_DIFF, sizes["mpy"], "VDDH", "XB", "X")
     inv2p = inverter(layout, cell, mpy.x1 + GAP, sizes["inv2p"], "VDDH", "XB", "WLB")
     inv1p = inverter(layout, cell, inv2p.x1 + GAP, sizes["inv1p"], "VDDH", "X", "XB")
-    mpl = inverter(layout, cell, inv1p.x1 + GAP, sizes["mpl"], "VDDH", "VBIAS", "X", drain_left=False)
+    # The long keeper pushes mpl past latch-up reach of the first well tap, so one sits before it.
+    ntap_mid_x = snap(inv1p.x1 + TAP_TO_DIFF + CUT / 2 + 0.06)
+    ntap_mid = tap(layout, cell, ntap_mid_x, DIFF, DIFF + WIDEST)
+    source(layout, cell, DIFF + WIDEST / 2, ntap_mid_x, VDDH_RAIL)
+    mpl = inverter(layout, cell, ntap_mid[1] + TAP_TO_DIFF, sizes["mpl"], "VDDH", "VBIAS", "X", drain_left=False)
     # An odd mpl ends on a VBIAS contact, which the WLB jog beyond it must clear.
     clear = PAD_CLEAR if mpl.columns[-1][1] == "X" else 0
     inv3p = inverter(layout, cell, mpl.x1 + GAP + clear, sizes["inv3p"], "VDDH", "WLB", "WL")
-    nwell_right = snap(inv3p.x1 + NWELL_OVER_DIFF)
+    # A second well tap at the far end keeps mpl and inv3p within latch-up reach.
+    ntap_end_x = snap(inv3p.x1 + TAP_TO_DIFF + CUT / 2 + 0.06)
+    ntap_end = tap(layout, cell, ntap_end_x, DIFF, DIFF + WIDEST)
+    source(layout, cell, DIFF + WIDEST / 2, ntap_end_x, VDDH_RAIL)
+    nwell_right = snap(ntap_end[1] + NWELL_OVER_DIFF)
 
     # OUTPUT SIDE
     inv3n = inverter(layout, cell, nwell_right + NDIFF_TO_NWELL, sizes["inv3n"], "VSS", "WLB", "WL")
@@ -170,8 +182,12 @@ def draw(layout):
     n_right = snap(inv3p.x1 + IMPLANT_OVER_DIFF)
     p_right = snap(inv3n.x1 + IMPLANT_OVER_DIFF)
     tech.box(layout, cell, "psdm", ptap[0] - IMPLANT_OVER_DIFF, 0, ptap[1] + IMPLANT_OVER_DIFF, height)
-    tech.box(layout, cell, "nsdm", n_left, 0, p_left, height)
-    tech.box(layout, cell, "psdm", p_left, 0, n_right, height)
+    tech.box(layout, cell, "nsdm", n_left, 0, snap(ptap_mid[0] - IMPLANT_OVER_DIFF), height)
+    tech.box(layout, cell, "psdm", snap(ptap_mid[0] - IMPLANT_OVER_DIFF), 0, snap(ptap_mid[1] + IMPLANT_OVER_DIFF), height)
+    tech.box(layout, cell, "nsdm", snap(ptap_mid[1] + IMPLANT_OVER_DIFF), 0, p_left, height)
+    tech.box(layout, cell, "psdm", p_left, 0, snap(ntap_mid[0] - IMPLANT_OVER_DIFF), height)
+    tech.box(layout, cell, "nsdm", snap(ntap_mid[0] - IMPLANT_OVER_DIFF), 0, snap(ntap_mid[1] + IMPLANT_OVER_DIFF), height)
+    tech.box(layout, cell, "psdm", snap(ntap_mid[1] + IMPLANT_OVER_DIFF), 0, n_right, height)
     tech.box(layout, cell, "nsdm", n_right, 0, p_right, height)
     tech.box(layout, cell, "psdm", p_right, 0, ptap2[1] + IMPLANT_OVER_DIFF, height)
     last_pad = max(inv3n.xs("WL"))

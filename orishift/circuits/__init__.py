@@ -1,5 +1,19 @@
 from .bitcell import bitcell
+from .inbuf import inbuf
 from .lcdrv import lcdrv
+from .predecoder import predecoder
+from .reference import reference
+from .replica import replica
 from .row16 import row16
+from .rowdec import rowdec
 
-GENERATORS = {"bitcell": bitcell, "lcdrv": lcdrv, "row16": row16}
+GENERATORS = {
+    "bitcell": bitcell,
+    "lcdrv": lcdrv,
+    "row16": row16,
+    "predecoder": predecoder,
+    "replica": replica,
+    "rowdec": rowdec,
+    "reference": reference,
+    "inbuf": inbuf,
+}

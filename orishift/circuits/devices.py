@@ -2,13 +2,15 @@ import hdl21 as h
 
 
 def add_mos(module, kit, role, name, size, d, g, s, b):
-    """Add a kit device as one instance per finger, since our netlists never multiply."""
+    """Add a kit device as one instance of single-finger devices in parallel.
+
+    The fingers are carried by the instance multiplier m of the kit's own device rather than by
+    repeated instances, because every flattened kit instance costs ngspice about 30 ms to expand.
+    The kit's multi-finger parameter is not used, because it moves the device to another model bin.
+    """
     primitive = getattr(kit.hdl21_pdk().primitives, kit.device(role).primitive)
-    fingers = size["fingers"]
-    for index in range(fingers):
-        params = kit.mos_params(size["w"], size["l"])
-        label = name if fingers == 1 else f"{name}_{index}"
-        module.add(primitive(params)(d=d, g=g, s=s, b=b), name=label)
+    params = kit.mos_params(size["w"], size["l"], size["fingers"])
+    module.add(primitive(params)(d=d, g=g, s=s, b=b), name=name)
 
 
 def ports(module, names):
@@ -17,3 +19,13 @@ def ports(module, names):
 
 def signals(module, names):
     return [module.add(h.Signal(name=name)) for name in names]
+
+
+def add_chains(module, kit, stack, count, names, drain, gates, vss):
+    """count series chains of the stack's two devices from drain to VSS, each with a middle node of its own."""
+    for chain in range(count):
+        mid = module.add(h.Signal(name=f"MID{chain}"))
+        upper = {"w": stack["mna"]["w"], "l": stack["mna"]["l"], "fingers": 1}
+        lower = {"w": stack["mnb"]["w"], "l": stack["mnb"]["l"], "fingers": 1}
+        add_mos(module, kit, "stack", f"{names[0]}_{chain}", upper, d=drain, g=gates[0], s=mid, b=vss)
+        add_mos(module, kit, "stack", f"{names[1]}_{chain}", lower, d=mid, g=gates[1], s=vss, b=vss)

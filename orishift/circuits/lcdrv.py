@@ -1,6 +1,6 @@
 import hdl21 as h
 
-from .devices import add_mos, ports, signals
+from .devices import add_chains, add_mos, ports, signals
 
 PORTS = ["PA", "PB", "VBIAS", "WL", "VDDH", "VSS"]
 
@@ -14,12 +14,7 @@ def lcdrv(kit, sizing):
     # CONVERTER
     # Each finger pair of the stack is its own series chain, so the drawn stack needs no contact on
     # its middle node.
-    for finger in range(size["mna"]["fingers"]):
-        mid = module.add(h.Signal(name=f"MID{finger}"))
-        single = {"w": size["mna"]["w"], "l": size["mna"]["l"], "fingers": 1}
-        add_mos(module, kit, "stack", f"mna_{finger}", single, d=x, g=pa, s=mid, b=vss)
-        single = {"w": size["mnb"]["w"], "l": size["mnb"]["l"], "fingers": 1}
-        add_mos(module, kit, "stack", f"mnb_{finger}", single, d=mid, g=pb, s=vss, b=vss)
+    add_chains(module, kit, size, size["mna"]["fingers"], ("mna", "mnb"), x, (pa, pb), vss)
     add_mos(module, kit, "vddh_p", "mpl", size["mpl"], d=x, g=vbias, s=vdd, b=vdd)
     add_mos(module, kit, "vddh_p", "mpy", size["mpy"], d=x, g=xb, s=vdd, b=vdd)
 

@@ -1,0 +1,79 @@
+from . import shift as vshift
+from .delaymodel import STAGES
+from .netlist import render
+from .spice import Run, SpiceError, run_all
+
+EN_RISE_NS = 1.0
+EN_HIGH_NS = 2.95  # at least; longer where the model predicts a slower word line
+SETTLE = 2.0  # times the predicted word-line delay that each edge is given
+POINTS = 1400  # time steps of a run at most, 5 ps at the shortest run
+LOAD_PINS = " ".join(["vddh"] * 32)
+
+# Node of every stage output on word 0, and the level that ends the stage
+NODES = {
+    "en": "en",
+    "nand": "xdut.xpredeca.n0",
+    "predecoded": "xdut.pa0",
+    "converter": "xdut.xslice0.x",
+    "inv1": "xdut.xslice0.xb",
+    "inv2": "xdut.xslice0.wlb",
+    "inv3": "wl0",
+}
+
+
+def deck(kit, sizing, case, trip, predicted=(1e-9, 1e-9)):
+    """A plain transient deck around the sized netlists: word 0 selected and released, every stage timed."""
+    netlists = "\n".join(render(kit, sizing, cell) for cell in ("rowdec", "row16", "inbuf"))
+    high_ns = max(EN_HIGH_NS, SETTLE * predicted[0] * 1e9)
+    stop_ns = EN_RISE_NS + high_ns + max(EN_HIGH_NS, SETTLE * predicted[1] * 1e9)
+    lines = [f"* orishift stage timing {kit.name} {case.label}", *kit.model_lines(case.process), f".temp {case.temp}", ""]
+    lines += [netlists, ""]
+    lines += [
+        f"vh vddh 0 {case.vddh}",
+        f"vl vddl 0 {case.vddl}",
+        *[f"va{bit} a{bit}_n 0 {case.vddl}" for bit in range(4)],
+        f"ven en_n 0 pulse({case.vddl} 0 {EN_RISE_NS}n 50p 50p {high_ns:.3f}n {2 * stop_ns:.3f}n)",
+        *[f"xia{bit} a{bit}_n a{bit} vddl 0 inbuf" for bit in range(4)],
+        "xien en_n en vddl 0 inbuf",
+        "xdut a0 a1 a2 a3 en " + " ".join(f"wl{word}" for word in range(16)) + " vddh vddl 0 rowdec",
+        f"xrow wl0 {LOAD_PINS} vddh 0 row16",
+        "",
+    ]
+    paths = vshift.device_paths("\n".join(lines), kit.device("stack").model)
+    if not paths:
+        raise SpiceError(f"{kit.name}: no {kit.device('stack').model} instance in the stage-timing deck")
+    half_low, half_high = case.vddl / 2, case.vddh / 2
+    levels = {"en": half_low, "nand": half_low, "predecoded": half_low, "converter": trip,
+              "inv1": half_high, "inv2": half_high, "inv3": half_high}
+    lines.append(".options klu")
+    control = [".control", *vshift.save_commands(kit, paths), *vshift.apply_commands(kit, paths, case.shift)]
+    control.append(f"tran {stop_ns / POINTS * 1e3:.3f}p {stop_ns:.3f}n")
+    # Word 0 selects on the first EN edge of each sense; stage outputs alternate in sense.
+    senses = {"en": "rise", "nand": "fall", "predecoded": "rise", "converter": "fall", "inv1": "rise", "inv2": "fall", "inv3": "rise"}
+    for node, net in NODES.items():
+        for edge in ("rise", "fall"):
+            sense = senses[node] if edge == "rise" else ("fall" if senses[node] == "rise" else "rise")
+            control.append(f"meas tran t_{node}_{edge} when v({net})={levels[node]:.5f} {sense}=1")
+    control += ["quit", ".endc", ".end", ""]
+    return Run(f"{case.corner}_{case.vddl:g}_{case.shift:+.2f}", "\n".join(lines + control), init=kit.spice_init())
+
+
+def stage_times(result):
+    """Stage delays in s of both word-line edges, from the crossing times of one run."""
+    times = {}
+    for edge in ("rise", "fall"):
+        crossing = {node: result.value(f"t_{node}_{edge}") for node in NODES}
+        order = ["en", *STAGES]
+        times[edge] = {stage: crossing[stage] - crossing[previous] for previous, stage in zip(order, order[1:])}
+        # One stage can be negative: X starts to rise before the predecoded line is half down, because
+        # the stack is off once that line is below V_TH. The word line as a whole must follow EN.
+        if sum(times[edge].values()) <= 0:
+            raise SpiceError(f"run {result.name}: the word line crossed before EN on the {edge} edge")
+    return times
+
+
+def simulate(kit, sizing, cases, trips, limit, workers=None, batch=None, predicted=None):
+    predicted = predicted or [(1e-9, 1e-9)] * len(cases)
+    runs = [deck(kit, sizing, case, trip, edges) for case, trip, edges in zip(cases, trips, predicted)]
+    results = run_all(runs, batch or f"stages_{kit.name}", limit, workers)
+    return [stage_times(result) for result in results]

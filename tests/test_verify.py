@@ -1,0 +1,61 @@
+from pathlib import Path
+
+import pytest
+
+from orishift.delaymodel import STAGES, Case
+from orishift.kits import get_kit
+from orishift.netlist import render
+from orishift.sizing import load
+from orishift.spice import Result, Run, SpiceError, run_all
+from orishift.verify import NODES, deck, simulate, stage_times
+
+TT = Case("tt", "tt", 27.0, 1.8, 0.9, 0.0)
+
+
+def result_with(times):
+    values = {f"t_{node}_{edge}": times[edge][node] for edge in ("rise", "fall") for node in NODES}
+    return Result("probe", Path("."), values, {})
+
+
+def crossings(step):
+    return {node: 1e-9 + index * step for index, node in enumerate(NODES)}
+
+
+def test_stage_times_are_differences_of_crossings():
+    times = stage_times(result_with({"rise": crossings(1e-10), "fall": crossings(2e-10)}))
+    assert list(times["rise"]) == list(STAGES)
+    assert times["rise"]["converter"] == pytest.approx(1e-10)
+    assert sum(times["fall"].values()) == pytest.approx(1.2e-9)
+
+
+def test_missing_crossing_fails():
+    result = result_with({"rise": crossings(1e-10), "fall": crossings(1e-10)})
+    del result.values["t_inv3_fall"]
+    with pytest.raises(SpiceError, match="t_inv3_fall"):
+        stage_times(result)
+
+
+def test_word_line_before_enable_fails():
+    fall = crossings(1e-10)
+    fall["inv3"] = fall["en"] - 1e-12
+    with pytest.raises(SpiceError, match="crossed before EN"):
+        stage_times(result_with({"rise": crossings(1e-10), "fall": fall}))
+
+
+def test_deck_without_stack_devices_fails(monkeypatch):
+    monkeypatch.setattr("orishift.verify.vshift.device_paths", lambda *args: [])
+    with pytest.raises(SpiceError, match="no sky130_fd_pr__nfet_01v8_lvt"):
+        deck(get_kit("sky130"), load("sizing/sky130.json", "sky130"), TT, 0.8)
+
+
+def test_stage_sum_matches_the_delay_bench():
+    """The tool's own EN-to-word-line sum at tt, against the delay bench run as a second simulation."""
+    kit = get_kit("sky130")
+    sizing = load("sizing/sky130.json", "sky130")
+    title, body = Path("benches/delay.sp").read_text().split("\n", 1)
+    cells = "\n".join(render(kit, sizing, cell) for cell in ("rowdec", "row16", "inbuf"))
+    bench = "\n".join([title, *kit.model_lines("tt"), ".temp 27", f".param vdd={kit.vddh} vddl={kit.vddl}", cells, body])
+    measured = run_all([Run("bench", bench)], "test_verify_bench", limit=1)[0]
+    stages = simulate(kit, sizing, [TT], [0.8], limit=1, batch="test_verify_stages")[0]
+    assert sum(stages["rise"].values()) * 1e9 == pytest.approx(measured.value("wl_rise_ns"), rel=0.05)
+    assert sum(stages["fall"].values()) * 1e9 == pytest.approx(measured.value("wl_fall_ns"), rel=0.05)

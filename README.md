@@ -7,7 +7,8 @@ orishift sizes, draws and signs off a dual-VDD level-converting row decoder for 
 On a fresh machine of the project's kind, from the project's root:
 
 ```
-make        # fits both kits, builds every netlist and layout from source and runs signoff on SKY130
+make        # fits and sizes both kits, builds every netlist and layout from source and runs signoff on SKY130
+make signoff-sg13g2   # signoff of the SG13G2 decoder on its schematic
 make test   # the tests
 ```
 
@@ -30,20 +31,22 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | path | content |
 |---|---|
-| `orishift/` | the tool: kit table, ngspice runner, alpha-power fit, threshold shift, sizing file reader, netlist writer, command line |
-| `orishift/circuits/` | Hdl21 generators (bitcell, lcdrv, row16) |
+| `orishift/` | the tool: kit table, ngspice runner, alpha-power fit, device capacitance, threshold shift, delay model, sizing search, stage timing in ngspice, sizing file reader, netlist writer, command line |
+| `orishift/circuits/` | Hdl21 generators (bitcell, row16, lcdrv, predecoder, replica, rowdec, reference, inbuf) |
+| `benches/` | ngspice decks that signoff runs (convert, delay) |
 | `layout/sky130/` | klayout.db generators, one per cell, writing `build/gds/` |
-| `fits/K.json` | the alpha-power fit of each kit, written by `orishift fit`; `make views` refreshes it and the plots in `doc/fits/` |
-| `sizing/K.json` | the sizing of each kit (a hand sizing until `orishift size` exists, as its `source` field says) |
+| `fits/K.json` | the alpha-power fit and device capacitances of each kit, written by `orishift fit`; `make views` refreshes it and the plots in `doc/fits/` |
+| `sizing/K.json` | the sizing of each kit, written by `orishift size` with its predicted figures and search counts |
 | `netlist/K/` | generated netlists, committed; `make views` refreshes them after a sizing change |
 | `signoff/` | sign-off configuration, locked limits (copies), pending list |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
-| `doc/` | design review table, notes on the cells and the fits, CI budget |
+| `doc/` | design review table, notes on the cells, the fits and the sizing, CI budget |
 
 ## Commands
 
 ```
 .venv/bin/orishift fit --kit sky130 [--out FILE] [--plots DIR] [--workers N]
+.venv/bin/orishift size --kit sky130 [--fits FILE] [--out FILE] [--verify N] [--workers N]
 .venv/bin/orishift netlist --kit sky130 [--sizing FILE] [--out DIR]
 .venv/bin/python -m layout.sky130.bitcell
 ```
