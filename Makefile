@@ -34,7 +34,7 @@ schematics: venv
 # Refresh the committed fits, their plots, the sizing and the netlists.
 views: venv
 	for kit in $(KITS); do $(ORISHIFT) fit --kit $$kit --plots doc/fits || exit 1; done
-	for kit in $(KITS); do $(ORISHIFT) size --kit $$kit --verify 2 || exit 1; done
+	for kit in $(KITS); do $(ORISHIFT) size --kit $$kit --verify 1 || exit 1; done
 	$(MAKE) schematics
 
 # LAYOUTS

@@ -1,7 +1,7 @@
 SKY130 cells
 ============
 
-The first three cells of the decoder are drawn by klayout.db generators in ``layout/sky130/`` from ``sizing/sky130.json``. The sizing is still a hand sizing, as its ``source`` field says. Both row cells share one row pitch, ``ROW_PITCH`` in ``layout/sky130/tech.py``, of 2.0 um, and every shape of each cell lies inside it.
+The first three cells of the decoder are drawn by klayout.db generators in ``layout/sky130/`` from ``sizing/sky130.json``, which ``orishift size`` writes (``doc/sizing.rst``). Both row cells share one row pitch, ``ROW_PITCH`` in ``layout/sky130/tech.py``, of 2.0 um, and every shape of each cell lies inside it.
 
 Bit cell
 --------
@@ -54,9 +54,9 @@ Row of sixteen cells
 Converter row
 -------------
 
-``lcdrv`` is one row slice, 24.7 um long and 2.0 um high. All devices sit side by side along the row with vertical poly, so a wider device costs length, not height. Fingers are at most 0.55 um wide.
+``lcdrv`` is one row slice, 59.4 um long and 2.0 um high with the sized devices. All devices sit side by side along the row with vertical poly, so a wider device costs length, not height. Fingers are at most 0.55 um wide.
 
-From left to right the slice holds a substrate tap under the met2 buses, the folded nfet_01v8_lvt stack (X, PA, PB, VSS, PB, PA, X, twice) under lvtn, inv1n and inv2n, one n-well with its tap, mpy, inv2p, inv1p, mpl and inv3p, then inv3n and a second substrate tap, which keeps inv3n within reach of a tap.
+From left to right the slice holds a substrate tap under the met2 buses, the folded nfet_01v8_lvt stack (X, PA, PB, VSS, PB, PA, X, repeated per pair of chains) under lvtn, a second substrate tap, inv1n and inv2n, one n-well with a tap, mpy (8 um long), inv2p and inv1p, a second well tap, mpl and inv3p, a third well tap, then inv3n and a last substrate tap. The taps inside the row keep every diffusion within the 15 um latch-up reach of Magic's LU.2 and LU.3 rules, which the 16-chain stack and the long keeper would otherwise break.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ The VDDH and VSS rails also run in met1 along the top and bottom of the slice. T
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/rowdec_sky130.toml`` at the commit that added these cells:
+From ``signoff run signoff/rowdec_sky130.toml`` at the commit that added these cells, with the first hand sizing (the slice is now 59.4 um long and its area 118.73 um2, with 59.85 fF of wiring):
 
 .. list-table::
    :header-rows: 1

@@ -1,48 +1,86 @@
 CI budget
 =========
 
-CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each of its steps and prints the times at the end. The table holds the times of two runs of the script at the commit that added the alpha-power fits, once on all eight cores of the development machine and once under ``taskset -c 0,1``.
+CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each of its steps and prints the times at the end. The table holds the times of one run of the script at the commit that added the sized decoder and its benches, under ``taskset -c 0,1``, against the first plan.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Planned on two cores
-     - Measured, 8 cores (s)
      - Measured, 2 cores (s)
    * - system packages
      - part of venv and install
      - 0
-     - 0
    * - venv and install
      - 5 min
      - 46
-     - 48
-   * - fits (10 ngspice runs)
+   * - fits and capacitances (20 ngspice runs)
      - part of fit, size, netlist, layout
-     - 18
-     - 30
+     - 41
+   * - sizing (two searches, no ngspice)
+     - part of fit, size, netlist, layout
+     - 192
    * - netlists and layouts
-     - 8 min with the fits
-     - 4
-     - 5
+     - 8 min with the fits and sizing
+     - 3
    * - signoff sky130
      - 30 min
-     - 7
-     - 8
+     - 537
    * - signoff sg13g2
      - 8 min
-     - not run yet
-     - not run yet
+     - 756
    * - tests
      - 4 min
-     - 15
-     - 14
+     - 166
    * - whole script
      - 55 min
-     - 90
-     - 106
+     - 1740 (29 min)
 
-The fits are five ngspice runs a kit, one per corner. On two cores the SKY130 runs, at about 4 s of model loading each, and the least-squares fits share the cores, so the step grows from 18 to 30 s. The tests run about ten more ngspice decks (the runner, the shift and the hand checks), under 1 s each on SG13G2 and about 5 s on SKY130.
+Benches
+-------
 
-At this commit the SKY130 sign-off runs DRC, LVS and extraction on three small cells and plants one layout fault. No bench exists yet, so the planned times of the benches are still estimates. The budget will be rebuilt from measured time times run count, with 25 % margin, as each bench lands.
+Time of one run and the run count of each bench in the same CI run, read from the run folders that signoff leaves (two runs share the two cores, so each time is about the time alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Mean per run (s)
+     - Total (s)
+     - With 25 % margin (min)
+   * - sky130 convert, corners and VDDL (rows conversion and the VDDL 0.6 V stretch row)
+     - 20
+     - 10.5
+     - 209
+     - 4.4
+   * - sky130 convert, mismatch samples
+     - 80
+     - 9.6
+     - 770
+     - 16.0
+   * - sky130 delay
+     - 5
+     - 15.3
+     - 76
+     - 1.6
+   * - sg13g2 convert, corners and VDDL
+     - 15
+     - 17.1
+     - 257
+     - 5.4
+   * - sg13g2 convert, mismatch samples
+     - 80
+     - 13.3
+     - 1061
+     - 22.1
+   * - sg13g2 delay
+     - 5
+     - 35.9
+     - 179
+     - 3.7
+
+The bench runs add up to 42 CPU minutes, 53 with margin, or about 27 minutes on two cores. The mismatch samples are three quarters of it. Each convert run had cost about 100 s on SKY130 and 137 s at SG13G2's slow corner before two changes: multi-finger devices became single instances with ``m`` (ngspice spent about 30 ms expanding each flattened SKY130 instance), and the benches use the KLU solver (the default solver spent 113 of 137 s factoring an SG13G2 run). The sizing step is two searches of about 100 s each on one core, run one after the other.
+
+Not built yet, and so not in the table: the accuracy, static, energy, pattern and capmodel benches, the extracted 16x16 array, and the replica fault, which is entered once the conversion row passes (15 more convert runs, about 3 min with margin). The plan's estimate for the array pattern alone is 13 to 20 min a run, so the budget must be rebuilt when the array lands.

@@ -103,3 +103,142 @@ The objective is the slowest word-line edge over the corners at nominal VDDL and
      -
 
 Replica chains of at least two are the tool's mismatch rule: a single chain would set every load current from one device pair. The 40-sample mismatch row of the convert bench is the check of it.
+
+Sized decoder
+-------------
+
+Finger counts of ``sizing/K.json`` at this commit. SKY130 fingers are 0.55 um wide (L of 0.15 um, 0.35 um for pfet_01v8_lvt, 0.5 um for MPL and MPR), and SG13G2 fingers the same width with L of 0.13 um and 0.5 um. MPY is 0.42/8 um on SKY130 and 0.15/8 um on SG13G2, and each decoupling finger is 4/4 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - sky130
+     - sg13g2
+   * - stack chains (MNA, MNB)
+     - 16
+     - 16
+   * - MPL
+     - 13
+     - 64
+   * - MPY
+     - 1
+     - 1
+   * - INV1 n / p
+     - 8 / 2
+     - 4 / 2
+   * - INV2 n / p
+     - 4 / 4
+     - 3 / 1
+   * - INV3 n / p
+     - 4 / 17
+     - 2 / 9
+   * - predecoder NAND3 n / p
+     - 13 / 2
+     - 4 / 2
+   * - predecoder inverter n / p
+     - 3 / 8
+     - 4 / 8
+   * - replica chains, MPR
+     - 4, 6
+     - 2, 24
+   * - VBIAS decoupling
+     - 72
+     - 352
+   * - k, s
+     - 1.85, 4
+     - 3, 8
+   * - model evaluations, descent steps
+     - 204,840, 42
+     - 157,995, 32
+
+Both sizings keep 16 chains, the top of the search's range, because the conversion margin at ss_cold with VDDL 0.81 V and +0.10 V (0.54 V on SG13G2) sets the stack against even an 8 um keeper. Every SKY130 constraint holds except the halved-replica bound at ss_cold, where the model puts the halved X 5 mV under INV1's trip instead of 0.1 V over it. At ss_hot it holds, and ``tests/test_replica_fault.py`` shows the halved word line held low there. The SG13G2 sizing breaks the margin at ss_cold with +0.10 V at 0.54 and 0.6 V, the mismatch there, and the halved-replica bound, so the search ends on the least violation rather than on delay.
+
+Stage delays at the slowest nominal corner (ss_cold, VDDL nominal, no shift), predicted against ngspice on the schematic with one row16 on the word line. The model carries the 19.95 fF of extracted wiring, which the schematic lacks. The figures are from ``orishift size --kit K --verify 1`` at this commit (``make views``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage (ns)
+     - sky130 rise
+     - sky130 fall
+     - sg13g2 rise
+     - sg13g2 fall
+   * - EN to NAND3
+     - 0.383 / 0.458
+     - 0.660 / 0.912
+     - 1.976 / 2.824
+     - 2.166 / 2.709
+   * - predecoded line
+     - 0.369 / 0.401
+     - 0.782 / 1.000
+     - 2.818 / 3.624
+     - 3.260 / 4.118
+   * - converter (X to INV1's trip)
+     - 0.510 / 1.050
+     - 0.000 / -0.130
+     - 3.686 / 6.593
+     - 2.107 / 2.878
+   * - INV1
+     - 0.316 / 0.484
+     - 0.151 / 0.126
+     - 1.805 / 0.819
+     - 2.597 / 0.579
+   * - INV2
+     - 0.106 / 0.087
+     - 0.057 / 0.137
+     - 0.044 / 0.186
+     - 0.075 / 0.479
+   * - INV3 and word line
+     - 0.049 / 0.052
+     - 0.081 / 0.068
+     - 0.040 / 0.079
+     - 0.126 / 0.175
+   * - EN to word line
+     - 1.734 / 2.532
+     - 1.731 / 2.113
+     - 10.37 / 14.13
+     - 10.33 / 10.94
+
+The model runs 18 to 32 % fast on SKY130 and 6 to 27 % fast on SG13G2. Most of the gap is the converter's selecting edge, where the stack turns on only near the top of a slow predecoded edge. The negative converter stage on the releasing edge is real: X starts to rise before the predecoded line is half down, because the stack is off once that line is below V_TH. The budget of 0.3 ns a block is missed in every block on the selecting edge.
+
+Sign-off on the schematic
+-------------------------
+
+From ``signoff run`` of both configurations at this commit. The delay bench loads word line 0 with one ``row16`` schematic, and the convert bench loads every word line with 45 fF (32 access gates and the extracted wiring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sky130 rise / fall (ns)
+     - sky130 convert events at 0.81 / 0.9 / 0.99 V
+     - sg13g2 rise / fall (ns)
+     - sg13g2 convert events at 0.54 / 0.6 / 0.66 V
+   * - tt
+     - 1.351 / 1.207
+     - 15 / 0 / 0
+     - 3.281 / 2.811
+     - 16 / 31 / 15
+   * - ss_cold
+     - 2.553 / 2.131
+     - 24 / 31 / 15
+     - 14.12 / 10.94
+     - 16 / 16 / 16
+   * - ss_hot
+     - 1.808 / 1.631
+     - 31 / 15 / 15
+     - 3.746 / 3.252
+     - 16 / 31 / 31
+   * - ff_cold
+     - 0.965 / 0.879
+     - 0 / 0 / 0
+     - 2.364 / 2.031
+     - 27 / 29 / 15
+   * - ff_hot
+     - 0.907 / 0.862
+     - 0 / 0 / 0
+     - 1.241 / 1.155
+     - 15 / 2 / 0
+
+Every conversion miss on SKY130 is a word line that is still below 90 % of VDDH where its 2.5 ns enable pulse ends, or still above 10 % in the next slot. The static levels are right: held selected at ss and VDDL 0.81 V, the word line sits at VDDH with X at 0.06 V (ss_cold) and 0.10 V (ss_hot). The decoder is 2.5 times too slow for the 1.0 ns row at ss_cold, and the rows stand in ``signoff/pending`` with these figures. The 40 mismatch samples at ss_cold and ss_hot with VDDL 0.81 V all miss for the same reason.
