@@ -18,7 +18,9 @@ SHIFTS = (-0.10, 0.0, 0.10)  # V_TH,LOW shifts, V
 VDDL_FACTORS = (0.9, 1.0, 1.1)  # VDDL of nominal and plus or minus 10 %
 GRID = 121  # points of a node's voltage range
 BISECTIONS = 40
-WORD_LINE_WIRE_FF = {"sky130": 19.95, "sg13g2": 19.95}  # fF of wiring on a 16-cell word line
+# Wiring of a 16-cell word line, fF, from the extracted SKY130 row16. SG13G2 has no layout yet and
+# borrows the figure.
+WORD_LINE_WIRE_FF = {"sky130": 19.95, "sg13g2": 19.95}
 FIT_FIELDS = ("vth", "alpha", "k_sat", "m", "p_v", "eta", "vds_ref")
 
 # Budget of the selecting path at the worst corner, ns

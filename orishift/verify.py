@@ -6,10 +6,10 @@ from .spice import Run, SpiceError, run_all
 EN_RISE_NS = 1.0
 EN_HIGH_NS = 2.95  # at least; longer where the model predicts a slower word line
 SETTLE = 2.0  # times the predicted word-line delay that each edge is given
-POINTS = 1400  # time steps of a run at most, 5 ps at the shortest run
+POINTS = 1400  # the run's length over this is its print step and step ceiling, 5 ps at the shortest run
 LOAD_PINS = " ".join(["vddh"] * 32)
 
-# Node of every stage output on word 0, and the level that ends the stage
+# Output node of every stage on word 0
 NODES = {
     "en": "en",
     "nand": "xdut.xpredeca.n0",
