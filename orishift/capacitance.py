@@ -17,10 +17,6 @@ class CapacitanceError(ValueError):
     pass
 
 
-def _supply(corner, domain):
-    return {"vddl": corner.vddl, "vddh": corner.vddh}[domain]
-
-
 def _times():
     rise_start = DELAY
     rise_end = rise_start + RAMP
@@ -36,8 +32,8 @@ def _pwl(rest, active):
 
 def bias(kit, corner, device):
     """Rest and active levels of the gate and drain ramps, with the held rail of source and bulk."""
-    gate_swing = _supply(corner, device.gate)
-    drain_swing = _supply(corner, device.drain)
+    gate_swing = corner.supply(device.gate)
+    drain_swing = corner.supply(device.drain)
     if kit.device(device.role).polarity == "n":
         return {"rail": 0.0, "gate": (0.0, gate_swing), "drain": (0.0, drain_swing)}
     return {"rail": drain_swing, "gate": (drain_swing, drain_swing - gate_swing), "drain": (drain_swing, 0.0)}

@@ -224,7 +224,8 @@ class Model:
 
     @staticmethod
     def grid(start, stop):
-        return np.linspace(start, stop, GRID, axis=-1)
+        """GRID voltages from start to stop for every case, shape (cases, GRID)."""
+        return np.linspace(np.asarray(start, dtype=float), np.asarray(stop, dtype=float), GRID, axis=-1)
 
     @staticmethod
     def ramp(capacitance, voltage, current):
@@ -275,18 +276,16 @@ class Model:
 
         Returns the delay from the input's crossing and the output's transition time.
         """
-        supply = supply[:, None]
 
         def net(voltage):
-            across = voltage if edge == "fall" else supply - voltage
-            return self.current(role, supply, across, fingers) / series
+            across = voltage if edge == "fall" else supply[:, None] - voltage
+            return self.current(role, supply[:, None], across, fingers) / series
 
         voltage = self.grid(supply, supply / 2) if edge == "fall" else self.grid(0.0 * supply, supply / 2)
-        voltage = voltage[..., 0, :] if voltage.ndim == 3 else voltage
         charge = self.ramp(load, voltage, net(voltage))
-        half = net(supply / 2)[:, 0]
-        delay = self.slope_term(role, supply[:, 0], transition) + charge
-        return delay, load * supply[:, 0] / half
+        half = net((supply / 2)[:, None])[:, 0]
+        delay = self.slope_term(role, supply, transition) + charge
+        return delay, load * supply / half
 
     def evaluate(self, size):
         """Bias points, margins and stage delays of one sizing, arrays over the cases."""

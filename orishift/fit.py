@@ -43,6 +43,10 @@ class Corner:
     vddl: float
     temp: float
 
+    def supply(self, domain):
+        """The corner's supply of a domain, "vddl" or "vddh"."""
+        return {"vddl": self.vddl, "vddh": self.vddh}[domain]
+
 
 def corners(kit_name, limits=None):
     """Corners of the kit's locked limits."""
@@ -174,10 +178,6 @@ def fit_linear(curves, params, ratio, temp, vds_ref, floor):
 # DECK
 
 
-def _supply(corner, domain):
-    return {"vddl": corner.vddl, "vddh": corner.vddh}[domain]
-
-
 def window(corner, device):
     """Gate window of a device, as magnitudes, before any shift."""
     if device.gate == "vddl":
@@ -195,7 +195,7 @@ def deck(kit, corner):
     for polarity in "np":
         lines.append(f"vg{polarity} g{polarity} 0 0")
         for domain in ("vddl", "vddh"):
-            lines.append(f"vd{polarity}_{domain} d{polarity}_{domain} 0 {sign[polarity] * _supply(corner, domain)}")
+            lines.append(f"vd{polarity}_{domain} d{polarity}_{domain} 0 {sign[polarity] * corner.supply(domain)}")
     lines.append(f"vdn_probe dn_probe 0 {PROBE_VDS}")
     lines.append("")
 
@@ -229,7 +229,7 @@ def deck(kit, corner):
     for polarity, group in (("n", nmos), ("p", pmos)):
         for gate, drain, members, level in output_sets(corner, group):
             control.append(f"alter vg{polarity} dc = {sign[polarity] * level:.4f}")
-            stop = sign[polarity] * _supply(corner, drain)
+            stop = sign[polarity] * corner.supply(drain)
             control.append(f"dc vd{polarity}_{drain} 0 {stop} {sign[polarity] * DRAIN_STEP}")
             control.append(f"wrdata {output_file(polarity, gate, drain, level)} {currents(members)}")
         control.append(f"alter vg{polarity} dc = 0")
@@ -247,7 +247,7 @@ def output_sets(corner, group):
             members = [device for device in group if device.gate == gate and device.drain == drain]
             if members:
                 for factor in OUTPUT_LEVELS[gate]:
-                    sets.append((gate, drain, members, factor * _supply(corner, gate)))
+                    sets.append((gate, drain, members, factor * corner.supply(gate)))
     return sets
 
 
@@ -317,7 +317,7 @@ def fit_corner(kit, corner, result):
             for gate, drain, members, level_v in output_sets(corner, [device]):
                 file = output_file(polarity, gate, drain, level_v)
                 curves.append((level_v, sweep_scale(data, file), current_column(data, file, device.name)))
-            supply = _supply(corner, device.drain)
+            supply = corner.supply(device.drain)
             p_v, eta, linear_error = fit_linear(curves, params, ratio, temp, supply, LINEAR_FLOOR * supply)
         except (FitError, vshift.ShiftError) as error:
             raise FitError(f"{kit.name} {corner.name} {device.name}: {error}") from None

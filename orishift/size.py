@@ -8,7 +8,7 @@ import numpy as np
 
 from .delaymodel import BUDGET_NS, STAGE_BLOCK, STAGES, Model, ModelError, flat_size, read_fits
 from .kits import get_kit
-from .sizing import DECAP_RATIO, WORDS, SizingError, load
+from .sizing import DECAP_RATIO, WORDS, SizingError, gate_area, load
 
 # CONSTRAINTS
 MARGIN_MIN = 1.25  # I_stack(V_trip) over I_MPL + I_MPY
@@ -202,6 +202,23 @@ def search(model, start, max_evaluations=MAX_EVALUATIONS):
     return best[0], best[1], best[2], steps
 
 
+def moves(size):
+    """Every neighbour of a sizing: each variable stepped and scaled, and MPL with MPR scaled together."""
+    for name, (least, greatest, step) in VARIABLES.items():
+        current = get(size, name)
+        values = {current + move * step for move in MOVES}
+        values |= {step * round(current * factor / step) for factor in SCALES}
+        for value in sorted(values):
+            if value != current and least <= value <= greatest:
+                yield put(size, name, value)
+    # MPL and MPR scale together, which moves VBIAS while k stays
+    for factor in MIRROR_FACTORS:
+        mpl = round(size["mpl"] * factor)
+        mpr = max(2, 2 * round(size["mpr"] * factor / 2))
+        if (mpl, mpr) != (size["mpl"], size["mpr"]) and 1 <= mpl <= VARIABLES["mpl"][1] and mpr <= VARIABLES["mpr"][1]:
+            yield put(put(size, "mpl", mpl), "mpr", mpr)
+
+
 def descend(model, start, max_evaluations):
     """Steepest descent over finger counts from start."""
     best = copy.deepcopy(start)
@@ -209,28 +226,9 @@ def descend(model, start, max_evaluations):
     steps = 0
     while True:
         moved = None
-        for name, (least, greatest, step) in VARIABLES.items():
-            current = get(best, name)
-            values = {current + move * step for move in MOVES}
-            values |= {step * round(current * factor / step) for factor in SCALES}
-            for value in sorted(values):
-                if value == current or not least <= value <= greatest:
-                    continue
-                if model.evaluations + len(model.cases) > max_evaluations:
-                    return best, best_result, best_broken, steps, best_score
-                candidate = put(best, name, value)
-                score, result, broken = objective(model, candidate)
-                if score < best_score - 1e-9 and (moved is None or score < moved[0]):
-                    moved = (score, candidate, result, broken)
-        # MPL and MPR scale together, which moves VBIAS while k stays
-        for factor in MIRROR_FACTORS:
-            mpl = round(best["mpl"] * factor)
-            mpr = max(2, 2 * round(best["mpr"] * factor / 2))
-            if (mpl, mpr) == (best["mpl"], best["mpr"]) or not 1 <= mpl <= VARIABLES["mpl"][1] or mpr > VARIABLES["mpr"][1]:
-                continue
+        for candidate in moves(best):
             if model.evaluations + len(model.cases) > max_evaluations:
                 return best, best_result, best_broken, steps, best_score
-            candidate = put(put(best, "mpl", mpl), "mpr", mpr)
             score, result, broken = objective(model, candidate)
             if score < best_score - 1e-9 and (moved is None or score < moved[0]):
                 moved = (score, candidate, result, broken)
@@ -245,11 +243,10 @@ def row_check(kit, sizing):
     widest = kit.row_widest
     if widest <= 0:
         raise SizingError(f"{kit.name}: the row pitch of {kit.row_pitch} um leaves no diffusion height for a finger")
-    for cell in ("lcdrv",):
-        for name, entry in sizing[cell].items():
-            if entry["w"] > widest + 1e-9:
-                raise SizingError(f"{kit.name}: {cell}.{name} needs a {entry['w']} um finger, but the "
-                                  f"{kit.row_pitch} um row pitch fits at most {widest:.3f} um")
+    for name, entry in sizing["lcdrv"].items():
+        if entry["w"] > widest + 1e-9:
+            raise SizingError(f"{kit.name}: lcdrv.{name} needs a {entry['w']} um finger, but the "
+                              f"{kit.row_pitch} um row pitch fits at most {widest:.3f} um")
 
 
 def initial(kit):
@@ -276,9 +273,8 @@ def written(sizing, size):
     lcdrv["mna"]["fingers"] = lcdrv["mnb"]["fingers"] = size["stack"]
     out["replica"]["chains"] = size["chains"]
     out["replica"]["mpr"]["fingers"] = size["mpr"]
-    mpl = lcdrv["mpl"]
     decap = out["replica"]["decap"]
-    need = DECAP_RATIO * WORDS * mpl["w"] * mpl["l"] * mpl["fingers"]
+    need = DECAP_RATIO * WORDS * gate_area(lcdrv["mpl"])
     decap["fingers"] = max(1, math.ceil(need / (decap["w"] * decap["l"]) - 1e-9))
     for name, value in size["pre"].items():
         out["predecoder"][name]["fingers"] = value

@@ -14,3 +14,17 @@ def sizing_data():
         return json.loads((ROOT / "sizing" / f"{kit}.json").read_text())
 
     return read
+
+
+@pytest.fixture
+def bench_deck():
+    """A bench of benches/ as signoff runs it, with models, temperature, supplies and the cells put in."""
+    from orishift.netlist import render
+
+    def build(kit, sizing, bench, process, temp, vddl, cells=("rowdec", "row16", "inbuf")):
+        title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+        netlists = "\n".join(render(kit, sizing, cell) for cell in cells)
+        header = [title, *kit.model_lines(process), f".temp {temp}", f".param vdd={kit.vddh} vddl={vddl}", netlists]
+        return "\n".join(header) + "\n" + body
+
+    return build

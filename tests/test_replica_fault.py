@@ -11,7 +11,6 @@ from orishift.sizing import load
 from orishift.spice import Run, run_all
 
 PATCH = Path("tests/faults/replica_bias_halved.patch")
-BENCH = Path("benches/convert.sp")
 WORDS = " ".join(f"wl{word}" for word in range(16))
 
 
@@ -65,20 +64,12 @@ def test_halved_replica_stops_conversion_at_ss(sizings, corner, temp):
     assert halved.value("wl") < 0.1 * kit.vddh
 
 
-def convert_deck(kit, sizing, process, temp, vddl):
-    """The convert bench as signoff runs it, with models, supplies and the cells put in."""
-    title, body = BENCH.read_text().split("\n", 1)
-    cells = "\n".join(render(kit, sizing, cell) for cell in ("rowdec", "row16", "inbuf"))
-    header = [title, *kit.model_lines(process), f".temp {temp}", f".param vdd={kit.vddh} vddl={vddl}", cells]
-    return "\n".join(header) + "\n" + body
-
-
 @pytest.mark.xfail(strict=True, reason="the clean decoder also misses the convert walk at ss, 125 C and VDDL 0.81 V "
                    "(31 events), because its word line is too slow for the 2.5 ns enable pulse")
-def test_halved_replica_fails_the_convert_walk_at_ss(sizings):
+def test_halved_replica_fails_the_convert_walk_at_ss(sizings, bench_deck):
     """DR-3 on the walk: the clean decoder converts at ss, 125 C and VDDL 0.81 V, and the halved replica does not."""
     kit = get_kit("sky130")
-    runs = [Run(name, convert_deck(kit, sizing, "ss", 125, 0.81)) for name, sizing in zip(("clean", "halved"), sizings)]
+    runs = [Run(name, bench_deck(kit, sizing, "convert", "ss", 125, 0.81)) for name, sizing in zip(("clean", "halved"), sizings)]
     clean, halved = run_all(runs, "test_replica_walk", limit=2)
     assert halved.value("failures") > 0
     assert clean.value("failures") == 0

@@ -4,7 +4,6 @@ import pytest
 
 from orishift.delaymodel import STAGES, Case
 from orishift.kits import get_kit
-from orishift.netlist import render
 from orishift.sizing import load
 from orishift.spice import Result, Run, SpiceError, run_all
 from orishift.verify import NODES, deck, simulate, stage_times
@@ -48,13 +47,11 @@ def test_deck_without_stack_devices_fails(monkeypatch):
         deck(get_kit("sky130"), load("sizing/sky130.json", "sky130"), TT, 0.8)
 
 
-def test_stage_sum_matches_the_delay_bench():
+def test_stage_sum_matches_the_delay_bench(bench_deck):
     """The tool's own EN-to-word-line sum at tt, against the delay bench run as a second simulation."""
     kit = get_kit("sky130")
     sizing = load("sizing/sky130.json", "sky130")
-    title, body = Path("benches/delay.sp").read_text().split("\n", 1)
-    cells = "\n".join(render(kit, sizing, cell) for cell in ("rowdec", "row16", "inbuf"))
-    bench = "\n".join([title, *kit.model_lines("tt"), ".temp 27", f".param vdd={kit.vddh} vddl={kit.vddl}", cells, body])
+    bench = bench_deck(kit, sizing, "delay", "tt", 27, kit.vddl)
     measured = run_all([Run("bench", bench)], "test_verify_bench", limit=1)[0]
     stages = simulate(kit, sizing, [TT], [0.8], limit=1, batch="test_verify_stages")[0]
     assert sum(stages["rise"].values()) * 1e9 == pytest.approx(measured.value("wl_rise_ns"), rel=0.05)
