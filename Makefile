@@ -3,7 +3,7 @@ ORISHIFT := .venv/bin/orishift
 KITS := sky130 sg13g2
 CELLS_SKY130 := bitcell lcdrv row16
 
-.PHONY: all venv fit size netlist schematics views layout signoff signoff-sg13g2 test clean
+.PHONY: all venv fit size netlist schematics views accuracy-doc layout signoff signoff-sg13g2 test clean
 
 all: fit size netlist layout signoff
 
@@ -36,6 +36,10 @@ views: venv
 	for kit in $(KITS); do $(ORISHIFT) fit --kit $$kit --plots doc/fits || exit 1; done
 	for kit in $(KITS); do $(ORISHIFT) size --kit $$kit --verify 1 || exit 1; done
 	$(MAKE) schematics
+
+# doc/accuracy.md from the accuracy bench of both sign-off runs
+accuracy-doc: venv
+	$(ORISHIFT) accuracy-doc
 
 # LAYOUTS
 layout: venv

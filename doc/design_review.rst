@@ -21,7 +21,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - The SKY130 models have no flavour-wide threshold parameter, so a shift set that way moves nothing and the 0.10 V guard stops every sizing run.
      - critical
      - The shift is the BSIM4 instance parameter ``delvto``, set with ``alter`` on every nfet_01v8_lvt found by model name. SG13G2 uses the ``sg13g2_lv_nmos_vfbo`` multiplier and shifts every NMOS.
-     - Every ``orishift fit`` run measures V_TH of a 1 um device before and after each shift at every corner and stops outside 0.10 V ± 10 mV (``doc/fits.rst``). ``tests/test_shift.py`` refuses a shift just past either limit or of the wrong sense and checks in ngspice that ``delvto`` is added to the kit's own value on every stack device. ``tests/test_fit.py::test_wrong_shift_is_refused_and_leaves_no_fit_file`` runs the fit with an SG13G2 multiplier scaled for twice the flat-band voltage and expects the stop. The accuracy bench is not built yet.
+     - Every ``orishift fit`` run measures V_TH of a 1 um device before and after each shift at every corner and stops outside 0.10 V ± 10 mV (``doc/fits.rst``). ``tests/test_shift.py`` refuses a shift just past either limit or of the wrong sense and checks in ngspice that ``delvto`` is added to the kit's own value on every stack device. ``tests/test_fit.py::test_wrong_shift_is_refused_and_leaves_no_fit_file`` runs the fit with an SG13G2 multiplier scaled for twice the flat-band voltage and expects the stop. The ``accuracy`` bench of both signoff configurations shifts the decoder on signoff's own netlist. ``tests/test_accuracy.py::test_walk_deck_shifts_every_device`` counts one ``alter`` per nfet_01v8_lvt found by model name, in the asked sense, ahead of the transient, and ``test_signoff_netlist_without_shifted_devices_fails`` refuses a SKY130 decoder netlist without one.
    * - DR-3
      - With the halved replica the selected slice copies the replica, and a narrow MPR puts VBIAS below INV1's trip at SS, so the faulted decoder still converts and the fault is missed.
      - major
@@ -36,7 +36,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - The accuracy code compared predicted rise with simulated fall, so the error was bounded by the mismatch row and a swapped edge passed.
      - major
      - The tool's simulated edges are compared with signoff's delay figures at tt within 5 %, and a k = 3 case with unequal edges is checked by hand in both orders.
-     - Not covered yet. The accuracy tests will cover it.
+     - ``tests/test_accuracy_edges.py::test_tool_agrees_with_the_delay_bench_at_tt`` compares the accuracy bench's own simulated edges at tt with signoff's ``delay`` bench on both kits within 5 %, and ``test_tool_agrees_with_the_worst_corner_of_report_json`` does so at the worst corner of report.json on SKY130. ``test_k3_case_is_compared_edge_for_edge`` simulates a k = 3 sizing whose fall is more than 1.5 times its rise and checks each edge's error against a hand calculation from ngspice's crossing times, in both orders.
    * - DR-5
      - An alpha-power fit over the full sweep of sg13_lv_nmos at ss, -40 C is 84 % low at 0.50 V and zero at 0.44 V, exactly where worst-case sizing looks.
      - major

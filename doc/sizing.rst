@@ -154,7 +154,7 @@ Finger counts of ``sizing/K.json`` at this commit. SKY130 fingers are 0.55 um wi
 
 Both sizings keep 16 chains, the top of the search's range, because the conversion margin at ss_cold with VDDL 0.81 V and +0.10 V (0.54 V on SG13G2) sets the stack against even an 8 um keeper. Every SKY130 constraint holds except the halved-replica bound at ss_cold, where the model puts the halved X 5 mV under INV1's trip instead of 0.1 V over it. At ss_hot it holds, and ``tests/test_replica_fault.py`` shows the halved word line held low there. The SG13G2 sizing breaks the margin at ss_cold with +0.10 V at 0.54 and 0.6 V, the mismatch there, and the halved-replica bound, so the search ends on the least violation rather than on delay.
 
-Stage delays at the slowest nominal corner (ss_cold, VDDL nominal, no shift), predicted against ngspice on the schematic with one row16 on the word line. The model carries the 19.95 fF of extracted wiring, which the schematic lacks. The figures are from ``orishift size --kit K --verify 1`` at this commit (``make views``):
+Stage delays at the slowest nominal corner (ss_cold, VDDL nominal, no shift), predicted against ngspice on the schematic. The word line carries one row16 schematic and a 19.95 fF capacitor for the extracted wiring that the schematic lacks, as in the model. The figures are from the stage-timing deck of ``orishift size --kit K --verify 1`` at this commit (``make views``):
 
 .. list-table::
    :header-rows: 1
@@ -166,19 +166,19 @@ Stage delays at the slowest nominal corner (ss_cold, VDDL nominal, no shift), pr
      - sg13g2 fall
    * - EN to NAND3
      - 0.383 / 0.458
-     - 0.660 / 0.912
+     - 0.660 / 0.911
      - 1.976 / 2.824
      - 2.166 / 2.709
    * - predecoded line
      - 0.369 / 0.401
-     - 0.782 / 1.000
+     - 0.782 / 0.998
      - 2.818 / 3.624
      - 3.260 / 4.118
    * - converter (X to INV1's trip)
-     - 0.510 / 1.050
+     - 0.510 / 1.049
      - 0.000 / -0.130
      - 3.686 / 6.593
-     - 2.107 / 2.878
+     - 2.107 / 2.879
    * - INV1
      - 0.316 / 0.484
      - 0.151 / 0.126
@@ -190,17 +190,28 @@ Stage delays at the slowest nominal corner (ss_cold, VDDL nominal, no shift), pr
      - 0.044 / 0.186
      - 0.075 / 0.479
    * - INV3 and word line
-     - 0.049 / 0.052
-     - 0.081 / 0.068
-     - 0.040 / 0.079
-     - 0.126 / 0.175
+     - 0.049 / 0.072
+     - 0.081 / 0.096
+     - 0.040 / 0.101
+     - 0.126 / 0.223
    * - EN to word line
-     - 1.734 / 2.532
-     - 1.731 / 2.113
-     - 10.37 / 14.13
-     - 10.33 / 10.94
+     - 1.734 / 2.551
+     - 1.731 / 2.136
+     - 10.37 / 14.15
+     - 10.33 / 10.99
 
-The model runs 18 to 32 % fast on SKY130 and 6 to 27 % fast on SG13G2. Most of the gap is the converter's selecting edge, where the stack turns on only near the top of a slow predecoded edge. The negative converter stage on the releasing edge is real: X starts to rise before the predecoded line is half down, because the stack is off once that line is below V_TH. The budget of 0.3 ns a block is missed in every block on the selecting edge.
+The model runs 19 to 32 % fast here on SKY130 and 6 to 27 % fast on SG13G2. Most of the gap is the converter's selecting edge, where the stack turns on only near the top of a slow predecoded edge. The negative converter stage on the releasing edge is real: X starts to rise before the predecoded line is half down, because the stack is off once that line is below V_TH. The budget of 0.3 ns a block is missed in every block on the selecting edge.
+
+Prediction accuracy
+-------------------
+
+``orishift accuracy --kit K`` times word line 0 in ngspice at every corner and shift, in the deck of the table above without the inner nodes, and compares both edges with the model. As the signoff bench ``accuracy`` it runs on signoff's netlist at signoff's corner, and ``doc/accuracy.md`` holds its figures. On SKY130 the selecting edge misses 30 % at every corner (33 to 38 %, worst at ss_cold with +0.10 V), and the fall is 13 to 24 % fast. On SG13G2 every case lies within 28.5 % except ss_cold with +0.10 V, where the model's conversion margin is 1.02 and ngspice never lifts the word line. Both rows stand in ``signoff/pending``.
+
+We made three attempts at the SKY130 gap, and took none of them:
+
+- Keeper channel on X. ``tests/cases/probes/converter_node.py capacitance`` gives X an effective 25.6 fF at ss_cold against the model's 16.9 fF, with the stack on or off alike. The difference is half the channel of the 0.42/8 um keeper, which is on through the selecting edge while XB holds still. With it in the model (``tests/cases/attempts/keeper_channel_and_gate_ramp.patch``), the worst error on the committed sizing falls from 37.5 to 28.3 %. The search then refuses the committed sizing, whose mismatch at ss_cold, VDDL 0.81 V and +0.10 V reads 64 %, and ends on a decoder that ngspice puts at 3.37 ns rise at ss_cold against 2.55 ns now. A slower decoder is a weaker design, so the model change waits for a search that keeps the faster sizing.
+- Gate ramp on the selecting edge. In the same patch, X is stepped in time while both stack gates ramp over the predecoded line's transition, in place of Sakurai's term. The converter stage at ss_cold reads 0.614 ns with the whole patch and 0.608 ns with the keeper term alone (the patch without ``Model.selecting``), against 1.049 ns in ngspice. With ideal 10 ps gate steps ngspice gives 0.37 ns for the stage (``tests/cases/probes/converter_node.py step``), so most of the gap is how late the stack comes on under the real predecoded lines, which the ramp does not capture.
+- Mismatch bound at nominal VDDL only. With both changes and the mismatch bound held only where the specification judges it (``tests/cases/attempts/nominal_mismatch.patch``), the search ends on a sizing at 2.89 / 2.72 ns at ss_cold, a worst error of 21.8 % over tt and ss_cold, and a conversion margin of 1.13 against the bound of 1.25. It is still slower than the committed decoder.
 
 Sign-off on the schematic
 -------------------------

@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+from .accuracy import AccuracyError
 from .delaymodel import ModelError
 from .fit import FitError
 from .kits import KitError
@@ -28,6 +29,20 @@ def main(argv=None):
     size.add_argument("--verify", type=int, default=0, metavar="N",
                       help="simulate the N slowest cases in ngspice and print their stages against the model")
     size.add_argument("--workers", type=int, help="parallel ngspice runs (default: one per core)")
+    accuracy = commands.add_parser("accuracy", help="compare the predicted word-line delays with ngspice and walk the"
+                                   " addresses under the V_TH,LOW shift")
+    accuracy.add_argument("--kit", required=True)
+    accuracy.add_argument("--corner", action="append", help="a corner of the fit file (default: every one)")
+    accuracy.add_argument("--fits", help="fit file (default fits/KIT.json)")
+    accuracy.add_argument("--sizing", help="sizing file (default sizing/KIT.json)")
+    accuracy.add_argument("--out", help="report file (default build/accuracy/KIT.json, or accuracy.json in SIGNOFF_DIR)")
+    accuracy.add_argument("--workers", type=int, help="parallel ngspice runs (default: one per core)")
+    accuracy.add_argument("--signoff", action="store_true",
+                          help="run as a signoff bench: signoff's corner, header and netlist, one run at a time")
+    accuracy_doc = commands.add_parser("accuracy-doc", help="write doc/accuracy.md from the signoff runs of both kits")
+    accuracy_doc.add_argument("--out", default="doc/accuracy.md")
+    accuracy_doc.add_argument("--run", action="append", metavar="CONFIG=FOLDER",
+                              help="a signoff configuration and its build folder (default: both kits under build/signoff)")
     args = parser.parse_args(argv)
 
     try:
@@ -53,7 +68,35 @@ def main(argv=None):
                 for line in verify_lines(args.kit, document, model, result, args.verify, args.workers):
                     print(line)
             print(f"wrote {path} after {document['search']['model_evaluations']} model evaluations")
-    except (KitError, SizingError, FitError, SpiceError, ModelError) as error:
+        elif args.command == "accuracy":
+            import os
+
+            from .accuracy import measure, summary, write
+
+            env = dict(os.environ) if args.signoff else None
+            if args.signoff and args.corner:
+                raise AccuracyError("--corner and --signoff exclude each other: signoff names the corner")
+            measured = measure(args.kit, args.corner, args.fits, args.sizing, env, args.workers)
+            out = args.out or (os.path.join(env["SIGNOFF_DIR"], "accuracy.json") if env else f"build/accuracy/{args.kit}.json")
+            path = write(out, measured)
+            for line in summary(measured):
+                print(line)
+            print(f"wrote {path} from {measured['runs']} ngspice runs")
+            if measured["failed"]:
+                print(f"orishift: {len(measured['failed'])} runs failed", file=sys.stderr)
+                return 2
+        elif args.command == "accuracy-doc":
+            from pathlib import Path
+
+            from .accuracy import markdown
+
+            pairs = args.run or [f"signoff/rowdec_{kit}.toml=build/signoff/rowdec_{kit}" for kit in ("sky130", "sg13g2")]
+            if not all("=" in pair for pair in pairs):
+                raise AccuracyError("--run takes CONFIG=FOLDER")
+            runs = dict(pair.split("=", 1) for pair in pairs)
+            Path(args.out).write_text(markdown(runs))
+            print(f"wrote {args.out}")
+    except (KitError, SizingError, FitError, SpiceError, ModelError, AccuracyError) as error:
         print(f"orishift: {error}", file=sys.stderr)
         return 2
     return 0

@@ -31,6 +31,8 @@ class Run:
     deck: str
     init: list = field(default_factory=list)  # .spiceinit lines besides the thread count and seed
     data: list = field(default_factory=list)  # wrdata files the run must write
+    keep: tuple = ()  # the only printed values read, where a deck prints others many times; empty reads all
+    may_fail: tuple = ()  # measurements whose failure is a result (a node that never crosses), not a fault
 
 
 @dataclass
@@ -54,14 +56,18 @@ def ngspice():
     return path
 
 
-def read_values(text, source):
-    """The 'name = number' lines of an ngspice log; a name printed twice is an error."""
+def read_values(text, source, keep=()):
+    """The 'name = number' lines of an ngspice log (only those named in keep, if given); a name printed
+    twice is an error.
+    """
     values = {}
     for line in text.splitlines():
         match = VALUE_LINE.match(line)
         if not match:
             continue
         name = match.group(1).lower()
+        if keep and name not in keep:
+            continue
         if name in values:
             raise SpiceError(f"{source}: value '{name}' printed twice")
         values[name] = float(match.group(2))
@@ -94,8 +100,11 @@ def read_wrdata(path):
     return dict(zip(names, columns))
 
 
-def check_log(text, source):
+def check_log(text, source, may_fail=()):
+    tolerated = re.compile(r"measure\s+(" + "|".join(map(re.escape, may_fail)) + r")\b", re.IGNORECASE) if may_fail else None
     for line in text.splitlines():
+        if tolerated and tolerated.search(line):
+            continue
         if FAULT_LINES.match(line) and not line.lstrip().startswith("*"):
             raise SpiceError(f"{source}: ngspice reported '{line.strip()}'")
 
@@ -119,9 +128,9 @@ def run_one(run, batch_dir):
     source = f"run {run.name}"
     if process.returncode != 0:
         raise SpiceError(f"{source}: ngspice exited with {process.returncode} (see {folder / 'ngspice.log'})")
-    check_log(log, source)
+    check_log(log, source, run.may_fail)
     data = {name: read_wrdata(folder / name) for name in run.data}
-    return Result(run.name, folder, read_values(process.stdout, source), data)
+    return Result(run.name, folder, read_values(process.stdout, source, run.keep), data)
 
 
 def run_all(runs, batch, limit, workers=None):

@@ -1,11 +1,13 @@
+from dataclasses import dataclass
+
 from . import shift as vshift
-from .delaymodel import STAGES
+from .delaymodel import STAGES, WORD_LINE_WIRE_FF
 from .netlist import render
 from .spice import Run, SpiceError, run_all
 
 EN_RISE_NS = 1.0
 EN_HIGH_NS = 2.95  # at least; longer where the model predicts a slower word line
-SETTLE = 2.0  # times the predicted word-line delay that each edge is given
+SETTLE = 3.0  # times the predicted word-line delay that each edge is given
 POINTS = 1400  # the run's length over this is its print step and step ceiling, 5 ps at the shortest run
 LOAD_PINS = " ".join(["vddh"] * 32)
 
@@ -21,13 +23,33 @@ NODES = {
 }
 
 
-def deck(kit, sizing, case, trip, predicted=(1e-9, 1e-9)):
-    """A plain transient deck around the sized netlists: word 0 selected and released, every stage timed."""
-    netlists = "\n".join(render(kit, sizing, cell) for cell in ("rowdec", "row16", "inbuf"))
+@dataclass
+class Cells:
+    """What a deck puts before its own lines: models, temperature and cells, or includes of them."""
+
+    lines: list
+    text: str  # every cell that the deck instantiates, searched for the shifted devices
+    dut: str  # the decoder's own netlist
+
+
+def own_cells(kit, sizing, case, rendered=None):
+    """The kit's models at the case's process and the Hdl21 netlists of the sized cells (rendered, if given)."""
+    rendered = rendered or {cell: render(kit, sizing, cell) for cell in ("rowdec", "row16", "inbuf")}
+    lines = [*kit.model_lines(case.process), f".temp {case.temp}", f".param vdd={case.vddh} vddl={case.vddl}", ""]
+    lines += [*rendered.values(), ""]
+    return Cells(lines, "\n".join(rendered.values()), rendered.get("rowdec", ""))
+
+
+def deck(kit, sizing, case, trip, predicted=(1e-9, 1e-9), cells=None, nodes=None):
+    """A plain transient deck around the sized netlists: word 0 selected and released, and the crossing of
+    every node of NODES timed on both edges (nodes narrows them, EN and the word line always stay).
+    """
+    cells = cells or own_cells(kit, sizing, case)
+    nodes = NODES if nodes is None else {name: NODES[name] for name in NODES if name in {"en", "inv3", *nodes}}
     high_ns = max(EN_HIGH_NS, SETTLE * predicted[0] * 1e9)
     stop_ns = EN_RISE_NS + high_ns + max(EN_HIGH_NS, SETTLE * predicted[1] * 1e9)
-    lines = [f"* orishift stage timing {kit.name} {case.label}", *kit.model_lines(case.process), f".temp {case.temp}", ""]
-    lines += [netlists, ""]
+    lines = [f"* orishift stage timing {kit.name} {case.label}", *cells.lines]
+    wire_ff = WORD_LINE_WIRE_FF[kit.name]
     lines += [
         f"vh vddh 0 {case.vddh}",
         f"vl vddl 0 {case.vddl}",
@@ -37,9 +59,11 @@ def deck(kit, sizing, case, trip, predicted=(1e-9, 1e-9)):
         "xien en_n en vddl 0 inbuf",
         "xdut a0 a1 a2 a3 en " + " ".join(f"wl{word}" for word in range(16)) + " vddh vddl 0 rowdec",
         f"xrow wl0 {LOAD_PINS} vddh 0 row16",
+        "* The schematic row holds no wiring; this is the word line's share of the extracted row, as the model takes it.",
+        f"cwire wl0 0 {wire_ff}f",
         "",
     ]
-    paths = vshift.device_paths("\n".join(lines), kit.device("stack").model)
+    paths = vshift.device_paths(cells.text + "\n" + "\n".join(lines), kit.device("stack").model)
     if not paths:
         raise SpiceError(f"{kit.name}: no {kit.device('stack').model} instance in the stage-timing deck")
     half_low, half_high = case.vddl / 2, case.vddh / 2
@@ -50,11 +74,11 @@ def deck(kit, sizing, case, trip, predicted=(1e-9, 1e-9)):
     control.append(f"tran {stop_ns / POINTS * 1e3:.3f}p {stop_ns:.3f}n")
     # Word 0 selects on the first EN edge of each sense; stage outputs alternate in sense.
     senses = {"en": "rise", "nand": "fall", "predecoded": "rise", "converter": "fall", "inv1": "rise", "inv2": "fall", "inv3": "rise"}
-    for node, net in NODES.items():
+    for node, net in nodes.items():
         for edge in ("rise", "fall"):
             sense = senses[node] if edge == "rise" else ("fall" if senses[node] == "rise" else "rise")
             control.append(f"meas tran t_{node}_{edge} when v({net})={levels[node]:.5f} {sense}=1")
-    control += ["quit", ".endc", ".end", ""]
+    control += [f'echo "t_stop = {stop_ns * 1e-9:.6g}"', "quit", ".endc", ".end", ""]
     return Run(f"{case.corner}_{case.vddl:g}_{case.shift:+.2f}", "\n".join(lines + control), init=kit.spice_init())
 
 

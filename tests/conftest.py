@@ -1,5 +1,6 @@
 import json
 import os
+import stat
 from pathlib import Path
 
 import pytest
@@ -28,3 +29,17 @@ def bench_deck():
         return "\n".join(header) + "\n" + body
 
     return build
+
+
+@pytest.fixture
+def fake_ngspice(monkeypatch):
+    """Put a stand-in ngspice first on PATH; it runs the shell script given."""
+
+    def install(folder, script):
+        folder.mkdir(exist_ok=True)
+        path = folder / "ngspice"
+        path.write_text("#!/bin/sh\n" + script)
+        path.chmod(path.stat().st_mode | stat.S_IEXEC)
+        monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    return install

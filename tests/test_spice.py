@@ -1,5 +1,3 @@
-import os
-import stat
 
 import pytest
 
@@ -11,14 +9,6 @@ from orishift.spice import Run, SpiceError, read_values, read_wrdata, run_all
 def runs_in_tmp(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "RUNS_DIR", tmp_path / "runs")
 
-
-def fake_ngspice(folder, monkeypatch, script):
-    """Put a stand-in ngspice first on PATH; it runs the shell script given."""
-    folder.mkdir(exist_ok=True)
-    path = folder / "ngspice"
-    path.write_text("#!/bin/sh\n" + script)
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
 # PARSERS
@@ -61,8 +51,8 @@ def test_values_and_a_name_printed_twice():
 # RUNS
 
 
-def test_run_writes_one_thread_and_a_fixed_seed(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path / "bin", monkeypatch, "echo 'x = 1.5'\n")
+def test_run_writes_one_thread_and_a_fixed_seed(tmp_path, fake_ngspice):
+    fake_ngspice(tmp_path / "bin", "echo 'x = 1.5'\n")
     result = run_all([Run("a", "* title\n.end\n")], "batch", limit=1)[0]
     init = (result.folder / ".spiceinit").read_text().splitlines()
     assert "set num_threads=1" in init
@@ -70,27 +60,27 @@ def test_run_writes_one_thread_and_a_fixed_seed(tmp_path, monkeypatch):
     assert result.value("x") == 1.5
 
 
-def test_missing_value_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path / "bin", monkeypatch, "echo 'x = 1.5'\n")
+def test_missing_value_fails(tmp_path, fake_ngspice):
+    fake_ngspice(tmp_path / "bin", "echo 'x = 1.5'\n")
     result = run_all([Run("a", "* title\n.end\n")], "batch", limit=1)[0]
     with pytest.raises(SpiceError, match="no value 'y'"):
         result.value("y")
 
 
-def test_error_line_fails_even_with_exit_zero(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path / "bin", monkeypatch, "echo 'Error: unknown subckt: x1 a b lcdrv'\necho 'x = 1'\n")
+def test_error_line_fails_even_with_exit_zero(tmp_path, fake_ngspice):
+    fake_ngspice(tmp_path / "bin", "echo 'Error: unknown subckt: x1 a b lcdrv'\necho 'x = 1'\n")
     with pytest.raises(SpiceError, match="unknown subckt"):
         run_all([Run("a", "* title\n.end\n")], "batch", limit=1)
 
 
-def test_nonzero_exit_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path / "bin", monkeypatch, "exit 1\n")
+def test_nonzero_exit_fails(tmp_path, fake_ngspice):
+    fake_ngspice(tmp_path / "bin", "exit 1\n")
     with pytest.raises(SpiceError, match="exited with 1"):
         run_all([Run("a", "* title\n.end\n")], "batch", limit=1)
 
 
-def test_garbled_data_file_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path / "bin", monkeypatch, "printf ' v-sweep i(vi_a)\\n 0 1e-9\\n 0.5 #\\n' > out.txt\n")
+def test_garbled_data_file_fails(tmp_path, fake_ngspice):
+    fake_ngspice(tmp_path / "bin", "printf ' v-sweep i(vi_a)\\n 0 1e-9\\n 0.5 #\\n' > out.txt\n")
     with pytest.raises(SpiceError, match="unparsed line"):
         run_all([Run("a", "* title\n.end\n", data=["out.txt"])], "batch", limit=1)
 

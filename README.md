@@ -31,16 +31,16 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | path | content |
 |---|---|
-| `orishift/` | the tool: kit table, ngspice runner, alpha-power fit, device capacitance, threshold shift, delay model, sizing search, stage timing in ngspice, sizing file reader, netlist writer, command line |
+| `orishift/` | the tool: kit table, ngspice runner, alpha-power fit, device capacitance, threshold shift, delay model, sizing search, stage timing in ngspice, prediction accuracy and the shifted walk, sizing file reader, netlist writer, command line |
 | `orishift/circuits/` | Hdl21 generators (bitcell, row16, lcdrv, predecoder, replica, rowdec, reference, inbuf) |
-| `benches/` | ngspice decks that signoff runs (convert, delay) |
+| `benches/` | ngspice decks that signoff runs (convert, delay); the accuracy bench is `orishift accuracy --signoff` |
 | `layout/sky130/` | klayout.db generators, one per cell, writing `build/gds/` |
 | `fits/K.json` | the alpha-power fit and device capacitances of each kit, written by `orishift fit`; `make views` refreshes it and the plots in `doc/fits/` |
 | `sizing/K.json` | the sizing of each kit, written by `orishift size` with its predicted figures and search counts |
 | `netlist/K/` | generated netlists, committed; `make views` refreshes them after a sizing change |
 | `signoff/` | sign-off configuration, locked limits (copies), pending list |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
-| `doc/` | design review table, notes on the cells, the fits and the sizing, CI budget |
+| `doc/` | design review table, notes on the cells, the fits and the sizing, prediction accuracy (`make accuracy-doc` after both sign-off runs), CI budget |
 
 ## Commands
 
@@ -48,6 +48,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 .venv/bin/orishift fit --kit sky130 [--out FILE] [--plots DIR] [--workers N]
 .venv/bin/orishift size --kit sky130 [--fits FILE] [--out FILE] [--verify N] [--workers N]
 .venv/bin/orishift netlist --kit sky130 [--sizing FILE] [--out DIR]
+.venv/bin/orishift accuracy --kit sky130 [--corner C ...] [--fits FILE] [--sizing FILE] [--out FILE] [--workers N]
+.venv/bin/orishift accuracy-doc [--out FILE] [--run CONFIG=FOLDER ...]
 .venv/bin/python -m layout.sky130.bitcell
 ```
 
