@@ -46,7 +46,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - About 150 ngspice runs and the extracted array take 38 to 45 min on two cores before SG13G2, over the CI limit.
      - major
      - Short convert walk and pattern, serial accuracy runs inside signoff, and a budget rebuilt from measured times on two cores. Two further costs showed up once the decoder existed: ngspice spent about 30 ms expanding each flattened SKY130 instance (100 s a convert run), and its default solver spent 90 % of an SG13G2 run factoring. Multi-finger devices are now one instance with ``m``, and the benches use KLU.
-     - ``doc/ci_budget.rst``, from bench times of a sign-off run on eight cores and a timed run of ``.ci/run`` under ``taskset -c 0,1``. The pattern, accuracy, static, energy and capmodel benches are not built yet.
+     - ``doc/ci_budget.rst``, from the bench times and step times of a timed run of ``.ci/run`` under ``taskset -c 0,1`` (37 min with the accuracy bench). The pattern, static, energy and capmodel benches are not built yet.
    * - DR-7
      - At ss, -40 C and VDDL 0.9 V the predecoders alone take 0.45 to 0.54 ns of the 1.0 ns word-line delay.
      - major
