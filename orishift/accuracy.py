@@ -11,7 +11,7 @@ from .kits import get_kit
 from .netlist import render
 from .sizing import load
 from .spice import RUNS_DIR, Run, SpiceError, run_one
-from .verify import NODES, Cells, deck, own_cells
+from .verify import NODES, Cells, bench_deck, deck, own_cells, read_bench, shifted_paths
 
 LIMIT_PCT = 30.0  # the specification's bound on a predicted delay
 WALK_SHIFTS = (-0.10, 0.10)  # the walk without a shift is the convert bench itself
@@ -142,43 +142,23 @@ def signoff_cells(kit, sizing, env):
     return Cells(lines, "\n".join([texts["SIGNOFF_NETLIST"], inbuf_text, row16]), texts["SIGNOFF_NETLIST"])
 
 
-def check_shifted_devices(kit, cells):
-    """The decoder must hold devices of the shifted model, or a shift would reach nothing."""
-    model = kit.device("stack").model
-    try:
-        paths = vshift.device_paths(cells.dut, model, top="rowdec")
-    except vshift.ShiftError as error:
-        raise AccuracyError(f"the decoder's netlist cannot be read: {error}") from None
-    if not paths:
-        raise AccuracyError(f"{kit.name}: the rowdec netlist holds no {model} instance, so no shift would reach it")
-    return paths
-
-
 # DECKS
 
 def walk_deck(kit, cells, case):
     """The convert bench's walk with every shifted device moved by case.shift before the transient."""
-    try:
-        title, body = WALK_BENCH.read_text().split("\n", 1)
-    except (OSError, ValueError):
-        raise AccuracyError(f"{WALK_BENCH}: cannot read the convert bench") from None
-    if "\n.control\n" not in body:
-        raise AccuracyError(f"{WALK_BENCH}: no .control section to put the shift into")
-    paths = vshift.device_paths(cells.text + "\n" + body, kit.device("stack").model)
+    bench = read_bench(WALK_BENCH)
+    paths = shifted_paths(kit, cells, bench)
     shift = [*vshift.save_commands(kit, paths), *vshift.apply_commands(kit, paths, case.shift)]
-    before, after = body.split("\n.control\n", 1)
-    text = "\n".join([f"{title}, every {kit.device('stack').model} shifted by {case.shift:+.2f} V", *cells.lines,
-                      before, ".control", *shift, after])
+    text = bench_deck(bench, cells, shift, f", every {kit.device('stack').model} shifted by {case.shift:+.2f} V")
     # The walk prints every sampled level under one name; only its count of failures is read.
     return Run(f"walk_{case.corner}_{case.shift:+.2f}", text, init=kit.spice_init(), keep=("failures",))
 
 
 def timing_run(kit, sizing, cells, case, trip, predicted, stages):
-    run = deck(kit, sizing, case, trip, predicted, cells=cells, nodes=None if stages else ())
-    run.name = f"delay_{case.corner}_{case.shift:+.2f}"
     # A stage that never crosses is a result here: the model predicted a delay that ngspice does not give.
-    run.may_fail = tuple(f"t_{node}_{edge}" for node in NODES if node != "en" for edge in EDGES)
-    return run
+    return deck(kit, sizing, case, trip, predicted, cells=cells, nodes=None if stages else (),
+                name=f"delay_{case.corner}_{case.shift:+.2f}",
+                may_fail=[f"t_{node}_{edge}" for node in NODES if node != "en" for edge in EDGES])
 
 
 # RUNS
@@ -247,7 +227,6 @@ def measure(kit_name, corners=None, fits_path=None, sizing_path=None, env=None, 
     rendered = None if env is not None else {cell: render(kit, sizing, cell) for cell in ("rowdec", "row16", "inbuf")}
     for index, case in enumerate(cases):
         cells = signoff_cells(kit, sizing, env) if env is not None else own_cells(kit, sizing, case, rendered)
-        check_shifted_devices(kit, cells)
         edges = (predicted[index]["rise"], predicted[index]["fall"])
         runs.append(timing_run(kit, sizing, cells, case, float(result["trip"][index]), edges, stages=env is None))
         kinds.append(("delay", index))
@@ -350,7 +329,7 @@ def markdown(runs):
                   f"From `signoff run {config}` (verdict {report.get('verdict', 'not given')}), whose inputs hold"
                   f" {netlist} with sha256 {netlist_hash}. Delays in ns, model / ngspice, and the error.", "",
                   "| corner | shift (V) | rise | fall | walk failures |", "|---|---|---|---|---|"]
-        order = list(json.loads(Path(f"fits/{kit}.json").read_text())["corners"])
+        order = list(read_fits(f"fits/{kit}.json", kit)["corners"])
         points, walks = [], []
         for corner in sorted(corners, key=lambda name: order.index(name) if name in order else len(order)):
             data = corners[corner]

@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import shift as vshift
 from .delaymodel import STAGES, WORD_LINE_WIRE_FF
@@ -40,7 +41,42 @@ def own_cells(kit, sizing, case, rendered=None):
     return Cells(lines, "\n".join(rendered.values()), rendered.get("rowdec", ""))
 
 
-def deck(kit, sizing, case, trip, predicted=(1e-9, 1e-9), cells=None, nodes=None):
+def shifted_paths(kit, cells, own_lines):
+    """Paths of every shifted device of a deck, its cells and its own lines together.
+
+    The decoder itself must hold some, because the bench's input inverters alone would let a decoder
+    without any low-threshold device pass as shifted.
+    """
+    model = kit.device("stack").model
+    try:
+        inside = vshift.device_paths(cells.dut, model, top="rowdec")
+        paths = vshift.device_paths(cells.text + "\n" + own_lines, model)
+    except vshift.ShiftError as error:
+        raise SpiceError(f"{kit.name}: the deck's netlists cannot be read ({error})") from None
+    if not inside:
+        raise SpiceError(f"{kit.name}: the rowdec netlist holds no {model} instance, so no shift would reach it")
+    return paths
+
+
+def read_bench(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise SpiceError(f"{path}: cannot read the bench ({error.strerror})") from None
+
+
+def bench_deck(bench, cells, control=(), title=""):
+    """The text of a bench of benches/ with the cells put in after its title line, and control lines put
+    first in its .control section.
+    """
+    first, _, body = bench.partition("\n")
+    if "\n.control\n" not in body:
+        raise SpiceError(f"bench '{first}' has no .control section")
+    before, after = body.split("\n.control\n", 1)
+    return "\n".join([first + title, *cells.lines, before, ".control", *control, after])
+
+
+def deck(kit, sizing, case, trip, predicted=(1e-9, 1e-9), cells=None, nodes=None, name=None, may_fail=()):
     """A plain transient deck around the sized netlists: word 0 selected and released, and the crossing of
     every node of NODES timed on both edges (nodes narrows them, EN and the word line always stay).
     """
@@ -63,9 +99,7 @@ def deck(kit, sizing, case, trip, predicted=(1e-9, 1e-9), cells=None, nodes=None
         f"cwire wl0 0 {wire_ff}f",
         "",
     ]
-    paths = vshift.device_paths(cells.text + "\n" + "\n".join(lines), kit.device("stack").model)
-    if not paths:
-        raise SpiceError(f"{kit.name}: no {kit.device('stack').model} instance in the stage-timing deck")
+    paths = shifted_paths(kit, cells, "\n".join(lines))
     half_low, half_high = case.vddl / 2, case.vddh / 2
     levels = {"en": half_low, "nand": half_low, "predecoded": half_low, "converter": trip,
               "inv1": half_high, "inv2": half_high, "inv3": half_high}
@@ -79,7 +113,8 @@ def deck(kit, sizing, case, trip, predicted=(1e-9, 1e-9), cells=None, nodes=None
             sense = senses[node] if edge == "rise" else ("fall" if senses[node] == "rise" else "rise")
             control.append(f"meas tran t_{node}_{edge} when v({net})={levels[node]:.5f} {sense}=1")
     control += [f'echo "t_stop = {stop_ns * 1e-9:.6g}"', "quit", ".endc", ".end", ""]
-    return Run(f"{case.corner}_{case.vddl:g}_{case.shift:+.2f}", "\n".join(lines + control), init=kit.spice_init())
+    return Run(name or f"{case.corner}_{case.vddl:g}_{case.shift:+.2f}", "\n".join(lines + control), init=kit.spice_init(),
+               may_fail=tuple(may_fail))
 
 
 def stage_times(result):

@@ -20,13 +20,13 @@ def sizing_data():
 @pytest.fixture
 def bench_deck():
     """A bench of benches/ as signoff runs it, with models, temperature, supplies and the cells put in."""
-    from orishift.netlist import render
+    from orishift.delaymodel import Case
+    from orishift.verify import bench_deck as splice
+    from orishift.verify import own_cells, read_bench
 
-    def build(kit, sizing, bench, process, temp, vddl, cells=("rowdec", "row16", "inbuf")):
-        title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-        netlists = "\n".join(render(kit, sizing, cell) for cell in cells)
-        header = [title, *kit.model_lines(process), f".temp {temp}", f".param vdd={kit.vddh} vddl={vddl}", netlists]
-        return "\n".join(header) + "\n" + body
+    def build(kit, sizing, bench, process, temp, vddl):
+        cells = own_cells(kit, sizing, Case("bench", process, temp, kit.vddh, vddl, 0.0))
+        return splice(read_bench(ROOT / "benches" / f"{bench}.sp"), cells)
 
     return build
 

@@ -232,7 +232,7 @@ def test_signoff_netlist_without_shifted_devices_fails(signoff_env, no_ngspice):
     text = Path("netlist/sky130/rowdec.spice").read_text()
     assert LVT in text
     Path(signoff_env["SIGNOFF_NETLIST"]).write_text(text.replace(LVT, "sky130_fd_pr__nfet_01v8"))
-    with pytest.raises(AccuracyError, match=LVT):
+    with pytest.raises(SpiceError, match=f"holds no {LVT}"):
         measure("sky130", env=signoff_env)
 
 

@@ -2,7 +2,7 @@
 import pytest
 
 from orishift import spice
-from orishift.spice import Run, SpiceError, read_values, read_wrdata, run_all
+from orishift.spice import Run, SpiceError, check_log, read_values, read_wrdata, run_all
 
 
 @pytest.fixture(autouse=True)
@@ -46,6 +46,22 @@ def test_values_and_a_name_printed_twice():
     assert read_values("vt = 4.3e-01\nnoise line\nIdsat   = -2.1E-05\n", "log") == {"vt": 0.43, "idsat": -2.1e-5}
     with pytest.raises(SpiceError, match="twice"):
         read_values("vt = 1\nvt = 2\n", "log")
+
+
+def test_kept_values_only():
+    assert read_values("level = 1\nlevel = 2\nfailures = 3\n", "log", keep=("failures",)) == {"failures": 3.0}
+    with pytest.raises(SpiceError, match="twice"):
+        read_values("failures = 1\nfailures = 2\n", "log", keep=("failures",))
+
+
+def test_only_the_named_measurements_may_fail():
+    log = "Error: measure  t_inv3_rise  when(WHEN) : out of interval\n"
+    check_log(log, "log", may_fail=("t_inv3_rise",))
+    for allowed in ((), ("t_inv3_fall",), ("t_inv3",)):
+        with pytest.raises(SpiceError, match="out of interval"):
+            check_log(log, "log", may_fail=allowed)
+    with pytest.raises(SpiceError, match="singular matrix"):
+        check_log(log + "singular matrix\n", "log", may_fail=("t_inv3_rise",))
 
 
 # RUNS

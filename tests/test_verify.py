@@ -6,7 +6,7 @@ from orishift.delaymodel import STAGES, Case
 from orishift.kits import get_kit
 from orishift.sizing import load
 from orishift.spice import Result, Run, SpiceError, run_all
-from orishift.verify import NODES, deck, simulate, stage_times
+from orishift.verify import NODES, Cells, bench_deck, deck, own_cells, read_bench, simulate, stage_times
 
 TT = Case("tt", "tt", 27.0, 1.8, 0.9, 0.0)
 
@@ -41,10 +41,23 @@ def test_word_line_before_enable_fails():
         stage_times(result_with({"rise": crossings(1e-10), "fall": fall}))
 
 
-def test_deck_without_stack_devices_fails(monkeypatch):
-    monkeypatch.setattr("orishift.verify.vshift.device_paths", lambda *args: [])
-    with pytest.raises(SpiceError, match="no sky130_fd_pr__nfet_01v8_lvt"):
-        deck(get_kit("sky130"), load("sizing/sky130.json", "sky130"), TT, 0.8)
+def test_deck_without_stack_devices_fails():
+    """The bench's input inverters still hold low-threshold devices, so the decoder itself is searched."""
+    kit, sizing = get_kit("sky130"), load("sizing/sky130.json", "sky130")
+    cells = own_cells(kit, sizing, TT)
+    lvt = kit.device("stack").model
+    plain = cells.dut.replace(lvt, "sky130_fd_pr__nfet_01v8")
+    swapped = Cells([line.replace(cells.dut, plain) for line in cells.lines], cells.text.replace(cells.dut, plain), plain)
+    with pytest.raises(SpiceError, match=f"holds no {lvt}"):
+        deck(kit, sizing, TT, 0.8, cells=swapped)
+
+
+def test_deck_with_an_unreadable_netlist_fails():
+    kit, sizing = get_kit("sky130"), load("sizing/sky130.json", "sky130")
+    cells = own_cells(kit, sizing, TT)
+    broken = Cells(cells.lines, cells.text + "\n.subckt open a b\n", cells.dut)
+    with pytest.raises(SpiceError, match="cannot be read"):
+        deck(kit, sizing, TT, 0.8, cells=broken)
 
 
 def test_stage_sum_matches_the_delay_bench(bench_deck):
@@ -56,3 +69,16 @@ def test_stage_sum_matches_the_delay_bench(bench_deck):
     stages = simulate(kit, sizing, [TT], [0.8], limit=1, batch="test_verify_stages")[0]
     assert sum(stages["rise"].values()) * 1e9 == pytest.approx(measured.value("wl_rise_ns"), rel=0.05)
     assert sum(stages["fall"].values()) * 1e9 == pytest.approx(measured.value("wl_fall_ns"), rel=0.05)
+
+
+def test_bench_splice_puts_cells_after_the_title_and_control_first():
+    cells = Cells(["* models", "* cells"], "", "")
+    text = bench_deck("* title\nv1 a 0 1\n.control\ntran 1n 2n\n.endc\n.end\n", cells, ["alter x = 1"], ", shifted")
+    assert text.splitlines()[:6] == ["* title, shifted", "* models", "* cells", "v1 a 0 1", ".control", "alter x = 1"]
+
+
+def test_bench_without_control_or_file_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no .control"):
+        bench_deck("* title\nv1 a 0 1\n.end\n", Cells([], "", ""))
+    with pytest.raises(SpiceError, match="cannot read the bench"):
+        read_bench(tmp_path / "missing.sp")
