@@ -1,7 +1,8 @@
 PYTHON := .venv/bin/python
 ORISHIFT := .venv/bin/orishift
 KITS := sky130 sg13g2
-CELLS_SKY130 := bitcell lcdrv row16
+CELLS_SKY130 := bitcell lcdrv row16 addrconv
+PYTHON_FOR_VENV ?=  # interpreter for the venv (default: the first of python3.12, python3.11, python3 that fits)
 
 .PHONY: all venv fit size netlist schematics views accuracy-doc layout signoff signoff-sg13g2 test clean
 
@@ -9,8 +10,14 @@ all: fit size netlist layout signoff
 
 venv: .venv/.installed
 
+# A venv of an unfit Python, left by an earlier failed attempt, is built again from scratch, because
+# venv over it keeps the old interpreter. A venv that fits is kept as it is.
 .venv/.installed: requirements.txt pyproject.toml
-	python3 -m venv .venv
+	@if ! PYTHON_FOR_VENV=.venv/bin/python sh scripts/find_python.sh >/dev/null 2>&1; then \
+		python=$$(PYTHON_FOR_VENV="$(PYTHON_FOR_VENV)" sh scripts/find_python.sh) || exit 1; \
+		echo "$$python -m venv --clear .venv"; \
+		"$$python" -m venv --clear .venv || exit 1; \
+	fi
 	.venv/bin/pip install -q -r requirements.txt
 	.venv/bin/pip install -q --no-deps -e .
 	touch $@
@@ -20,8 +27,11 @@ fit: venv
 	for kit in $(KITS); do $(ORISHIFT) fit --kit $$kit --out build/fits/$$kit.json || exit 1; done
 
 # SIZING
-size: venv
-	for kit in $(KITS); do $(ORISHIFT) size --kit $$kit --out build/sizing/$$kit.json || exit 1; done
+# Each kit's search runs on one core, so the kits are independent targets for make -j.
+size: $(KITS:%=size-%)
+
+size-%: venv
+	$(ORISHIFT) size --kit $* --out build/sizing/$*.json
 
 # NETLISTS
 netlist: venv

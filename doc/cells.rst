@@ -1,7 +1,7 @@
 SKY130 cells
 ============
 
-The first three cells of the decoder are drawn by klayout.db generators in ``layout/sky130/`` from ``sizing/sky130.json``, which ``orishift size`` writes (``doc/sizing.rst``). Both row cells share one row pitch, ``ROW_PITCH`` in ``layout/sky130/tech.py``, of 2.0 um, and every shape of each cell lies inside it.
+The first four cells of the decoder are drawn by klayout.db generators in ``layout/sky130/`` from ``sizing/sky130.json``, which ``orishift size`` writes (``doc/sizing.rst``). The bit cell, the row slice and the address converter share one row pitch, ``ROW_PITCH`` in ``layout/sky130/tech.py``, of 2.0 um, and every shape of each cell lies inside it.
 
 Bit cell
 --------
@@ -51,12 +51,19 @@ Row of sixteen cells
 
 ``row16`` places sixteen instances of the bit cell at a 2.98 um pitch, 47.68 um in all. Its ports are WL, BL0 to BL15, BLB0 to BLB15, VDDH and VSS, labelled in the top cell. It is the load of the later delay bench and the reference of the capacitance model.
 
-Converter row
--------------
+Row slice
+---------
 
-``lcdrv`` is one row slice, 59.4 um long and 2.0 um high with the sized devices. All devices sit side by side along the row with vertical poly, so a wider device costs length, not height. Fingers are at most 0.55 um wide.
+``lcdrv`` is one word-line slice, and all of it runs at VDDH. A NAND3 of PA, PB and ENH gives WLB, and one inverter (drvn, drvp) drives WL. With the current sizing it is 29.0 um long and 2.0 um high. All devices sit side by side along the row with vertical poly, so a wider device costs length, not height. Fingers are at most 0.55 um wide, and the generator refuses a wider one.
 
-From left to right the slice holds a substrate tap under the met2 buses, the folded nfet_01v8_lvt stack (X, PA, PB, VSS, PB, PA, X, repeated per pair of chains) under lvtn, a second substrate tap, inv1n and inv2n, one n-well with a tap, mpy (8 um long), inv2p and inv1p, a second well tap, mpl and inv3p, a third well tap, then inv3n and a last substrate tap. The taps inside the row keep every diffusion within the 15 um latch-up reach of Magic's LU.2 and LU.3 rules, which the 16-chain stack and the long keeper would otherwise break.
+From left to right the slice holds:
+
+- a substrate tap under the met2 buses,
+- the three series NMOS of the NAND (PB at VSS, then PA, then ENH at WLB), each folded on its own diffusion,
+- the n-well, with a tap at each end, holding the three NAND pull-ups (PA, ENH, PB) and drvp,
+- drvn and a last substrate tap.
+
+Met1 tracks join the two inner nodes of the NMOS stack across all fingers, because the schematic shares them (``nand_s0``, ``nand_s1``). Chains with separate inner nodes would not match it. PA, PB and ENH cross the stack to their pull-ups on horizontal met2.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +71,7 @@ From left to right the slice holds a substrate tap under the met2 buses, the fol
    * - Port
      - Layer
      - Run
-   * - VDDH, VSS, VBIAS
+   * - VDDH, VSS, ENH
      - met2
      - vertical buses, edge to edge, so stacked slices join them
    * - PA, PB
@@ -74,12 +81,41 @@ From left to right the slice holds a substrate tap under the met2 buses, the fol
      - met1
      - leaves at the right edge
 
-The VDDH and VSS rails also run in met1 along the top and bottom of the slice. Two slices stacked plainly and three stacked mirrored were checked with the kit's DRC decks and are clean.
+The VDDH and VSS rails also run in met1 along the top and bottom of the slice.
+
+Address converter
+-----------------
+
+``addrconv`` brings one address bit to VDDH. The input device mna (nfet_01v8_lvt, gate A) pulls X low against mpl (gate VBIAS) and the long-channel keeper mpy (gate AH), and two inverters give AH and AHB. It is drawn in the same single-row style and to the same 2.0 um pitch as the slice, 28.0 um long with the current sizing.
+
+From left to right the converter holds a substrate tap, mna under lvtn, inv1n, the n-well with inv1p, mpl, mpy and inv2p between two well taps, then inv2n and a last substrate tap. X runs on met1 from mna past mpl to the keeper and rises once to the gates of inv1n and inv1p.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Run
+   * - VDDH, VSS
+     - met2
+     - vertical buses, edge to edge, at the same x as the slice's
+   * - A, VBIAS
+     - met2
+     - vertical, stopping 0.07 um short of both edges
+   * - AH, AHB
+     - met1
+     - leave at the right edge, AH on the upper track
+
+VBIAS stops short because its bus lies at the x of the slice's PB bus, and a full-height VBIAS would come within 0.07 um of PB where a converter meets a slice. The decoder must therefore join the VBIAS pins of its four converters itself.
+
+Both generators read ``sizing/sky130.json`` and follow its finger counts. A stack that grows past the 15 um latch-up reach of Magic's LU.2 and LU.3 rules gets a second substrate tap after it. A layout that the taps still cannot cover, or a sizing entry that is missing or malformed, raises ``ValueError``.
+
+We checked a column of four converters, two slices stacked plainly, three slices mirrored and four more converters mirrored in pairs with the kit's DRC decks, and it is clean.
 
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/rowdec_sky130.toml`` at the commit that added these cells, with the first hand sizing (the slice is now 59.4 um long and its area 118.73 um2, with 59.85 fF of wiring):
+From ``signoff run signoff/rowdec_sky130.toml --only drc,lvs,pex`` with the provisional hand sizing of the new decoder in ``sizing/sky130.json``:
 
 .. list-table::
    :header-rows: 1
@@ -100,9 +136,14 @@ From ``signoff run signoff/rowdec_sky130.toml`` at the commit that added these c
      - 52.13
      - pass
    * - lcdrv
-     - 24.72 x 2.00
-     - 49.43
-     - 23.62
+     - 29.005 x 2.00
+     - 58.01
+     - 29.71
+     - pass
+   * - addrconv
+     - 28.045 x 2.00
+     - 56.09
+     - 24.84
      - pass
 
 Of the 52.13 fF of wiring capacitance in the extracted ``row16``, 19.95 fF touches the word line, summed from the extracted netlist. That is more than the 4 to 8 fF the plan expected, because the word line is a full-width met1 rail beside both supply rails and under the bit lines. The driver pitch goal passes with a margin of 0 um, since both cells use the full pitch.

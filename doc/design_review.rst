@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault of the plan that was found before design work began, with the case that shows it. The plan has been corrected for every one. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. The last column names the test or run that covers each case, or the part that will cover it once it is built.
+Each row is a fault of the plan that was found before design work began, with the case that shows it. The plan has been corrected for every one. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130. The last column names the test or run that covers each case, or the part that will cover it once it is built.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - With k of 2.5 at ss, halving MPR raises the load only to 0.8 of the stack current, so X still falls below INV1's trip and the halved replica converts.
      - major
      - The sizing evaluates the halved MPR at the chosen k, with MPY included, and requires X to stay above INV1's trip at SS.
-     - ``tests/cases/probes/halved_replica.sp`` (DC, schematic slice of the first hand sizing with a two-chain replica, ss, -40 C, VDDL 0.81 V) leaves X at 0.25 V with the mirror halved at k = 2.5 and at 0.15 V at k = 3, so both convert, and only k = 2 fails (X at 1.61 V). The sizing tool evaluates the halved mirror with MPY on at the chosen k (``orishift/delaymodel.py``, ``x_halved``), and ``tests/test_size.py`` flags it just past 0.1 V.
+     - ``tests/cases/probes/halved_replica.sp`` (DC, schematic slice of the first hand sizing with a two-chain replica, ss, -40 C, VDDL 0.81 V) leaves X at 0.25 V with the mirror halved at k = 2.5 and at 0.15 V at k = 3, so both convert, and only k = 2 fails (X at 1.61 V). That probe ran on the first topology's slice, which the tree no longer holds, so it no longer runs. The sizing tool evaluates the halved mirror with MPY on at the chosen k (``orishift/delaymodel.py``, ``x_halved``), and ``tests/test_size.py`` flags it just past 0.1 V.
    * - DR-4
      - The accuracy code compared predicted rise with simulated fall, so the error was bounded by the mismatch row and a swapped edge passed.
      - major
@@ -72,3 +72,63 @@ Each row is a fault of the plan that was found before design work began, with th
      - minor
      - A VDDH-side clamp pulls VBIAS to VSS while VDDL is absent.
      - Not covered yet. The power-sequence study (``study:power_sequence``) will cover it after the decoder is signed off.
+   * - DR-12
+     - The sized decoder of the first topology held three VDDL stages on the enable path and took 2.55 ns rise and 2.13 ns fall at ss_cold on the schematic against 1.0 ns. A fan-out-of-4 VDDL stage costs about 0.47 ns at ss and -40 C.
+     - critical
+     - EN is converted once by ``enconv`` and buffered at VDDH to ENH, which gates every word line in the slice. The row address settles during the setup time and leaves the timed path.
+     - The ``delay`` and ``convert`` rows of ``signoff/rowdec_sky130.toml`` on the new decoder, and the enable path of the ``accuracy`` bench (``doc/accuracy.md``).
+   * - DR-13
+     - The conversion margin was held at VDDL 10 % low together with the +0.10 V shift, which the specification does not judge, and that forced 16 chains and an 8 um keeper.
+     - major
+     - The margin is held at every corner at VDDL nominal and +-10 % without a shift, and at nominal VDDL with either shift. The combined case is printed.
+     - ``tests/test_size.py`` checks the tool's case list (``judged``) and that a margin breach in a combined case is not flagged. The conversion rows of signoff.
+   * - DR-14
+     - The greedy descent ended on a slower sizing when the constraints were loosened.
+     - major
+     - A second search method, differential evolution with a fixed seed and a count of model evaluations, must not beat the chosen sizing by more than 2 %.
+     - ``tests/test_size.py::test_second_search_does_not_beat_the_sizing`` on both kits. It holds on SKY130 and is a listed miss on SG13G2, where differential evolution finds a sizing that holds the mismatch bound and the descent does not (``doc/sizing.rst``).
+   * - DR-15
+     - An ``alter`` that sets ``delvto`` erases the corner's own term and the mismatch draw, and moves V_TH by 0.045 V at ss and 0.152 V at ff.
+     - major
+     - The shift is added to each instance's own ``delvto``, and the 0.10 V guard runs at the corner and temperature of the run.
+     - ``tests/test_shift.py`` shifts an nfet_01v8_lvt carrying its own ``delvto`` at ss and reads the sum back from ngspice. Every ``orishift fit`` run measures the shift at each corner.
+   * - DR-16
+     - With k = 3 the halved replica still converts at ss, because every row then runs at k = 1.5.
+     - major
+     - The tool evaluates the patched circuit (MPL at twice its current, MPY on) and holds the selected X 0.1 V above INV1's trip at ss_cold and ss_hot with VDDL 0.81 V. With the address converted at the inputs, the bound applies to the four address converters, and the sized k is 1.5.
+     - ``tests/test_replica_fault.py`` at the sized k, and the ``replica_bias_halved`` fault entry of ``signoff/rowdec_sky130.toml``.
+   * - DR-17
+     - The walk counted the late fall of the word line selected in the slot before as a failure.
+     - major
+     - That word line is judged from this slot's EN rise to its end, and every other one over the whole slot.
+     - ``tests/test_convert_bench.py``, a late fall that passes and a double selection that fails, on a stand-in decoder.
+   * - DR-18
+     - The setup constraint was held at VDDL 0.81 V with the +0.10 V shift, where the row converter alone took 5.5 ns.
+     - major
+     - The setup is held at 3.0 ns in the cases that a walk judges, with a factor of 1.3 for mismatch at ss with VDDL 10 % low, and the combined case is printed as not judged.
+     - ``tests/test_size.py``, a setup just past 3.0 ns and the case list.
+   * - DR-19
+     - A two-high stack in the enable converter added 0.15 to 0.35 ns to the rising edge at ss_cold.
+     - major
+     - ``enconv`` uses single-device pull-downs with a single-device replica of its own on VBIASE.
+     - The ``delay`` rows of signoff and the enable path of the ``accuracy`` bench.
+   * - DR-20
+     - The plan's address path (NAND2 and inverter predecoders at VDDL, then a two-high stack in each row) took 6.4 to 7.6 ns from an address change to XB settled at ss_cold with VDDL 0.81 V, against the 3.0 ns setup budget, so the walk's 3.5 ns before EN would fail the conversion rows at 0.81 V. Three VDDL stages near threshold cost about 2.4 ns, the stack 2.2 ns and INV1 with the keeper's gate 1.4 ns.
+     - critical
+     - Each address bit is converted to VDDH at the input by a single-device replica-biased converter (``addrconv``), and the predecoders and slices are VDDH logic. A probe of the hand-sized decoder put the predecoded lines settled at 1.17 ns at ss_cold with VDDL 0.81 V, and ``tests/cases/probes/address_setup.sp`` on the sized decoder puts them at 1.31 ns. The probe of the plan's address path was not kept. The row replica now biases the four address converters, and the keeper MPY sits in each of them.
+     - The setup constraint of ``orishift size`` and the address path of the ``accuracy`` bench, and the ``convert`` row at VDDL 0.81 V with the 40 mismatch samples.
+   * - DR-21
+     - At ss with VDDL 0.81 V the halved-replica catch and the mismatch row exclude each other with a small replica. With MNR of 2 fingers the catch needs k near 1.5, and then 2 of 40 samples at ss_cold leave an address converter that never switches. At k = 2 the halved row settles at VBIAS (0.45 V) under INV1's trip (0.84 V), so the fault converts. With only the row MPR halved, every address bit reads 0 and word line 0 rises in every slot, so the catch is a conversion failure, not a decoder that holds every word line low.
+     - critical
+     - The replica's input device holds at least 8 fingers (MNR no fewer than MNA's, s = 1), the enable replica at least 4, and ``mult`` carries each device's finger count so that the kit's mismatch term scales with it. The sizing holds the halved X 0.1 V over INV1's trip at k = 1.5.
+     - The ``conversion_mismatch`` row of ``signoff/rowdec_sky130.toml`` (no event in 80 samples), the ``replica_bias_halved`` fault entry, and ``tests/test_replica_fault.py``.
+   * - DR-22
+     - With VDDL absent the enable converter's pull-down leaks against a load that is off, so its X falls and ENH rises. At ff_hot, VDDL gated off with VDDH up, word line 0 reaches 1.8 V within 100 us and stays, because every address bit is held at 0. At power-up with no VDDL it peaks at 1.46 to 1.69 V.
+     - major
+     - The VDDH-side clamp must hold VBIASE as well as VBIAS at VSS while VDDL is absent, or gate the ENH buffer with a VDDL sense.
+     - Not covered yet. The power-sequence study (``study:power_sequence``) will cover it.
+   * - DR-23
+     - The static and energy benches planned for the row converters no longer fit: only converters whose address bit is 1 draw current (0.34 mA at tt with word line 0 held, 0.79 mA with word line 15), and there is no row converter to replace in the reference.
+     - minor
+     - The static bench holds word line 15, and the reference decoder replaces each converter by an inverter pair of its pull-down and an MPL-sized PMOS.
+     - ``tests/test_netlist.py`` for the reference decoder. The static and energy benches are not built yet.

@@ -106,9 +106,11 @@ alpha and V_TH (V) of the main devices, from ``make views`` at this commit (``fi
      - 1.70 / 0.451
      - 1.44 / 0.450
 
-The worst error of the saturation current in its window is 7.54 % on SKY130 (keeper, ff_cold) and 12.93 % on SG13G2 (vddh_n, ss_cold). The worst error on the output curves, above 5 % of the drain supply, is 15.95 % on SKY130 (stack, ss_cold) and 38.21 % on SG13G2 (vddl_n, ss_cold). ``orishift fit`` prints the first figure for every device and corner, and both are stored in the fit file.
+The worst error of the saturation current in its window is 7.53 % on SKY130 (keeper, ss_cold) and 12.93 % on SG13G2 (vddh_n, ss_cold). The worst error on the output curves, above 5 % of the drain supply, is 15.95 % on SKY130 (stack, ss_cold) and 38.21 % on SG13G2 (vddl_n, ss_cold). ``orishift fit`` prints the first figure for every device and corner, and both are stored in the fit file.
 
 The SG13G2 input devices sit close to threshold over their whole window (V_TH near 0.47 V at ss_cold against gates of 0.44 to 0.76 V, shift included), so their fitted alpha is 1.9 to 2.7 and their m runs to its lower bound of 1.0. Within the window the fit holds (2.5 % at ss_cold). Below the window it falls faster than the device, because m = 1 is steeper than the device's own subthreshold slope.
+
+The SKY130 keeper is 2 um long since the address converters took it over. Its gate loads AH, which an 8 um keeper made the slowest node of the address path. Its full-on current at ss_cold is 5.3 uA, a fifth of MPL's at VDDL 0.81 V and a sixteenth at 0.9 V, and the sizing carries it in the margin. SG13G2 keeps 8 um, because its input devices near threshold cannot hold the conversion margin against a shorter one.
 
 The PNGs in ``doc/fits/`` show every device at every corner, ngspice as lines and the fit as dashes, and are rewritten by ``make views``. The grey band marks the window at tt without a shift.
 
@@ -135,8 +137,8 @@ The same command measures the gate and drain capacitance of one finger of every 
    * - load (MPL, MPR)
      - 1.464 / 0.307
      - 2.619 / 0.420
-   * - keeper (MPY, 0.42/8 and 0.15/8 um)
-     - 16.21 / 0.246
+   * - keeper (MPY, 0.42/2 and 0.15/8 um)
+     - 4.09 / 0.245
      - 9.729 / 0.127
    * - cell_access
      - 0.794 / 0.323

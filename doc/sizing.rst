@@ -3,6 +3,8 @@ Decoder and sizing
 
 The 16-word decoder is written once as Hdl21 generators in ``orishift/circuits/`` and netlisted for both kits from ``sizing/K.json``. ``orishift size --kit K`` writes that file from the kit's fit file, and ``orishift netlist --kit K`` turns it into ``netlist/K/*.spice``.
 
+Each address bit and the enable are converted to VDDH once, at the decoder's inputs, by single-device replica-biased converters. Decoding and the word-line gating then run at VDDH, so the timed path from EN holds one converter and four VDDH stages, and the address path holds one converter and a few VDDH stages that settle before EN rises.
+
 Cells
 -----
 
@@ -14,19 +16,25 @@ Cells
      - Content
    * - ``rowdec``
      - ``rowdec.py``
-     - two predecoders, the replica and sixteen ``lcdrv`` slices; word w takes PA[w mod 4] and PB[w div 4]
-   * - ``predecoder``
-     - ``predecoder.py``
-     - 2-to-4 predecoder at VDDL, each output a NAND3 of EN and two address lines followed by an inverter, with EN next to the output in the NMOS stack
+     - four address converters on VBIAS with the row replica, the enable converter, two predecoders and sixteen ``lcdrv`` slices; word w takes PA[w mod 4] and PB[w div 4]
+   * - ``addrconv``
+     - ``addrconv.py``
+     - one address bit: the nfet_01v8_lvt pull-down MNA gated by A, the load MPL on VBIAS, the long keeper MPY gated by AH, INV1 from X to AH and INV2 from AH to AHB
    * - ``replica``
      - ``replica.py``
-     - ``chains`` copies of one stack chain with both gates at VDDL, under the diode MPR, and a PMOS decoupling capacitor on VBIAS of at least 20 times the gate area of the sixteen MPL
+     - MNR with its gate at VDDL under the diode MPR, which forms VBIAS, and a PMOS decoupling capacitor of at least 20 times the gate area of the four MPL
+   * - ``enconv``
+     - ``enconv.py``
+     - the enable converter: MNE gated by EN, MPLE on VBIASE, its own replica MNRE and MPRE with decoupling, INV1 and a two-inverter buffer that drives ENH
+   * - ``predecoder``
+     - ``predecoder.py``
+     - 2-to-4 predecoder at VDDH, each output a NAND2 of AH or AHB of two bits followed by an inverter
    * - ``lcdrv``
      - ``lcdrv.py``
-     - one row slice: the replica-biased pseudo-NMOS converter and the three-stage driver
+     - one row slice at VDDH: a NAND3 of ENH, PA and PB, with ENH next to the output, and the word-line inverter
    * - ``reference``
      - ``reference.py``
-     - the decoder of the energy comparison: the same widths wholly at VDDH, a static NAND2 (the stack's NMOS and two MPL-sized PMOS) in place of each converter, and no replica
+     - the decoder of the energy comparison: the same widths wholly at VDDH, each converter replaced by an inverter pair of its pull-down and an MPL-sized PMOS, and no replica
    * - ``inbuf``
      - ``inbuf.py``
      - the VDDL inverter of stated size (8 n and 16 p fingers) that drives every decoder input in the benches
@@ -50,26 +58,34 @@ Cells
      - supply
      -
 
-A device of several fingers is one instance of the kit's single-finger device with the instance multiplier ``m``. ngspice spends about 30 ms expanding each flattened SKY130 instance, so repeated instances made one convert run take 100 s, against 16 s now. The kit's multi-finger parameter is not used, because a 13-finger ``nf`` device lands in another model bin and carries 1.5 times the current of 13 single fingers. Note that one mismatch draw then covers all fingers of a device, which is pessimistic for the 40-sample mismatch row. Our own subcircuits are never multiplied, and each stack chain stays an instance of its own.
+A device of several fingers is one instance of the kit's single-finger device with the instance multiplier ``m``, because ngspice spends about 30 ms expanding each flattened SKY130 instance. The kit's multi-finger parameter is not used, because it moves the device to another model bin. On SKY130 the subcircuit parameter ``mult`` carries the same count, because the kit's cards divide each instance's mismatch draw by the square root of ``mult`` and not of ``m``. Without it one draw moved every finger of a device alike, and two of the first 80 mismatch samples failed for it. Our own subcircuits are never multiplied.
+
+Why the address is converted first
+----------------------------------
+
+The plan decoded the address at VDDL (NAND2 and inverter predecoders) and converted it in each row through a two-high stack. A probe of that decoder with hand sizes put the address setup at 6.4 to 7.6 ns at ss_cold with VDDL 0.81 V, against a budget of 3.0 ns and the walk's 3.5 ns before EN. Three VDDL stages near threshold took about 2.4 ns, the stack 2.2 ns as the predecoded line crept up, and INV1 with the keeper's gate on XB 1.4 ns. Wider devices did not help, because each stage then loads the one before it. The wide miss called for a change of topology (DR-20 in ``doc/design_review.rst``). With the address converted at the inputs, the same probe on the hand-sized new decoder settled the predecoded lines in 1.17 ns, and ``tests/cases/probes/address_setup.sp`` on the sized decoder settles them in 1.31 ns (A0 rising) and 0.89 ns (falling). The probe deck of the plan's address path was not kept.
 
 Delay model
 -----------
 
 ``orishift/delaymodel.py`` evaluates one sizing at every case at once: the five locked corners, VDDL of 0.9, 1.0 and 1.1 times nominal, and V_TH,LOW shifts of -0.10, 0 and +0.10 V, 45 cases per kit. Every current comes from the fitted law of ``fits/K.json`` and every capacitance from its ``capacitance`` section. A shifted device has its fitted V_TH moved by the shift measured at that corner.
 
-- VBIAS is where the diode MPR carries the replica's current. A stack chain's current is solved with its middle node, with the upper device's body effect left out.
-- INV1's trip is where its NMOS and PMOS carry equal current at VDDH/2 out.
-- The conversion margin is I_stack(V_trip) / (I_MPL + I_MPY) with MPY fully on. The settled X is solved with MPY off, and the halved case with MPR halved and MPY on.
-- Each static stage moves its output from the rail to half supply under its driving device with the input switched, and adds Sakurai's input-slope term from the driving device's own V_TH and alpha. A series stack of n devices carries 1/n of one device's current.
-- The selecting edge of the converter integrates C dV / (I_stack - I_MPL - I_MPY) from VDDH down to INV1's trip. The releasing edge integrates under I_MPL from the settled X up to the trip, starting where the predecoded line drops below V_TH.
-- The word line carries 32 access gates and 19.95 fF of wiring, the figure extracted from the drawn ``row16``.
+- VBIAS and VBIASE are where each diode carries its replica input device's current at VDDL. INV1's trip is where its NMOS and PMOS carry equal current at VDDH/2 out.
+- The conversion margin is I_input(V_trip) / (I_MPL + I_MPY) with MPY fully on. The settled X is solved with MPY off, and the halved case with MPR halved and MPY on.
+- A converter's input gate follows the bench's input inverter, whose current falls away near the rail, and X is stepped in time with it. Near threshold the last tenth of the gate swing doubles the input device's current, so this matters at ss. The gate-drain overlap of the input device (0.3 of its gate capacitance) loads the gate with X's swing. Once the gate is steady, X is integrated over its voltage to INV1's trip: down under I_input - I_MPL - I_MPY, up under I_MPL from the settled X.
+- While X is high the load is in its linear region, so a quarter of its gate capacitance is added to X on the selecting edge.
+- Each static stage moves its output from the rail to half supply under its driving device with the input switched, and adds Sakurai's input-slope term. A series stack of n devices carries 1/n of one device's current. A NAND that rises also lifts its stack's inner nodes.
+- The word line carries 32 access gates and 19.95 fF of wiring, the figure extracted from the drawn ``row16``. ENH and each predecoded line carry the same wiring per um over the sixteen 2 um rows.
+- The address setup is the latest of the predecoded lines, through AH or AHB on either edge of the address, to its half swing plus 0.4 of its transition, which is where it passes 90 % or 10 %.
 
 Search
 ------
 
-The search walks finger counts only, because every finger uses a fitted geometry (``GEOMETRY`` in ``orishift/size.py``). It first evaluates a grid of converter cores (stack chains, MPL fingers, k of 2, 2.5 and 3, INV1's two devices), then runs a steepest descent from the three best cores over every variable, with steps of 1, 2 and 4 fingers, relative steps of 0.5 to 2, and MPL and MPR scaled together. It stops at a count of 400,000 model evaluations (one sizing at one case), never at a time.
+The search walks finger counts only, because every finger uses a fitted geometry (``GEOMETRY`` in ``orishift/size.py``). It first evaluates a grid of address-converter cores (MNA, MPL, k of 1.5, 2 and 2.5, INV1's NMOS), then runs a steepest descent from the three best cores over every variable, with steps of 1, 2 and 4 fingers, relative steps of 0.5 to 2, and each load scaled with its diode. It stops at a count of 300,000 model evaluations (one sizing at one case), never at a time.
 
-The objective is the slowest word-line edge over the corners at nominal VDDL and no shift, where the specification binds the delay, plus a tenth of the slowest edge over all 45 cases. A broken constraint adds 1000 ns and 1000 ns per unit past its limit, so the search reaches the feasible side before it trades delay.
+The objective is the slowest word-line edge from EN over the corners at nominal VDDL and no shift, where the specification binds the delay, plus a tenth of the slowest edge over all 45 cases and a twentieth of the slowest judged setup. A broken constraint adds 1000 ns and 1000 ns per unit past its limit, so the search reaches the feasible side before it trades delay.
+
+The judged cases are every corner at VDDL nominal and +-10 % without a shift, and every corner at nominal VDDL with either shift. VDDL 10 % low together with a shift is not a specification case. Its figures are printed and held to nothing (DR-13, DR-18).
 
 .. list-table::
    :header-rows: 1
@@ -77,37 +93,44 @@ The objective is the slowest word-line edge over the corners at nominal VDDL and
    * - Constraint
      - Limit
      - Cases
-   * - conversion margin I_stack(V_trip) / (I_MPL + I_MPY)
+   * - conversion margin of both converters
      - 1.25 at least
-     - all 45
-   * - settled X below INV1's trip
+     - judged
+   * - settled X below INV1's trip, both converters
      - 0.2 VDDH at least
-     - all 45
-   * - rise and fall mismatch
+     - judged
+   * - rise and fall mismatch from EN
      - 25 % at most
-     - all 45
-   * - halved-replica X above INV1's trip
+     - judged
+   * - address setup (SKY130)
+     - 3.0 ns at most, 2.31 ns at ss with VDDL 10 % low for mismatch
+     - judged
+   * - halved-replica X above INV1's trip (SKY130)
      - 0.1 V at least
      - ss_cold and ss_hot, VDDL 0.9 times nominal, no shift
-   * - k = s MPR / MPL
+   * - k of both converters
      - 1.5 to 4
      -
-   * - replica chains
-     - 2 at least, at most the stack's
-     -
    * - MPR fingers
-     - even
+     - a multiple of 4, so that the halved replica is still even
+     -
+   * - replica input fingers
+     - MNR 8 and MNRE 4 at least, never more than the device they copy
      -
    * - finger width
      - row pitch less 1.45 um of rails, tracks and gate contacts
      -
 
-Replica chains of at least two are the tool's mismatch rule: a single chain would set every load current from one device pair. The 40-sample mismatch row of the convert bench is the check of it.
+Near threshold a 20 mV mismatch moves the input current by about 2 times at ss and -40 C, and one replica sets every load on its line, so the replica's input device has a floor of fingers. Two of 80 mismatch samples failed with a two-finger MNR, and none fail with eight.
+
+SG13G2 holds neither the setup nor the halved-replica bound. Its walk takes slots of its own from the sized decoder's predictions (``orishift.size.walk_timing``), and its layout, where the fault would be planted, is for the next release.
+
+A second search method, SciPy's differential evolution over the same variables with seed 13 and 60,000 model evaluations, runs in ``tests/test_size.py`` on both kits, and its best score must not beat the committed sizing's by more than 2 % (DR-14). ``orishift size --second`` records the same comparison in the sizing file. On SKY130 it finds no sizing that holds every bound (score 1861 against 0.851). On SG13G2 it beats the descent, which is a listed miss: it finds a sizing that holds every bound at 3.7 ns (score 48.1), while the descent ends on one that breaks the mismatch bound (score 11,012). A grid of enable-converter cores and 300 seeded random starts were tried in the descent and did not reach the feasible region either.
 
 Sized decoder
 -------------
 
-Finger counts of ``sizing/K.json`` at this commit. SKY130 fingers are 0.55 um wide (L of 0.15 um, 0.35 um for pfet_01v8_lvt, 0.5 um for MPL and MPR), and SG13G2 fingers the same width with L of 0.13 um and 0.5 um. MPY is 0.42/8 um on SKY130 and 0.15/8 um on SG13G2, and each decoupling finger is 4/4 um.
+Finger counts of ``sizing/K.json`` at this commit. Fingers are 0.55 um wide, with L of 0.15 um on SKY130 (0.13 um on SG13G2), 0.5 um for every load and diode, 2 um for the SKY130 keeper and 8 um for the SG13G2 one. Each decoupling finger is 4/4 um.
 
 .. list-table::
    :header-rows: 1
@@ -115,141 +138,162 @@ Finger counts of ``sizing/K.json`` at this commit. SKY130 fingers are 0.55 um wi
    * - Device
      - sky130
      - sg13g2
-   * - stack chains (MNA, MNB)
-     - 16
-     - 16
-   * - MPL
-     - 13
-     - 64
-   * - MPY
-     - 1
-     - 1
-   * - INV1 n / p
-     - 8 / 2
-     - 4 / 2
-   * - INV2 n / p
-     - 4 / 4
-     - 3 / 1
-   * - INV3 n / p
-     - 4 / 17
-     - 2 / 9
-   * - predecoder NAND3 n / p
-     - 13 / 2
-     - 4 / 2
-   * - predecoder inverter n / p
-     - 3 / 8
-     - 4 / 8
-   * - replica chains, MPR
-     - 4, 6
-     - 2, 24
-   * - VBIAS decoupling
-     - 72
-     - 352
-   * - k, s
-     - 1.85, 4
-     - 3, 8
+   * - address converter MNA / MPL / MPY
+     - 8 / 16 / 1
+     - 22 / 4 / 1
+   * - address INV1 n / p, INV2 n / p
+     - 1 / 4 / 2 / 1
+     - 1 / 2 / 3 / 2
+   * - row replica MNR / MPR / decoupling
+     - 8 / 24 / 22
+     - 8 / 4 / 6
+   * - enable converter MNE / MPLE
+     - 16 / 8
+     - 16 / 11
+   * - enable replica MNRE / MPRE / decoupling
+     - 4 / 4 / 3
+     - 4 / 8 / 4
+   * - enable INV1 n / p
+     - 1 / 2
+     - 2 / 2
+   * - ENH buffer n / p, first and second
+     - 2 / 4 / 8 / 26
+     - 5 / 4 / 8 / 17
+   * - predecoder NAND2 n / p, inverter n / p
+     - 2 / 2 / 3 / 6
+     - 2 / 2 / 4 / 5
+   * - slice NAND3 n / p, driver n / p
+     - 5 / 3 / 6 / 12
+     - 6 / 3 / 6 / 11
+   * - k, address and enable
+     - 1.5, 2.0
+     - 2.75, 2.91
    * - model evaluations, descent steps
-     - 204,840, 42
-     - 157,995, 32
+     - 276,255, 33
+     - 299,970, 37
 
-Both sizings keep 16 chains, the top of the search's range, because the conversion margin at ss_cold with VDDL 0.81 V and +0.10 V (0.54 V on SG13G2) sets the stack against even an 8 um keeper. Every SKY130 constraint holds except the halved-replica bound at ss_cold, where the model puts the halved X 5 mV under INV1's trip instead of 0.1 V over it. At ss_hot it holds, and ``tests/test_replica_fault.py`` shows the halved word line held low there. The SG13G2 sizing breaks the margin at ss_cold with +0.10 V at 0.54 and 0.6 V, the mismatch there, and the halved-replica bound, so the search ends on the least violation rather than on delay.
+Every SKY130 constraint holds. The halved-replica bound sets k = 1.5 and the wide, low-density mirror (MPR 24 fingers for an 8-finger MNR), and the sizing keeps 0.10 V over INV1's trip at ss_cold with VDDL 0.81 V. The worst judged setup is 1.45 ns, at ss_cold with VDDL 0.9 V and +0.10 V. With VDDL 0.81 V and +0.10 V, a case that is not judged, the model's address converter does not switch. The SG13G2 sizing breaks the mismatch bound at ss_cold with VDDL 0.6 V and -0.10 V (80 %), where the search ends on the least violation.
 
-Stage delays at the slowest nominal corner (ss_cold, VDDL nominal, no shift), predicted against ngspice on the schematic. The word line carries one row16 schematic and a 19.95 fF capacitor for the extracted wiring that the schematic lacks, as in the model. The figures are from the stage-timing deck of ``orishift size --kit K --verify 1`` at this commit (``make views``):
+Stage delays
+------------
+
+Stage delays at ss_cold, VDDL nominal and no shift, predicted against ngspice on the schematic, from ``orishift size --kit K --verify 1`` at this commit. The word line carries one row16 schematic and a 19.95 fF capacitor for the extracted wiring that the schematic lacks, as in the model. The enable path runs from EN to word line 0 with the address at 0, and the address path from A0 to word line 1 with EN held high.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage (ns)
+   * - Stage (ns), model / ngspice
      - sky130 rise
      - sky130 fall
      - sg13g2 rise
      - sg13g2 fall
-   * - EN to NAND3
-     - 0.383 / 0.458
-     - 0.660 / 0.911
-     - 1.976 / 2.824
-     - 2.166 / 2.709
-   * - predecoded line
-     - 0.369 / 0.401
-     - 0.782 / 0.998
-     - 2.818 / 3.624
-     - 3.260 / 4.118
-   * - converter (X to INV1's trip)
-     - 0.510 / 1.049
-     - 0.000 / -0.130
-     - 3.686 / 6.593
-     - 2.107 / 2.879
-   * - INV1
-     - 0.316 / 0.484
-     - 0.151 / 0.126
-     - 1.805 / 0.819
-     - 2.597 / 0.579
-   * - INV2
-     - 0.106 / 0.087
-     - 0.057 / 0.137
-     - 0.044 / 0.186
-     - 0.075 / 0.479
-   * - INV3 and word line
-     - 0.049 / 0.072
-     - 0.081 / 0.096
-     - 0.040 / 0.101
-     - 0.126 / 0.223
+   * - enable converter, EN to X at INV1's trip
+     - 0.153 / 0.203
+     - 0.048 / 0.058
+     - 0.734 / 0.958
+     - 0.438 / 0.345
+   * - enable INV1
+     - 0.092 / 0.113
+     - 0.063 / 0.075
+     - 0.298 / 0.298
+     - 0.457 / 0.283
+   * - ENH buffer, first inverter
+     - 0.062 / 0.080
+     - 0.083 / 0.122
+     - 0.037 / 0.124
+     - 0.049 / 0.143
+   * - ENH buffer, second inverter and ENH
+     - 0.081 / 0.095
+     - 0.094 / 0.095
+     - 0.066 / 0.090
+     - 0.091 / 0.105
+   * - slice NAND3
+     - 0.068 / 0.063
+     - 0.122 / 0.139
+     - 0.073 / 0.070
+     - 0.098 / 0.102
+   * - word-line driver
+     - 0.080 / 0.091
+     - 0.084 / 0.086
+     - 0.052 / 0.062
+     - 0.067 / 0.078
    * - EN to word line
-     - 1.734 / 2.551
-     - 1.731 / 2.136
-     - 10.37 / 14.15
-     - 10.33 / 10.99
+     - 0.536 / 0.645
+     - 0.494 / 0.574
+     - 1.260 / 1.602
+     - 1.201 / 1.056
+   * - address converter, A0 to X at INV1's trip
+     - 0.239 / 0.276
+     - 0.080 / 0.092
+     - 0.631 / 1.011
+     - 0.222 / -0.054
+   * - address INV1 to AH
+     - 0.193 / 0.197
+     - 0.113 / 0.125
+     - 0.173 / 0.491
+     - 0.399 / 0.366
+   * - predecoder NAND2
+     - 0.053 / 0.080
+     - 0.087 / 0.144
+     - 0.080 / 0.177
+     - 0.083 / 0.193
+   * - predecoder inverter and PA
+     - 0.099 / 0.088
+     - 0.081 / 0.073
+     - 0.084 / 0.081
+     - 0.066 / 0.086
+   * - slice NAND3 and driver
+     - 0.163 / 0.170
+     - 0.204 / 0.250
+     - 0.129 / 0.147
+     - 0.151 / 0.183
+   * - A0 to word line
+     - 0.748 / 0.812
+     - 0.564 / 0.684
+     - 1.096 / 1.907
+     - 0.920 / 0.773
 
-The model runs 19 to 32 % fast here on SKY130 and 6 to 27 % fast on SG13G2. Most of the gap is the converter's selecting edge, where the stack turns on only near the top of a slow predecoded edge. The negative converter stage on the releasing edge is real: X starts to rise before the predecoded line is half down, because the stack is off once that line is below V_TH. The budget of 0.3 ns a block is missed in every block on the selecting edge.
-
-Prediction accuracy
--------------------
-
-``orishift accuracy --kit K`` times word line 0 in ngspice at every corner and shift, in the deck of the table above without the inner nodes, and compares both edges with the model. As the signoff bench ``accuracy`` it runs on signoff's netlist at signoff's corner, and ``doc/accuracy.md`` holds its figures. On SKY130 the selecting edge misses 30 % at every corner (33 to 38 %, worst at ss_cold with +0.10 V), and the fall is 13 to 24 % fast. On SG13G2 every case lies within 28.5 % except ss_cold with +0.10 V, where the model's conversion margin is 1.02 and ngspice never lifts the word line. Both rows stand in ``signoff/pending``.
-
-We made three attempts at the SKY130 gap, and took none of them:
-
-- Keeper channel on X. ``tests/cases/probes/converter_node.py capacitance`` gives X an effective 25.6 fF at ss_cold against the model's 16.9 fF, with the stack on or off alike. The difference is half the channel of the 0.42/8 um keeper, which is on through the selecting edge while XB holds still. With it in the model (``tests/cases/attempts/keeper_channel_and_gate_ramp.patch``), the worst error on the committed sizing falls from 37.5 to 28.3 %. The search then refuses the committed sizing, whose mismatch at ss_cold, VDDL 0.81 V and +0.10 V reads 64 %, and ends on a decoder that ngspice puts at 3.37 ns rise at ss_cold against 2.55 ns now. A slower decoder is a weaker design, so the model change waits for a search that keeps the faster sizing.
-- Gate ramp on the selecting edge. In the same patch, X is stepped in time while both stack gates ramp over the predecoded line's transition, in place of Sakurai's term. The converter stage at ss_cold reads 0.614 ns with the whole patch and 0.608 ns with the keeper term alone (the patch without ``Model.selecting``), against 1.049 ns in ngspice. With ideal 10 ps gate steps ngspice gives 0.37 ns for the stage (``tests/cases/probes/converter_node.py step``), so most of the gap is how late the stack comes on under the real predecoded lines, which the ramp does not capture.
-- Mismatch bound at nominal VDDL only. With both changes and the mismatch bound held only where the specification judges it (``tests/cases/attempts/nominal_mismatch.patch``), the search ends on a sizing at 2.89 / 2.72 ns at ss_cold, a worst error of 21.8 % over tt and ss_cold, and a conversion margin of 1.13 against the bound of 1.25. It is still slower than the committed decoder.
+At SKY130's budget case the enable converter with its INV1 takes 0.316 ns in ngspice against a budget of 0.3 ns, the ENH buffer 0.175 ns against 0.2 ns, and the slice 0.154 ns against 0.3 ns, so the 0.2 ns kept for extraction is still there (0.645 ns in all). The model is 8 to 17 % fast on SKY130. On SG13G2 it is 42 % fast on the address path's rise, where the input device of the address converter runs near threshold at 0.6 V and its gate ramp and INV1's slow input are underestimated. The negative SG13G2 converter stage on the releasing edge is real: X passes INV1's trip before A0 is half down, because the input device is off once A0 drops below its V_TH.
 
 Sign-off on the schematic
 -------------------------
 
-From ``signoff run`` of both configurations at this commit. The delay bench loads word line 0 with one ``row16`` schematic, and the convert bench loads every word line with 45 fF (32 access gates and the extracted wiring).
+From ``signoff run`` of both configurations at this commit, on the schematic. The delay bench loads word line 0 with one ``row16`` schematic, and the convert bench loads every word line with 45 fF (32 access gates and the extracted wiring). SKY130 walks 6 ns slots with EN high from 3.5 to 5.5 ns, and SG13G2 29.4 ns slots with EN high from 10.3 to 24.6 ns (``signoff/rowdec_sg13g2.toml``).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - sky130 rise / fall (ns)
+     - sky130 rise / fall (ns), mismatch
      - sky130 convert events at 0.81 / 0.9 / 0.99 V
-     - sg13g2 rise / fall (ns)
+     - sg13g2 rise / fall (ns), mismatch
      - sg13g2 convert events at 0.54 / 0.6 / 0.66 V
    * - tt
-     - 1.351 / 1.207
-     - 15 / 0 / 0
-     - 3.281 / 2.811
-     - 16 / 31 / 15
+     - 0.429 / 0.464, 8.0 %
+     - 0 / 0 / 0
+     - 0.563 / 0.543, 3.7 %
+     - 0 / 0 / 0
    * - ss_cold
-     - 2.553 / 2.131
-     - 24 / 31 / 15
-     - 14.12 / 10.94
-     - 16 / 16 / 16
+     - 0.644 / 0.576, 11.7 %
+     - 0 / 0 / 0
+     - 1.588 / 1.098, 44.6 %
+     - 0 / 0 / 0
    * - ss_hot
-     - 1.808 / 1.631
-     - 31 / 15 / 15
-     - 3.746 / 3.252
-     - 16 / 31 / 31
+     - 0.557 / 0.553, 0.7 %
+     - 0 / 0 / 0
+     - 0.666 / 0.664, 0.4 %
+     - 0 / 0 / 0
    * - ff_cold
-     - 0.965 / 0.879
+     - 0.331 / 0.381, 14.8 %
      - 0 / 0 / 0
-     - 2.364 / 2.031
-     - 27 / 29 / 15
+     - 0.424 / 0.418, 1.6 %
+     - 0 / 0 / 0
    * - ff_hot
-     - 0.907 / 0.862
+     - 0.335 / 0.389, 16.0 %
      - 0 / 0 / 0
-     - 1.241 / 1.155
-     - 15 / 2 / 0
+     - 0.314 / 0.363, 15.7 %
+     - 0 / 0 / 0
 
-Every conversion miss on SKY130 is a word line that is still below 90 % of VDDH where its 2.5 ns enable pulse ends, or still above 10 % in the next slot. The static levels are right: held selected at ss and VDDL 0.81 V, the word line sits at VDDH with X at 0.06 V (ss_cold) and 0.10 V (ss_hot). The decoder is 2.5 times too slow for the 1.0 ns row at ss_cold, and the rows stand in ``signoff/pending`` with these figures. The 40 mismatch samples at ss_cold and ss_hot with VDDL 0.81 V all miss for the same reason.
+On SKY130 every row is met on the schematic: the word line takes at most 0.644 ns rising and 0.576 ns falling at ss_cold, which leaves 0.36 ns for extraction, and the mismatch is at most 16.0 %. No walk has an event, the 80 mismatch samples at ss_cold and ss_hot with VDDL 0.81 V have none, the shifted walks have none at any corner, and the worst prediction error is 21.9 % (ff_cold). Both planted faults are caught: ``bypass_shorted`` by LVS of ``addrconv`` and ``replica_bias_halved`` by the conversion row. Conversion at VDDL 0.6 V, a stretch row, fails at tt and ss with 29 to 35 events.
+
+On SG13G2 the decoder converts in every walk and every mismatch sample at its own slots. Its word line takes 1.59 ns at ss_cold, over the 1.0 ns stretch row, with 44.6 % mismatch there. The prediction misses 30 % at four corners, and the accuracy bench stops at ss_cold (``signoff/pending``).

@@ -1,6 +1,8 @@
 import json
 import math
 import os
+import re
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,11 +13,12 @@ from .kits import get_kit
 from .netlist import render
 from .sizing import load
 from .spice import RUNS_DIR, Run, SpiceError, run_one
-from .verify import NODES, Cells, bench_deck, deck, own_cells, read_bench, shifted_paths
+from .verify import PATHS, Cells, bench_deck, deck, own_cells, read_bench, shifted_paths
 
 LIMIT_PCT = 30.0  # the specification's bound on a predicted delay
 WALK_SHIFTS = (-0.10, 0.10)  # the walk without a shift is the convert bench itself
 WALK_BENCH = Path("benches/convert.sp")
+WALK_FIGURES = ("walk_slot", "walk_en_rise", "walk_en_fall", "walk_step")
 EDGES = ("rise", "fall")
 # The variables that signoff sets for a command bench
 SIGNOFF_VARS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDL",
@@ -36,6 +39,7 @@ class Point:
     predicted: float  # s
     simulated: float  # s; infinity where the word line did not cross within the window
     window: float = math.inf  # s that the run gave the edge
+    path: str = "enable"
 
     @property
     def crossed(self):
@@ -57,7 +61,7 @@ class Point:
 
     @property
     def where(self):
-        return f"{self.corner} shift {self.shift:+.2f} V {self.edge}"
+        return f"{self.corner} shift {self.shift:+.2f} V {self.path} {self.edge}"
 
     def line(self):
         if self.crossed:
@@ -69,7 +73,7 @@ class Point:
         return f"miss: {text}, beyond {LIMIT_PCT:g} %" if self.miss else text
 
 
-def compare(predicted, simulated, corner, shift, windows=None):
+def compare(predicted, simulated, corner, shift, windows=None, path="enable"):
     """Points of one corner and shift; predicted and simulated map each edge to its delay in s, windows to the
     time that the run gave each edge (needed only where an edge did not cross).
     """
@@ -77,31 +81,32 @@ def compare(predicted, simulated, corner, shift, windows=None):
         if set(edges) != set(EDGES):
             raise AccuracyError(f"{corner} shift {shift:+.2f} V: the {name} delays name {sorted(edges)}, not rise and fall")
     windows = windows or {}
-    return [Point(corner, shift, edge, float(predicted[edge]), float(simulated[edge]), windows.get(edge, math.inf))
+    return [Point(corner, shift, edge, float(predicted[edge]), float(simulated[edge]), windows.get(edge, math.inf), path)
             for edge in EDGES]
 
 
-def simulated_edges(result):
-    """EN-to-word-line delays of one timing run, and the window of each edge.
+def simulated_edges(result, last="drv"):
+    """Input-to-word-line delays of one timing run, and the window of each edge; last names the word
+    line's own crossing (drv on the enable path, rdrv on the address path).
 
-    A word line that does not reach VDDH/2 while EN is high (or, falling, before the run ends) has no
-    delay in the window: it is infinity, and the window bounds the error. The fall is taken as not
+    A word line that does not reach VDDH/2 while its input is high (or, falling, before the run ends) has
+    no delay in the window: it is infinity, and the window bounds the error. The fall is taken as not
     crossed too when the rise never came.
     """
     en_rise, en_fall, stop = (result.value(name) for name in ("t_en_rise", "t_en_fall", "t_stop"))
     if not 0 < en_rise < en_fall < stop:
         raise AccuracyError(f"run {result.name}: EN crossed at {en_rise:g} s and {en_fall:g} s in a {stop:g} s run")
     windows = {"rise": en_fall - en_rise, "fall": stop - en_fall}
-    rise_at, fall_at = result.values.get("t_inv3_rise"), result.values.get("t_inv3_fall")
+    rise_at, fall_at = result.values.get(f"t_{last}_rise"), result.values.get(f"t_{last}_fall")
     delays = {"rise": math.inf, "fall": math.inf}
     if rise_at is not None and en_rise < rise_at < en_fall:
         delays["rise"] = rise_at - en_rise
         if fall_at is not None and fall_at <= en_fall:
-            raise AccuracyError(f"run {result.name}: the word line fell before EN did")
+            raise AccuracyError(f"run {result.name}: the word line fell before its input did")
         if fall_at is not None:
             delays["fall"] = fall_at - en_fall
     elif rise_at is not None and rise_at <= en_rise:
-        raise AccuracyError(f"run {result.name}: the word line crossed before EN on the rise edge")
+        raise AccuracyError(f"run {result.name}: the word line crossed before its input on the rise edge")
     return delays, windows
 
 
@@ -151,14 +156,29 @@ def walk_deck(kit, cells, case):
     shift = [*vshift.save_commands(kit, paths), *vshift.apply_commands(kit, paths, case.shift)]
     text = bench_deck(bench, cells, shift, f", every {kit.device('stack').model} shifted by {case.shift:+.2f} V")
     # The walk prints every sampled level under one name; only its count of failures is read.
-    return Run(f"walk_{case.corner}_{case.shift:+.2f}", text, init=kit.spice_init(), keep=("failures",))
+    return Run(f"walk_{case.corner}_{case.shift:+.2f}", text, init=kit.spice_init() + walk_init(kit), keep=("failures",))
 
 
-def timing_run(kit, sizing, cells, case, trip, predicted, stages):
+def timing_run(kit, sizing, cells, case, trip, predicted, stages, path="enable"):
     # A stage that never crosses is a result here: the model predicted a delay that ngspice does not give.
+    nodes = PATHS[path][0]
     return deck(kit, sizing, case, trip, predicted, cells=cells, nodes=None if stages else (),
-                name=f"delay_{case.corner}_{case.shift:+.2f}",
-                may_fail=[f"t_{node}_{edge}" for node in NODES if node != "en" for edge in EDGES])
+                name=f"{path}_{case.corner}_{case.shift:+.2f}", path=path,
+                may_fail=[f"t_{node}_{edge}" for node in nodes if node != "en" for edge in EDGES])
+
+
+def walk_init(kit):
+    """The walk's timing lines of the kit's signoff configuration, which the convert bench reads."""
+    path = Path(f"signoff/rowdec_{kit.name}.toml")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise AccuracyError(f"{path}: cannot read the walk timing ({error})") from None
+    lines = [line for line in data.get("spice", {}).get("init", []) if re.match(r"set\s+walk_\w+\s*=", line)]
+    names = sorted(re.match(r"set\s+(walk_\w+)", line).group(1) for line in lines)
+    if names != sorted(WALK_FIGURES):
+        raise AccuracyError(f"{path}: [spice] init must set each of {', '.join(WALK_FIGURES)} once, not {', '.join(names) or 'none'}")
+    return lines
 
 
 # RUNS
@@ -218,18 +238,21 @@ def measure(kit_name, corners=None, fits_path=None, sizing_path=None, env=None, 
 
     model = Model(kit.name, fits, fits["capacitance"], cases=cases)
     result = model.evaluate(flat_size(sizing))
-    predicted = [{"rise": float(result["rise"][index]), "fall": float(result["fall"][index])} for index in range(len(cases))]
-    for case, edges in zip(cases, predicted):
-        if not all(math.isfinite(value) for value in edges.values()):
-            raise AccuracyError(f"{case.label}: the model predicts no switching, so no run length can be set")
+    predicted = {path: [{edge: float(result[prefix + edge][index]) for edge in EDGES} for index in range(len(cases))]
+                 for path, prefix in (("enable", ""), ("address", "address_"))}
+    for path, edges_of in predicted.items():
+        for case, edges in zip(cases, edges_of):
+            if not all(math.isfinite(value) for value in edges.values()):
+                raise AccuracyError(f"{case.label}: the model predicts no switching on the {path} path, so no run length can be set")
 
     runs, kinds = [], []
     rendered = None if env is not None else {cell: render(kit, sizing, cell) for cell in ("rowdec", "row16", "inbuf")}
     for index, case in enumerate(cases):
         cells = signoff_cells(kit, sizing, env) if env is not None else own_cells(kit, sizing, case, rendered)
-        edges = (predicted[index]["rise"], predicted[index]["fall"])
-        runs.append(timing_run(kit, sizing, cells, case, float(result["trip"][index]), edges, stages=env is None))
-        kinds.append(("delay", index))
+        for path, trip in (("enable", "trip_e"), ("address", "trip")):
+            edges = (predicted[path][index]["rise"], predicted[path][index]["fall"])
+            runs.append(timing_run(kit, sizing, cells, case, float(result[trip][index]), edges, stages=env is None, path=path))
+            kinds.append((path, index))
         if case.shift in WALK_SHIFTS:
             runs.append(walk_deck(kit, cells, case))
             kinds.append(("walk", index))
@@ -242,9 +265,9 @@ def measure(kit_name, corners=None, fits_path=None, sizing_path=None, env=None, 
         try:
             if isinstance(outcome, Exception):
                 raise outcome
-            if kind == "delay":
-                delays, windows = simulated_edges(outcome)
-                points += compare(predicted[index], delays, case.corner, case.shift, windows)
+            if kind in predicted:
+                delays, windows = simulated_edges(outcome, PATHS[kind][1][-1])
+                points += compare(predicted[kind][index], delays, case.corner, case.shift, windows, kind)
             else:
                 failures = outcome.value("failures")
                 if failures < 0 or failures != int(failures):
@@ -272,7 +295,7 @@ def summary(measured):
 
 
 def document(measured):
-    points = [dict(corner=p.corner, shift=p.shift, edge=p.edge, predicted_ns=round(p.predicted * 1e9, 4),
+    points = [dict(corner=p.corner, shift=p.shift, path=p.path, edge=p.edge, predicted_ns=round(p.predicted * 1e9, 4),
                    simulated_ns=round(p.simulated * 1e9, 4) if p.crossed else None,
                    window_ns=round(p.window * 1e9, 4) if math.isfinite(p.window) else None,
                    error_pct=round(p.error_pct, 2), miss=p.miss)
@@ -310,11 +333,13 @@ def markdown(runs):
     """doc/accuracy.md from signoff runs; runs maps a configuration to its build folder."""
     lines = ["<!-- generated by orishift accuracy-doc from the signoff runs named below; rerun it rather than editing -->",
              "# Prediction accuracy", "",
-             "The sizing tool's predicted word-line delays (EN at VDDL/2 to word line 0 at VDDH/2) are compared with"
-             " ngspice on signoff's netlist of the decoder at every corner and V_TH,LOW shift, with one schematic"
-             " row16 and the model's 19.95 fF of word-line wiring as the load. The error is (model - ngspice) / ngspice."
-             f" A miss is an error beyond {LIMIT_PCT:g} %. The walk is the convert bench (16 addresses, 2.5 ns enable"
-             " pulses) under each nonzero shift, and its failures are counted as that bench counts them.", ""]
+             "The sizing tool's predicted word-line delays are compared with ngspice on signoff's netlist of the decoder"
+             " at every corner and V_TH,LOW shift, with one schematic row16 and the model's 19.95 fF of word-line wiring"
+             " as the load. The enable path runs from EN at VDDL/2 to word line 0 at VDDH/2 with the address held at 0."
+             " The address path runs from A0 at VDDL/2 to word line 1 at VDDH/2 with EN held high, which times the"
+             " address converter and the predecoder. The error is (model - ngspice) / ngspice."
+             f" A miss is an error beyond {LIMIT_PCT:g} %. The walk is the convert bench under each nonzero shift,"
+             " with the slots of the kit's signoff configuration, and its failures are counted as that bench counts them.", ""]
     for config, folder in runs.items():
         folder = Path(folder)
         try:
@@ -328,7 +353,7 @@ def markdown(runs):
         lines += [f"## {kit}", "",
                   f"From `signoff run {config}` (verdict {report.get('verdict', 'not given')}), whose inputs hold"
                   f" {netlist} with sha256 {netlist_hash}. Delays in ns, model / ngspice, and the error.", "",
-                  "| corner | shift (V) | rise | fall | walk failures |", "|---|---|---|---|---|"]
+                  "| corner | shift (V) | path | rise | fall | walk failures |", "|---|---|---|---|---|---|"]
         order = list(read_fits(f"fits/{kit}.json", kit)["corners"])
         points, walks = [], []
         for corner in sorted(corners, key=lambda name: order.index(name) if name in order else len(order)):
@@ -336,18 +361,27 @@ def markdown(runs):
             failures = {walk["shift"]: walk["failures"] for walk in data["walks"]}
             walks += data["walks"]
             for shift in sorted({point["shift"] for point in data["points"]}):
-                cells = []
-                for edge in EDGES:
-                    point = next(item for item in data["points"] if item["shift"] == shift and item["edge"] == edge)
-                    points.append((abs(point["error_pct"]), corner, point))
-                    simulated = f"none in {point['window_ns']:.0f}" if point["simulated_ns"] is None else f"{point['simulated_ns']:.3f}"
-                    text = f"{point['predicted_ns']:.3f} / {simulated}, {point['error_pct']:+.1f} %"
-                    cells.append(f"**{text}**" if point["miss"] else text)
-                walk = str(failures[shift]) if shift in failures else "-"
-                lines.append(f"| {corner} | {shift:+.2f} | {cells[0]} | {cells[1]} | {walk} |")
-            lines += [f"| {corner} | | failed: {text} | | |" for text in data["failed"]]
+                for path in ("enable", "address"):
+                    cells = []
+                    for edge in EDGES:
+                        point = next((item for item in data["points"]
+                                      if item["shift"] == shift and item["edge"] == edge and item.get("path", "enable") == path), None)
+                        if point is None:
+                            # A run that stopped leaves its reason in the corner's failed lines; a point
+                            # missing without one is a file this version did not write.
+                            if not data["failed"]:
+                                raise AccuracyError(f"{corner}: no {path} {edge} point at shift {shift:+.2f} V and no failed run")
+                            cells.append("no figure")
+                            continue
+                        points.append((abs(point["error_pct"]), corner, point))
+                        simulated = f"none in {point['window_ns']:.0f}" if point["simulated_ns"] is None else f"{point['simulated_ns']:.3f}"
+                        text = f"{point['predicted_ns']:.3f} / {simulated}, {point['error_pct']:+.1f} %"
+                        cells.append(f"**{text}**" if point["miss"] else text)
+                    walk = str(failures[shift]) if shift in failures and path == "enable" else "-"
+                    lines.append(f"| {corner} | {shift:+.2f} | {path} | {cells[0]} | {cells[1]} | {walk} |")
+            lines += [f"| {corner} | | | failed: {text} | | |" for text in data["failed"]]
         top = max(points, key=lambda item: item[0])
         lines += ["", f"Worst error: {top[2]['error_pct']:+.1f} % at {top[1]}, shift {top[2]['shift']:+.2f} V,"
-                  f" {top[2]['edge']}. Misses are in bold. Walk failures under the two shifts:"
+                  f" {top[2].get('path', 'enable')} {top[2]['edge']}. Misses are in bold. Walk failures under the two shifts:"
                   f" {sum(walk['failures'] for walk in walks)}.", ""]
     return "\n".join(lines)

@@ -1,6 +1,6 @@
 import math
 
-from .fit import corners
+from .corners import corners
 from .kits import get_kit
 from .spice import Run, run_all
 

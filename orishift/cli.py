@@ -29,6 +29,8 @@ def main(argv=None):
     size.add_argument("--verify", type=int, default=0, metavar="N",
                       help="simulate the N slowest cases in ngspice and print their stages against the model")
     size.add_argument("--workers", type=int, help="parallel ngspice runs (default: one per core)")
+    size.add_argument("--second", action="store_true",
+                      help="also run the second search method and record how it compares with the chosen sizing")
     accuracy = commands.add_parser("accuracy", help="compare the predicted word-line delays with ngspice and walk the"
                                    " addresses under the V_TH,LOW shift")
     accuracy.add_argument("--kit", required=True)
@@ -61,7 +63,7 @@ def main(argv=None):
         elif args.command == "size":
             from .size import report_lines, size_kit, verify_lines
 
-            path, document, model, best, result, broken = size_kit(args.kit, args.fits, args.out)
+            path, document, model, best, result, broken = size_kit(args.kit, args.fits, args.out, second=args.second)
             for line in report_lines(document):
                 print(line)
             if args.verify:

@@ -16,28 +16,34 @@ class ModelError(ValueError):
 
 SHIFTS = (-0.10, 0.0, 0.10)  # V_TH,LOW shifts, V
 VDDL_FACTORS = (0.9, 1.0, 1.1)  # VDDL of nominal and plus or minus 10 %
-GRID = 121  # points of a node's voltage range
-BISECTIONS = 40
+GRID = 61  # points of a node's voltage range
 # Wiring of a 16-cell word line, fF, from the extracted SKY130 row16. SG13G2 has no layout yet and
 # borrows the figure.
 WORD_LINE_WIRE_FF = {"sky130": 19.95, "sg13g2": 19.95}
 FIT_FIELDS = ("vth", "alpha", "k_sat", "m", "p_v", "eta", "vds_ref")
 
-# Budget of the selecting path at the worst corner, ns
-BUDGET_NS = {"predecoder": 0.3, "converter": 0.3, "driver": 0.3}
-STAGES = ("nand", "predecoded", "converter", "inv1", "inv2", "inv3")
-STAGE_BLOCK = {"nand": "predecoder", "predecoded": "predecoder", "converter": "converter",
-               "inv1": "driver", "inv2": "driver", "inv3": "driver"}
+WORD_LINE_UM = 47.68  # length of the extracted row16
+BUS_WIRE_UM_PER_WORD = 2.0  # ENH and PA run one row pitch per word
+SETTLE_SHARE = 0.4  # of a line's transition, from its half swing to 90 %
+# The load's gate is held, so while X is high and the load is in its linear region half of its channel
+# charge moves with X. It is counted as a quarter of the load's gate capacitance over the selecting
+# swing. Releasing, X rises from low with the load saturated, so the share is left out.
+LOAD_CHANNEL_SHARE = 0.25
+BLOCK_CACHE = 50_000  # converter results kept between evaluations
+OVERLAP_SHARE = 0.3  # of a finger's gate capacitance that lies between gate and drain
+RAMP_STEPS = 12  # time steps of a converter's input ramp
+RAMP_WINDOW = 3.0  # driver transitions that the time steps cover
+SLICES_PER_LINE = {"enh": 16, "pa": 4}
 
-# Fitted device of every sized role
-FIT_OF = {
-    "stack": "stack", "mpl": "load", "mpr": "load", "mpy": "keeper",
-    "inv1n": "vddh_n", "inv2n": "vddh_n", "inv3n": "vddh_n",
-    "inv1p": "vddh_p", "inv2p": "vddh_p", "inv3p": "vddh_p",
-    "nand_n": "vddl_n", "inv_n": "vddl_n", "bench_n": "vddl_n",
-    "nand_p": "vddl_p", "inv_p": "vddl_p", "bench_p": "vddl_p",
-    "access": "cell_access",
-}
+# Budget of the timed path at the worst corner, ns
+BUDGET_NS = {"converter": 0.3, "buffer": 0.2, "slice": 0.3}
+STAGES = ("enconv", "inv1", "buf1", "buf2", "nand", "drv")
+STAGE_BLOCK = {"enconv": "converter", "inv1": "converter", "buf1": "buffer", "buf2": "buffer",
+               "nand": "slice", "drv": "slice"}
+ADDRESS_STAGES = ("aconv", "ainv1", "pnand", "pinv", "rnand", "rdrv")
+
+# Fitted devices that the model reads
+FIT_OF = {name: name for name in ("stack", "load", "keeper", "vddh_n", "vddh_p", "vddl_n", "vddl_p", "cell_access")}
 
 
 @dataclass(frozen=True)
@@ -132,8 +138,14 @@ class Model:
             raise ModelError("every case of one model must share VDDH")
         self.evaluations = 0
         self._params = {role: self._role_params(role) for role in FIT_OF}
+        self._shaped = {}
+        for role, (params, ratio) in self._params.items():
+            for ndim in (1, 2):
+                tail = (1,) * (ndim - 1)
+                self._shaped[(role, ndim)] = ({key: value.reshape(value.shape + tail) for key, value in params.items()},
+                                              ratio, self.temp.reshape(self.temp.shape + tail))
+        self._blocks = {}
         self._caps = {(role, kind): self._role_caps(role, kind) for role in FIT_OF for kind in ("cg", "cd")}
-        self._chain = self._chain_table()
 
     # DEVICES
 
@@ -157,68 +169,51 @@ class Model:
 
     def current(self, role, vgs, vds, fingers=1):
         """Magnitude of the drain current of the role's fingers in A, for every case; Vgs and Vds as magnitudes."""
-        params, ratio = self._params[role]
         vgs, vds = np.asarray(vgs, dtype=float), np.maximum(np.asarray(vds, dtype=float), 1e-6)
         ndim = max(vgs.ndim, vds.ndim)
-        shaped = {key: value.reshape(value.shape + (1,) * (ndim - 1)) for key, value in params.items()}
-        temp = self.temp.reshape(self.temp.shape + (1,) * (ndim - 1))
+        shaped, ratio, temp = self._shaped[(role, ndim)]
         return fingers * drain_current(vgs, vds, shaped, ratio, temp)
 
     def cap(self, role, kind):
         return self._caps[(role, kind)]
 
-    def _chain_table(self):
-        """Current of one stack chain, both gates at VDDL, tabulated over its drain voltage.
-
-        The middle node is solved by bisection, with the upper device's body effect left out.
-        """
-        drain = np.linspace(0.0, self.vddh[0], GRID)
-        drains = np.broadcast_to(drain, (len(self.cases), GRID))
-        gate = self.vddl[:, None]
-        low, high = np.zeros_like(drains), drains.copy()
-        for _ in range(BISECTIONS):
-            middle = (low + high) / 2
-            upper = self.current("stack", gate - middle, drains - middle)
-            lower = self.current("stack", np.broadcast_to(gate, drains.shape), middle)
-            below = lower < upper
-            low, high = np.where(below, middle, low), np.where(below, high, middle)
-        return self.current("stack", np.broadcast_to(gate, drains.shape), (low + high) / 2)
-
-    def stack(self, chains, x):
-        """Current of chains parallel chains at drain voltage x, an array over the cases or (cases, points)."""
-        x = np.asarray(x, dtype=float)
-        position = np.clip(x / self.vddh[0] * (GRID - 1), 0, GRID - 1 - 1e-9)
-        index = position.astype(int)
-        fraction = position - index
-        rows = np.arange(len(self.cases)).reshape((-1,) + (1,) * (x.ndim - 1))
-        table = self._chain
-        return chains * (table[rows, index] * (1 - fraction) + table[rows, index + 1] * fraction)
-
     # BIAS POINTS
 
-    def solve(self, rising):
-        """Bisection over [0, VDDH] for every case: rising(v) is true below the root."""
-        low, high = np.zeros(len(self.cases)), self.vddh.copy()
-        for _ in range(BISECTIONS):
-            middle = (low + high) / 2
-            below = rising(middle)
-            low, high = np.where(below, middle, low), np.where(below, high, middle)
-        return (low + high) / 2
+    def solve(self, excess):
+        """The root in [0, VDDH] of every case, where excess(v) falls through zero; v comes as (cases, points).
 
-    def vbias(self, size, mpr_fingers):
-        """VBIAS where the diode MPR carries the replica's current."""
-        return self.solve(lambda v: self.current("mpr", self.vddh - v, self.vddh - v, mpr_fingers)
-                          > self.stack(size["chains"], v))
+        The excess is taken on a grid and the crossing interpolated, which is exact to well under a
+        millivolt for these smooth currents and far cheaper than a bisection per case.
+        """
+        voltage = self.grid(np.zeros(len(self.cases)), self.vddh)
+        values = excess(voltage)
+        above = values > 0
+        # First grid point at or past the root; a case positive everywhere has its root at VDDH.
+        index = np.where(above.all(axis=-1), GRID - 1, np.argmin(above, axis=-1))
+        rows = np.arange(len(self.cases))
+        before = np.maximum(index - 1, 0)
+        low_v, high_v = voltage[rows, before], voltage[rows, index]
+        low_f, high_f = values[rows, before], values[rows, index]
+        span = np.where(high_f != low_f, low_f - high_f, 1.0)
+        fraction = np.clip(np.where(index > 0, low_f / span, 0.0), 0.0, 1.0)
+        root = low_v + fraction * (high_v - low_v)
+        return np.where(above.all(axis=-1), self.vddh, root)
 
-    def trip(self, size):
-        """INV1's switching point, where both devices carry the same current at half VDDH out."""
-        half = self.vddh / 2
-        return self.solve(lambda v: self.current("inv1n", v, half, size["inv1n"])
-                          < self.current("inv1p", self.vddh - v, half, size["inv1p"]))
+    def bias(self, input_fingers, diode_fingers):
+        """The bias line where the diode carries the replica input device's current at VDDL."""
+        vddh, vddl = self.vddh[:, None], self.vddl[:, None]
+        return self.solve(lambda v: self.current("load", vddh - v, vddh - v, diode_fingers)
+                          - self.current("stack", vddl, v, input_fingers))
+
+    def trip(self, fingers_n, fingers_p):
+        """An inverter's switching point, where both devices carry the same current at half VDDH out."""
+        vddh = self.vddh[:, None]
+        return self.solve(lambda v: self.current("vddh_p", vddh - v, vddh / 2, fingers_p)
+                          - self.current("vddh_n", v, vddh / 2, fingers_n))
 
     def settle(self, down, up):
         """The X voltage where the pull-down current down(x) meets the pull-up current up(x)."""
-        return self.solve(lambda v: down(v) < up(v))
+        return self.solve(lambda v: up(v) - down(v))
 
     # TRANSITIONS
 
@@ -248,29 +243,6 @@ class Model:
             return (0.5 - ratio) * transition
         return np.maximum(0.0, 0.5 - (1.0 - ratio) / (1.0 + params["alpha"])) * transition
 
-    # STAGES
-
-    def loads(self, size):
-        """Capacitance of every node of the timed path, in F."""
-        cg, cd = (lambda role: self.cap(role, "cg")), (lambda role: self.cap(role, "cd"))
-        pre = size["pre"]
-        nands = 8  # EN reaches every NAND3 of both predecoders
-        return {
-            "en": nands * (pre["nand_n"] * cg("nand_n") + pre["nand_p"] * cg("nand_p"))
-            + size["bench_n"] * cd("bench_n") + size["bench_p"] * cd("bench_p"),
-            "nand": pre["inv_n"] * cg("inv_n") + pre["inv_p"] * cg("inv_p")
-            + pre["nand_n"] * cd("nand_n") + 3 * pre["nand_p"] * cd("nand_p"),
-            "predecoded": 4 * size["stack"] * cg("stack") + pre["inv_n"] * cd("inv_n") + pre["inv_p"] * cd("inv_p"),
-            "converter": size["stack"] * cd("stack") + size["mpl"] * cd("mpl") + size["mpy"] * cd("mpy")
-            + size["inv1n"] * cg("inv1n") + size["inv1p"] * cg("inv1p"),
-            "inv1": size["inv2n"] * cg("inv2n") + size["inv2p"] * cg("inv2p") + size["mpy"] * cg("mpy")
-            + size["inv1n"] * cd("inv1n") + size["inv1p"] * cd("inv1p"),
-            "inv2": size["inv3n"] * cg("inv3n") + size["inv3p"] * cg("inv3p")
-            + size["inv2n"] * cd("inv2n") + size["inv2p"] * cd("inv2p"),
-            "inv3": 2 * WORDS * cg("access") + self.wire_ff * 1e-15
-            + size["inv3n"] * cd("inv3n") + size["inv3p"] * cd("inv3p"),
-        }
-
     def gate(self, load, edge, role, fingers, supply, transition, series=1):
         """One static gate: its output moves from its rail to half supply once the input has switched.
 
@@ -287,81 +259,248 @@ class Model:
         delay = self.slope_term(role, supply, transition) + charge
         return delay, load * supply / half
 
-    def evaluate(self, size):
-        """Bias points, margins and stage delays of one sizing, arrays over the cases."""
-        self.evaluations += len(self.cases)
-        loads = self.loads(size)
-        vddh, vddl = self.vddh, self.vddl
-        result = {}
+    # STAGES
 
-        # BIAS
-        vbias = self.vbias(size, size["mpr"])
-        halved = self.vbias(size, size["mpr"] // 2)
-        trip = self.trip(size)
+    def loads(self, size):
+        """Capacitance of every node of both paths, in F."""
+        cg, cd = (lambda role: self.cap(role, "cg")), (lambda role: self.cap(role, "cd"))
+
+        def inverter_in(n, p):
+            return size[n] * cg("vddh_n") + size[p] * cg("vddh_p")
+
+        def inverter_out(n, p, parallel_p=1):
+            return size[n] * cd("vddh_n") + parallel_p * size[p] * cd("vddh_p")
+
+        per_um = self.wire_ff / WORD_LINE_UM * 1e-15
+        bench = size["bench_n"] * cd("vddl_n") + size["bench_p"] * cd("vddl_p")
+        slice_in = inverter_in("nandn", "nandp")
+        predecoder_in = inverter_in("pnand_n", "pnand_p")
+        return {
+            "en": size["mne"] * cg("stack") + bench,
+            "a": size["mna"] * cg("stack") + bench,
+            "enconv": size["mne"] * cd("stack") + size["mple"] * (cd("load") + LOAD_CHANNEL_SHARE * cg("load"))
+            + inverter_in("einv1n", "einv1p"),
+            "enconv_up": size["mne"] * cd("stack") + size["mple"] * cd("load") + inverter_in("einv1n", "einv1p"),
+            "inv1": inverter_out("einv1n", "einv1p") + inverter_in("buf1n", "buf1p"),
+            "buf1": inverter_out("buf1n", "buf1p") + inverter_in("buf2n", "buf2p"),
+            "buf2": inverter_out("buf2n", "buf2p") + SLICES_PER_LINE["enh"] * slice_in
+            + SLICES_PER_LINE["enh"] * BUS_WIRE_UM_PER_WORD * per_um,
+            "nand": inverter_out("nandn", "nandp", parallel_p=3) + inverter_in("drvn", "drvp"),
+            # Rising, WLB also lifts the stack's inner nodes through the devices still on, to about VDDH - V_TH.
+            "nand_up": inverter_out("nandn", "nandp", parallel_p=3) + inverter_in("drvn", "drvp") + 2 * size["nandn"] * cd("vddh_n"),
+            "drv": inverter_out("drvn", "drvp") + 2 * WORDS * cg("cell_access") + self.wire_ff * 1e-15,
+            "aconv_up": size["mna"] * cd("stack") + size["mpl"] * cd("load") + size["mpy"] * cd("keeper")
+            + inverter_in("inv1n", "inv1p"),
+            "aconv": size["mna"] * cd("stack") + size["mpl"] * (cd("load") + LOAD_CHANNEL_SHARE * cg("load"))
+            + size["mpy"] * cd("keeper")
+            + inverter_in("inv1n", "inv1p"),
+            "ainv1": inverter_out("inv1n", "inv1p") + inverter_in("inv2n", "inv2p") + size["mpy"] * cg("keeper")
+            + 2 * predecoder_in,
+            "ainv2": inverter_out("inv2n", "inv2p") + 2 * predecoder_in,
+            "pnand": inverter_out("pnand_n", "pnand_p", parallel_p=2) + inverter_in("pinv_n", "pinv_p"),
+            "pnand_up": inverter_out("pnand_n", "pnand_p", parallel_p=2) + inverter_in("pinv_n", "pinv_p") + size["pnand_n"] * cd("vddh_n"),
+            "pinv": inverter_out("pinv_n", "pinv_p") + SLICES_PER_LINE["pa"] * slice_in
+            + SLICES_PER_LINE["enh"] * BUS_WIRE_UM_PER_WORD * per_um,
+        }
+
+    def converter(self, load, input_fingers, load_fingers, bias, keeper_fingers, trip, driver, edges=("select", "release")):
+        """Both edges of a single-device converter node X, from its input's half swing to INV1's trip.
+
+        Selecting, the input device pulls X down against the load and the keeper, which stays on until
+        INV1 has tripped. Releasing, the load alone lifts X from its low level.
+        """
+        vddh, vddl = self.vddh, self.vddl
 
         def column(value, like):
             value = np.asarray(value, dtype=float)
             return value.reshape(value.shape + (1,) * (np.ndim(like) - value.ndim))
 
-        def stack(x):
-            return self.stack(size["stack"], x)
+        def down(x):
+            return self.current("stack", column(vddl, x), x, input_fingers)
 
-        def load(x, bias=vbias, fingers=size["mpl"]):
-            return self.current("mpl", column(vddh - bias, x), column(vddh, x) - x, fingers)
+        def up(x):
+            return self.current("load", column(vddh - bias, x), column(vddh, x) - x, load_fingers)
 
         def keeper(x):
-            return self.current("mpy", column(vddh, x), column(vddh, x) - x, size["mpy"])
+            if not keeper_fingers:
+                return np.zeros_like(x)
+            return self.current("keeper", column(vddh, x), column(vddh, x) - x, keeper_fingers)
 
-        result.update(vbias=vbias, trip=trip, vbias_halved=halved)
-        result["margin"] = stack(trip) / (load(trip) + keeper(trip))
-        result["x_low"] = self.settle(stack, load)
-        result["x_halved"] = self.settle(stack, lambda x: load(x, halved) + keeper(x))
+        out = {"margin": down(trip) / (up(trip) + keeper(trip)), "x_low": self.settle(down, up)}
 
-        # SELECTING EDGE
-        pre = size["pre"]
-        rise, fall = {}, {}
-        en_rise = loads["en"] * vddl / self.current("bench_p", vddl, vddl / 2, size["bench_p"])
-        en_fall = loads["en"] * vddl / self.current("bench_n", vddl, vddl / 2, size["bench_n"])
-        rise["nand"], slope = self.gate(loads["nand"], "fall", "nand_n", pre["nand_n"], vddl, en_rise, series=3)
-        rise["predecoded"], slope = self.gate(loads["predecoded"], "rise", "inv_p", pre["inv_p"], vddl, slope)
-        converter = loads["converter"]
-        voltage = self.grid(vddh, trip)
-        pull_down = stack(voltage) - load(voltage) - keeper(voltage)
-        rise["converter"] = self.slope_term("stack", vddl, slope) + self.ramp(converter, voltage, pull_down)
-        x_slope = converter * vddh / np.maximum(stack(trip) - load(trip) - keeper(trip), 1e-30)
-        rise["inv1"], slope = self.gate(loads["inv1"], "rise", "inv1p", size["inv1p"], vddh, x_slope)
-        rise["inv2"], slope = self.gate(loads["inv2"], "fall", "inv2n", size["inv2n"], vddh, slope)
-        rise["inv3"], _ = self.gate(loads["inv3"], "rise", "inv3p", size["inv3p"], vddh, slope)
+        # GATE RAMP
+        # The input device's gate follows its driving inverter, whose current falls away as its output
+        # nears the rail, so the gate and X are stepped in time together over three of the driver's
+        # transitions. Near threshold the last tenth of the gate swing doubles the input device's
+        # current, which a linear ramp would hand over too early. From the end of the window the gate
+        # is steady and X is integrated over its voltage to INV1's trip. Times count from the gate's
+        # half swing.
+        role, driver_fingers, gate_load = driver
+        swing = gate_load * vddl / self.current(role, vddl, vddl / 2, driver_fingers)
+        step = RAMP_WINDOW * swing / RAMP_STEPS
+        for edge, start, sign in (("select", vddh, -1.0), ("release", np.minimum(out["x_low"], trip), 1.0)):
+            if edge not in edges:
+                continue
+            x, gate, t = start.copy(), np.zeros(len(self.cases)), np.zeros(len(self.cases))
+            half_at, crossed = np.full(len(self.cases), np.nan), np.full(len(self.cases), np.nan)
+            rate = np.zeros(len(self.cases))
+            for _ in range(RAMP_STEPS):
+                level = gate if sign < 0 else vddl - gate
+                pull = self.current("stack", level, x, input_fingers)
+                rate = (up(x) + (keeper(x) if sign < 0 else 0.0) - pull) / load
+                moved = x + rate * step
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    share = np.clip(np.where(rate != 0, (trip - x) / (rate * step), 0.0), 0.0, 1.0)
+                past = ((sign < 0) & (moved <= trip)) | ((sign > 0) & (moved >= trip))
+                crossed = np.where(past & np.isnan(crossed), t + step * share, crossed)
+                x = np.where(np.isnan(crossed), np.clip(moved, 0.0, vddh), x)
+                # The input device's gate-drain overlap couples X's swing back onto its gate, so the
+                # driver also carries that charge.
+                miller = OVERLAP_SHARE * self.cap("stack", "cg") * input_fingers * np.abs(rate)
+                drive = np.maximum(self.current(role, vddl, vddl - gate, driver_fingers) - miller, 0.0)
+                raised = np.minimum(gate + step * drive / gate_load, vddl)
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    share = np.clip((vddl / 2 - gate) / (raised - gate), 0.0, 1.0)
+                half_at = np.where((raised >= vddl / 2) & np.isnan(half_at), t + step * share, half_at)
+                gate, t = raised, t + step
+            if sign < 0:
+                voltage = self.grid(np.maximum(x, trip), trip)
+                net = down(voltage) - up(voltage) - keeper(voltage)
+                at_trip = down(trip) - up(trip) - keeper(trip)
+            else:
+                voltage = self.grid(np.minimum(x, trip), trip)
+                net = up(voltage)
+                at_trip = up(trip)
+            rest = t + self.ramp(load, voltage, net)
+            half_at = np.where(np.isnan(half_at), 0.0, half_at)
+            out[edge] = np.maximum(0.0, np.where(np.isnan(crossed), rest, crossed) - half_at)
+            rate_at_trip = np.where(np.isnan(crossed), at_trip / load, np.abs(rate))
+            out[edge + "_slope"] = vddh / np.maximum(rate_at_trip, 1e-30)
+        out["halved_low"] = lambda halved: self.settle(
+            down, lambda x: self.current("load", column(vddh - halved, x), column(vddh, x) - x, load_fingers) + keeper(x))
+        return out
 
-        # RELEASING EDGE
-        fall["nand"], slope = self.gate(loads["nand"], "rise", "nand_p", pre["nand_p"], vddl, en_fall)
-        fall["predecoded"], slope = self.gate(loads["predecoded"], "fall", "inv_n", pre["inv_n"], vddl, slope)
-        # Once the predecoded line has dropped below V_TH the stack is taken as off, so MPL alone lifts X.
-        voltage = self.grid(np.minimum(result["x_low"], trip), trip)
-        fall["converter"] = np.maximum(0.0, self.slope_term("stack", vddl, slope, turning_off=True)
-                                       + self.ramp(converter, voltage, load(voltage)))
-        x_slope = converter * vddh / load(trip)
-        fall["inv1"], slope = self.gate(loads["inv1"], "fall", "inv1n", size["inv1n"], vddh, x_slope)
-        fall["inv2"], slope = self.gate(loads["inv2"], "rise", "inv2p", size["inv2p"], vddh, slope)
-        fall["inv3"], _ = self.gate(loads["inv3"], "fall", "inv3n", size["inv3n"], vddh, slope)
+    def evaluate(self, size):
+        """Bias points, margins, stage delays of both paths and the address setup time, over the cases."""
+        self.evaluations += len(self.cases)
+        loads = self.loads(size)
+        vddh, vddl = self.vddh, self.vddl
+        result = {}
 
+        # INPUTS
+        drive_rise = lambda load: ("vddl_p", size["bench_p"], load)
+        drive_fall = lambda load: ("vddl_n", size["bench_n"], load)
+
+        # ENABLE CONVERTER
+        # Both converters are kept by their own finger counts, because a search step changes one count
+        # and most steps leave a converter as it was.
+        key = ("enable", *(size[name] for name in ("mne", "mple", "mnre", "mpre", "einv1n", "einv1p", "bench_n", "bench_p")))
+        if key not in self._blocks:
+            vbiase = self.bias(size["mnre"], size["mpre"])
+            trip_e = self.trip(size["einv1n"], size["einv1p"])
+            self._blocks[key] = (vbiase, trip_e, self.converter(loads["enconv"], size["mne"], size["mple"], vbiase, 0, trip_e,
+                                                                drive_rise(loads["en"]), ("select",)),
+                                 self.converter(loads["enconv_up"], size["mne"], size["mple"], vbiase, 0, trip_e,
+                                               drive_fall(loads["en"]), ("release",)))
+        vbiase, trip_e, enable, enable_fall = self._blocks[key]
+        result.update(vbiase=vbiase, trip_e=trip_e, margin_e=enable["margin"], x_low_e=enable["x_low"])
+
+        # TIMED PATH
+        rise, fall = {"enconv": enable["select"]}, {"enconv": enable_fall["release"]}
+        rise["inv1"], slope = self.gate(loads["inv1"], "rise", "vddh_p", size["einv1p"], vddh, enable["select_slope"])
+        rise["buf1"], slope = self.gate(loads["buf1"], "fall", "vddh_n", size["buf1n"], vddh, slope)
+        rise["buf2"], slope = self.gate(loads["buf2"], "rise", "vddh_p", size["buf2p"], vddh, slope)
+        rise["nand"], slope = self.gate(loads["nand"], "fall", "vddh_n", size["nandn"], vddh, slope, series=3)
+        rise["drv"], _ = self.gate(loads["drv"], "rise", "vddh_p", size["drvp"], vddh, slope)
+        fall["inv1"], slope = self.gate(loads["inv1"], "fall", "vddh_n", size["einv1n"], vddh, enable_fall["release_slope"])
+        fall["buf1"], slope = self.gate(loads["buf1"], "rise", "vddh_p", size["buf1p"], vddh, slope)
+        fall["buf2"], slope = self.gate(loads["buf2"], "fall", "vddh_n", size["buf2n"], vddh, slope)
+        fall["nand"], slope = self.gate(loads["nand_up"], "rise", "vddh_p", size["nandp"], vddh, slope)
+        fall["drv"], _ = self.gate(loads["drv"], "fall", "vddh_n", size["drvn"], vddh, slope)
         result["stages"] = {"rise": rise, "fall": fall}
         result["rise"] = sum(rise.values())
         result["fall"] = sum(fall.values())
         shorter = np.minimum(result["rise"], result["fall"])
         with np.errstate(invalid="ignore"):
             result["mismatch_pct"] = np.where(np.isfinite(shorter), 100 * np.abs(result["rise"] - result["fall"]) / shorter, np.inf)
+
+        # ADDRESS CONVERTER
+        key = ("address", *(size[name] for name in ("mna", "mpl", "mnr", "mpr", "mpy", "inv1n", "inv1p", "inv2n", "inv2p",
+                                                    "pnand_n", "pnand_p", "bench_n", "bench_p")))
+        if key not in self._blocks:
+            vbias = self.bias(size["mnr"], size["mpr"])
+            halved = self.bias(size["mnr"], size["mpr"] // 2)
+            trip = self.trip(size["inv1n"], size["inv1p"])
+            select = self.converter(loads["aconv"], size["mna"], size["mpl"], vbias, size["mpy"], trip,
+                                    drive_rise(loads["a"]), ("select",))
+            release = self.converter(loads["aconv_up"], size["mna"], size["mpl"], vbias, size["mpy"], trip,
+                                     drive_fall(loads["a"]), ("release",))
+            self._blocks[key] = (vbias, halved, trip, select, release, select["halved_low"](halved))
+        vbias, halved, trip, select, release, x_halved = self._blocks[key]
+        if len(self._blocks) > BLOCK_CACHE:
+            self._blocks.clear()
+        result.update(vbias=vbias, trip=trip, vbias_halved=halved, margin=select["margin"], x_low=select["x_low"],
+                      x_halved=x_halved)
+
+        # ADDRESS PATH
+        # Word 1 follows A0 through AH0: selected as A0 rises, released as it falls, with EN held high.
+        arise, afall = {"aconv": select["select"]}, {"aconv": release["release"]}
+        arise["ainv1"], slope_up = self.gate(loads["ainv1"], "rise", "vddh_p", size["inv1p"], vddh, select["select_slope"])
+        afall["ainv1"], slope_down = self.gate(loads["ainv1"], "fall", "vddh_n", size["inv1n"], vddh, release["release_slope"])
+        arise["pnand"], slope = self.gate(loads["pnand"], "fall", "vddh_n", size["pnand_n"], vddh, slope_up, series=2)
+        arise["pinv"], pa_up = self.gate(loads["pinv"], "rise", "vddh_p", size["pinv_p"], vddh, slope)
+        afall["pnand"], slope = self.gate(loads["pnand_up"], "rise", "vddh_p", size["pnand_p"], vddh, slope_down)
+        afall["pinv"], pa_down = self.gate(loads["pinv"], "fall", "vddh_n", size["pinv_n"], vddh, slope)
+        arise["rnand"], slope = self.gate(loads["nand"], "fall", "vddh_n", size["nandn"], vddh, pa_up, series=3)
+        arise["rdrv"], _ = self.gate(loads["drv"], "rise", "vddh_p", size["drvp"], vddh, slope)
+        afall["rnand"], slope = self.gate(loads["nand_up"], "rise", "vddh_p", size["nandp"], vddh, pa_down)
+        afall["rdrv"], _ = self.gate(loads["drv"], "fall", "vddh_n", size["drvn"], vddh, slope)
+        result["address_stages"] = {"rise": arise, "fall": afall}
+        result["address_rise"] = sum(arise.values())
+        result["address_fall"] = sum(afall.values())
+
+        # SETUP
+        # The complement lines take one stage more, through INV2. Each path ends where its predecoded
+        # line has settled, taken as its half-swing point plus 0.4 of its transition.
+        late = []
+        for first, x_slope, edge_ah in ((select["select"], select["select_slope"], "rise"),
+                                        (release["release"], release["release_slope"], "fall")):
+            ah_delay, ah_slope = self.gate(loads["ainv1"], edge_ah, "vddh_p" if edge_ah == "rise" else "vddh_n",
+                                           size["inv1p"] if edge_ah == "rise" else size["inv1n"], vddh, x_slope)
+            edge_ahb = "fall" if edge_ah == "rise" else "rise"
+            ahb_delay, ahb_slope = self.gate(loads["ainv2"], edge_ahb, "vddh_n" if edge_ahb == "fall" else "vddh_p",
+                                             size["inv2n"] if edge_ahb == "fall" else size["inv2p"], vddh, ah_slope)
+            for arrival, line_slope, line_edge in ((first + ah_delay, ah_slope, edge_ah),
+                                                   (first + ah_delay + ahb_delay, ahb_slope, edge_ahb)):
+                for nand_edge in ("rise", "fall"):
+                    # A line that rises pulls its NAND down through two devices; one that falls lets one PMOS lift it.
+                    if (nand_edge == "fall") != (line_edge == "rise"):
+                        continue
+                    nand_delay, nand_slope = self.gate(
+                        loads["pnand" if nand_edge == "fall" else "pnand_up"], nand_edge, "vddh_n" if nand_edge == "fall" else "vddh_p",
+                        size["pnand_n"] if nand_edge == "fall" else size["pnand_p"], vddh, line_slope,
+                        series=2 if nand_edge == "fall" else 1)
+                    out_edge = "rise" if nand_edge == "fall" else "fall"
+                    inv_delay, inv_slope = self.gate(loads["pinv"], out_edge, "vddh_p" if out_edge == "rise" else "vddh_n",
+                                                     size["pinv_p"] if out_edge == "rise" else size["pinv_n"], vddh, nand_slope)
+                    late.append(arrival + nand_delay + inv_delay + SETTLE_SHARE * inv_slope)
+        result["setup"] = np.max(np.stack(late), axis=0)
         return result
 
 
 def flat_size(sizing):
     """Finger counts of a sizing file in the model's terms."""
     try:
-        lcdrv, replica, pre, bench = sizing["lcdrv"], sizing["replica"], sizing["predecoder"], sizing["bench"]
-        size = {name: lcdrv[name]["fingers"] for name in ("mpl", "mpy", "inv1n", "inv1p", "inv2n", "inv2p", "inv3n", "inv3p")}
-        size.update(stack=lcdrv["mna"]["fingers"], chains=replica["chains"], mpr=replica["mpr"]["fingers"],
-                    bench_n=bench["inv_n"]["fingers"], bench_p=bench["inv_p"]["fingers"],
-                    pre={name: pre[name]["fingers"] for name in ("nand_n", "nand_p", "inv_n", "inv_p")})
+        size = {name: sizing["addrconv"][name]["fingers"]
+                for name in ("mna", "mpl", "mpy", "inv1n", "inv1p", "inv2n", "inv2p")}
+        size.update(mnr=sizing["replica"]["mnr"]["fingers"], mpr=sizing["replica"]["mpr"]["fingers"])
+        enable = sizing["enconv"]
+        size.update({name: enable[name]["fingers"] for name in ("mne", "mple", "mnre", "mpre")})
+        size.update({f"e{name}": enable[name]["fingers"] for name in ("inv1n", "inv1p")})
+        size.update({name: enable[name]["fingers"] for name in ("buf1n", "buf1p", "buf2n", "buf2p")})
+        size.update({f"p{name}": sizing["predecoder"][name]["fingers"] for name in ("nand_n", "nand_p", "inv_n", "inv_p")})
+        size.update({name: sizing["lcdrv"][name]["fingers"] for name in ("nandn", "nandp", "drvn", "drvp")})
+        size.update(bench_n=sizing["bench"]["inv_n"]["fingers"], bench_p=sizing["bench"]["inv_p"]["fingers"])
     except (KeyError, TypeError):
         raise SizingError("the sizing lacks a finger count that the delay model needs") from None
     return size

@@ -1,14 +1,14 @@
 import json
 import math
 import os
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
+from . import capacitance
 from . import shift as vshift
+from .corners import FitError, corners
 from .kits import get_kit
 from .spice import Run, run_all
 
@@ -29,45 +29,6 @@ DIGITS = 5
 M_RANGE = (1.0, 3.0)  # bounds of the subthreshold factor
 SWEEP_START = -0.3  # V, gate sweeps start below zero, because some low-threshold devices conduct at zero
 LINEAR_FLOOR = 0.05  # output-curve error is taken above this fraction of the drain supply
-
-
-class FitError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vddh: float
-    vddl: float
-    temp: float
-
-    def supply(self, domain):
-        """The corner's supply of a domain, "vddl" or "vddh"."""
-        return {"vddl": self.vddl, "vddh": self.vddh}[domain]
-
-
-def corners(kit_name, limits=None):
-    """Corners of the kit's locked limits."""
-    path = Path(limits or f"signoff/rowdec_{kit_name}.limits.toml")
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise FitError(f"{path}: cannot read the limits ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FitError(f"{path}: not valid TOML ({error})") from None
-    found = []
-    for entry in data.get("corner", []):
-        try:
-            found.append(
-                Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["params"]["vddl"]), float(entry["temp"]))
-            )
-        except (KeyError, TypeError, ValueError):
-            raise FitError(f"{path}: corner {entry.get('name', '?')} lacks a process, vdd, temp or params.vddl") from None
-    if not found:
-        raise FitError(f"{path}: no corners")
-    return found
 
 
 # MODEL
@@ -364,9 +325,7 @@ def fit_kit(kit_name, out=None, limits=None, workers=None, plots=None):
             table["devices"][name]["corners"][corner.name] = values
 
     # CAPACITANCE
-    from .capacitance import RUNS_PER_CORNER as CAPACITANCE_RUNS, measure
-
-    table["capacitance"] = measure(kit.name, limits, workers)
+    table["capacitance"] = capacitance.measure(kit.name, limits, workers)
 
     document = {
         "generated": f"orishift fit --kit {kit.name} wrote this file; rerun it rather than editing",
@@ -377,7 +336,7 @@ def fit_kit(kit_name, out=None, limits=None, workers=None, plots=None):
             " V_TH = vth + eta (vds_ref - Vds); error_pct is the worst error in the window at Vds = vds_ref"
         ),
         "corners": {corner.name: {"process": corner.process, "vddh": corner.vddh, "vddl": corner.vddl, "temp": corner.temp} for corner in corner_list},
-        "ngspice_runs": len(runs) + CAPACITANCE_RUNS * len(corner_list),
+        "ngspice_runs": len(runs) + capacitance.RUNS_PER_CORNER * len(corner_list),
         **table,
     }
     path = Path(out or f"fits/{kit.name}.json")

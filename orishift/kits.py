@@ -104,7 +104,11 @@ class Kit:
             from hdl21.prefix import Prefix, Prefixed
 
             w, l = Prefixed.new(w, Prefix.MICRO), Prefixed.new(l, Prefix.MICRO)
-        return getattr(self.hdl21_pdk(), self.params_class)(w=w, l=l, m=multiplier, **{self.finger_key: 1})
+        params = getattr(self.hdl21_pdk(), self.params_class)
+        # The SKY130 cards scale each instance's mismatch draw by 1 / sqrt(mult), not by m, so mult
+        # carries the finger count too; otherwise one draw would move every finger of a device alike.
+        scaled = {"mult": multiplier} if "mult" in getattr(params, "__dataclass_fields__", {}) else {}
+        return params(w=w, l=l, m=multiplier, **scaled, **{self.finger_key: 1})
 
 
 # DEVICE ROLES
@@ -149,7 +153,7 @@ KITS = {
             FitDevice("vddh_n", "vddh_n", 0.55, 0.15, "vddh", "vddh"),
             FitDevice("vddh_p", "vddh_p", 0.55, 0.15, "vddh", "vddh"),
             FitDevice("load", "vddh_p", 0.55, 0.50, "vddh", "vddh"),
-            FitDevice("keeper", "vddh_p", 0.42, 8.00, "vddh", "vddh"),
+            FitDevice("keeper", "vddh_p", 0.42, 2.00, "vddh", "vddh"),
             FitDevice("cell_pd", "cell_n", 0.42, 0.15, "vddh", "vddh"),
             FitDevice("cell_access", "cell_n", 0.42, 0.25, "vddh", "vddh"),
             FitDevice("cell_pu", "cell_p", 0.42, 0.30, "vddh", "vddh"),

@@ -13,31 +13,36 @@ PULL_UP_RATIO_MAX = 1.0  # pull-up over access, by W/L
 
 ROLES = {
     "bitcell": {"pd": "cell_n", "ac": "cell_n", "pu": "cell_p"},
-    "lcdrv": {
+    "addrconv": {
         "mna": "stack",
-        "mnb": "stack",
         "mpl": "vddh_p",
         "mpy": "vddh_p",
         "inv1n": "vddh_n",
         "inv1p": "vddh_p",
         "inv2n": "vddh_n",
         "inv2p": "vddh_p",
-        "inv3n": "vddh_n",
-        "inv3p": "vddh_p",
     },
-    "predecoder": {
-        "ainv_n": "vddl_n",
-        "ainv_p": "vddl_p",
-        "nand_n": "vddl_n",
-        "nand_p": "vddl_p",
-        "inv_n": "vddl_n",
-        "inv_p": "vddl_p",
+    "lcdrv": {"nandn": "vddh_n", "nandp": "vddh_p", "drvn": "vddh_n", "drvp": "vddh_p"},
+    "enconv": {
+        "mne": "stack",
+        "mple": "vddh_p",
+        "mnre": "stack",
+        "mpre": "vddh_p",
+        "decap": "vddh_p",
+        "inv1n": "vddh_n",
+        "inv1p": "vddh_p",
+        "buf1n": "vddh_n",
+        "buf1p": "vddh_p",
+        "buf2n": "vddh_n",
+        "buf2p": "vddh_p",
     },
-    "replica": {"mpr": "vddh_p", "decap": "vddh_p"},
+    "predecoder": {"nand_n": "vddh_n", "nand_p": "vddh_p", "inv_n": "vddh_n", "inv_p": "vddh_p"},
+    "replica": {"mnr": "stack", "mpr": "vddh_p", "decap": "vddh_p"},
     "bench": {"inv_n": "vddl_n", "inv_p": "vddl_p"},
 }
-DECAP_RATIO = 20  # VBIAS decoupling over the gate area of the sixteen MPL
+DECAP_RATIO = 20  # bias-line decoupling over the gate area of the loads it feeds
 WORDS = 16
+BITS = 4  # address converters on VBIAS
 
 
 def load(path, kit_name):
@@ -85,9 +90,6 @@ def load(path, kit_name):
     if strength["pu"] > PULL_UP_RATIO_MAX * strength["ac"] + 1e-9:
         raise SizingError(f"{path}: bit cell pull-up ratio {strength['pu'] / strength['ac']:.3f} is above {PULL_UP_RATIO_MAX}")
 
-    stack = data["lcdrv"]
-    if stack["mna"]["fingers"] != stack["mnb"]["fingers"]:
-        raise SizingError(f"{path}: lcdrv.mna and lcdrv.mnb must have the same finger count, one series chain each")
     check_replica(path, data)
     return data
 
@@ -96,23 +98,37 @@ def gate_area(entry):
     return entry["w"] * entry["l"] * entry["fingers"]
 
 
+def check_mirror(path, name, diode, load, decap, loads):
+    """A bias line's diode must use its loads' finger, come in an even count, and carry enough decoupling."""
+    if (diode["w"], diode["l"]) != (load["w"], load["l"]):
+        raise SizingError(f"{path}: {name} diode must use its load's finger ({load['w']} / {load['l']} um), so that the load mirrors it")
+    if diode["fingers"] % 2:
+        raise SizingError(f"{path}: {name} diode has {diode['fingers']} fingers; an even count keeps half of it a whole device")
+    need = DECAP_RATIO * loads * gate_area(load)
+    if gate_area(decap) < need - 1e-9:
+        raise SizingError(f"{path}: {name} decoupling of {gate_area(decap):.1f} um2 is under "
+                          f"{DECAP_RATIO} times the {loads} load gates ({need:.1f} um2)")
+
+
 def check_replica(path, data):
-    replica, load = data["replica"], data["lcdrv"]["mpl"]
-    chains = replica.get("chains")
-    if not isinstance(chains, int) or isinstance(chains, bool) or chains < 1:
-        raise SizingError(f"{path}: replica.chains must be a whole number of at least 1")
-    if chains > data["lcdrv"]["mna"]["fingers"]:
-        raise SizingError(f"{path}: replica.chains = {chains} is more than the stack's {data['lcdrv']['mna']['fingers']}")
-    mpr = replica["mpr"]
-    if (mpr["w"], mpr["l"]) != (load["w"], load["l"]):
-        raise SizingError(f"{path}: replica.mpr must use MPL's finger ({load['w']} / {load['l']} um), so that MPL mirrors it")
-    need = DECAP_RATIO * WORDS * gate_area(load)
-    if gate_area(replica["decap"]) < need - 1e-9:
-        raise SizingError(f"{path}: VBIAS decoupling of {gate_area(replica['decap']):.1f} um2 is under "
-                          f"{DECAP_RATIO} times the sixteen MPL gates ({need:.1f} um2)")
+    replica, conv, enable = data["replica"], data["addrconv"], data["enconv"]
+    check_mirror(path, "VBIAS", replica["mpr"], conv["mpl"], replica["decap"], BITS)
+    check_mirror(path, "VBIASE", enable["mpre"], enable["mple"], enable["decap"], 1)
+    for block, device, reference in (("replica", "mnr", conv["mna"]), ("enconv", "mnre", enable["mne"])):
+        entry = data[block][device]
+        if (entry["w"], entry["l"]) != (reference["w"], reference["l"]):
+            raise SizingError(f"{path}: {block}.{device} must use the input device's finger, so that it replicates it")
+        if entry["fingers"] > reference["fingers"]:
+            raise SizingError(f"{path}: {block}.{device} has more fingers than the input device it replicates")
 
 
 def ratio_k(data):
-    """k = I(stack) / I(MPL) as the mirror sets it: s times MPR's fingers over MPL's."""
-    lcdrv, replica = data["lcdrv"], data["replica"]
-    return lcdrv["mna"]["fingers"] / replica["chains"] * replica["mpr"]["fingers"] / lcdrv["mpl"]["fingers"]
+    """k = I(input) / I(MPL) of the address converters as the mirror sets it."""
+    conv, replica = data["addrconv"], data["replica"]
+    return conv["mna"]["fingers"] / replica["mnr"]["fingers"] * replica["mpr"]["fingers"] / conv["mpl"]["fingers"]
+
+
+def ratio_k_enable(data):
+    """k of the enable converter."""
+    enable = data["enconv"]
+    return enable["mne"]["fingers"] / enable["mnre"]["fingers"] * enable["mpre"]["fingers"] / enable["mple"]["fingers"]

@@ -17,7 +17,7 @@ def sizing_data():
     return read
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def bench_deck():
     """A bench of benches/ as signoff runs it, with models, temperature, supplies and the cells put in."""
     from orishift.delaymodel import Case

@@ -6,6 +6,8 @@ import pytest
 
 from orishift import accuracy
 from orishift.accuracy import (
+    WALK_FIGURES,
+    WALK_SHIFTS,
     AccuracyError,
     Point,
     compare,
@@ -14,6 +16,7 @@ from orishift.accuracy import (
     simulated_edges,
     summary,
     walk_deck,
+    walk_init,
     worst,
 )
 from orishift.cli import main
@@ -22,7 +25,7 @@ from orishift.kits import KitError, get_kit
 from orishift.shift import device_paths
 from orishift.sizing import load
 from orishift.spice import Result, SpiceError
-from orishift.verify import own_cells
+from orishift.verify import PATHS, own_cells
 
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 
@@ -30,13 +33,12 @@ LVT = "sky130_fd_pr__nfet_01v8_lvt"
 TICK = math.ldexp(1.0, -33)
 
 
-def point(predicted, simulated, edge="rise", window=math.inf):
-    return Point("tt", 0.10, edge, predicted, simulated, window)
+def point(predicted, simulated, edge="rise", window=math.inf, path="enable"):
+    return Point("tt", 0.10, edge, predicted, simulated, window, path)
 
 
 def timing_result(**values):
-    return Result("delay_tt_+0.10", Path("."), values, {})
-
+    return Result("enable_tt_+0.10", Path("."), values, {})
 
 
 @pytest.fixture
@@ -136,13 +138,25 @@ def test_error_of_a_non_positive_delay_fails(predicted, simulated):
 
 # SIMULATED EDGES
 
-def test_edges_are_taken_from_en():
-    delays, windows = simulated_edges(timing_result(
-        t_en_rise=1e-9, t_en_fall=4e-9, t_stop=8e-9, t_inv3_rise=1.5e-9, t_inv3_fall=4.8e-9))
+@pytest.mark.parametrize("path", PATHS)
+def test_edges_are_taken_from_the_input(path):
+    last = PATHS[path][1][-1]
+    values = {"t_en_rise": 1e-9, "t_en_fall": 4e-9, "t_stop": 8e-9, f"t_{last}_rise": 1.5e-9, f"t_{last}_fall": 4.8e-9}
+    delays, windows = simulated_edges(timing_result(**values), last)
     assert delays["rise"] == pytest.approx(0.5e-9)
     assert delays["fall"] == pytest.approx(0.8e-9)
     assert windows["rise"] == pytest.approx(3e-9)
     assert windows["fall"] == pytest.approx(4e-9)
+
+
+def test_address_edges_ignore_the_enable_word_line():
+    """The address run's own word line is WL1 (rdrv); a crossing under the enable path's name is not it."""
+    values = dict(t_en_rise=1e-9, t_en_fall=4e-9, t_stop=8e-9, t_drv_rise=1.5e-9, t_drv_fall=4.8e-9)
+    delays, _ = simulated_edges(timing_result(**values), "rdrv")
+    assert delays == {"rise": math.inf, "fall": math.inf}
+    delays, _ = simulated_edges(timing_result(**values, t_rdrv_rise=1.7e-9, t_rdrv_fall=5.1e-9), "rdrv")
+    assert delays["rise"] == pytest.approx(0.7e-9)
+    assert delays["fall"] == pytest.approx(1.1e-9)
 
 
 def test_word_line_that_never_rises_is_bounded_by_the_window():
@@ -159,31 +173,31 @@ def test_word_line_that_never_rises_is_bounded_by_the_window():
 
 
 def test_word_line_before_en_fails():
-    with pytest.raises(AccuracyError, match="before EN"):
+    with pytest.raises(AccuracyError, match="before its input"):
         simulated_edges(timing_result(
-            t_en_rise=1e-9, t_en_fall=4e-9, t_stop=8e-9, t_inv3_rise=0.9e-9, t_inv3_fall=4.8e-9))
+            t_en_rise=1e-9, t_en_fall=4e-9, t_stop=8e-9, t_drv_rise=0.9e-9, t_drv_fall=4.8e-9))
 
 
 def test_word_line_falling_before_en_fails():
-    with pytest.raises(AccuracyError, match="fell before EN"):
+    with pytest.raises(AccuracyError, match="fell before its input"):
         simulated_edges(timing_result(
-            t_en_rise=1e-9, t_en_fall=4e-9, t_stop=8e-9, t_inv3_rise=1.5e-9, t_inv3_fall=3.5e-9))
+            t_en_rise=1e-9, t_en_fall=4e-9, t_stop=8e-9, t_drv_rise=1.5e-9, t_drv_fall=3.5e-9))
 
 
 def test_missing_en_crossing_fails():
     with pytest.raises(SpiceError, match="t_en_rise"):
-        simulated_edges(timing_result(t_en_fall=4e-9, t_stop=8e-9, t_inv3_rise=1.5e-9, t_inv3_fall=4.8e-9))
+        simulated_edges(timing_result(t_en_fall=4e-9, t_stop=8e-9, t_drv_rise=1.5e-9, t_drv_fall=4.8e-9))
 
 
 # GARBLED NGSPICE OUTPUT
 
-GARBLED = 'echo "t_en_rise = 1.0e-9x"\necho "t_inv3_rise = abc"\necho "failures ="\nexit 0\n'
+GARBLED = 'echo "t_en_rise = 1.0e-9x"\necho "t_drv_rise = abc"\necho "t_rdrv_rise = abc"\necho "failures ="\nexit 0\n'
 
 
 def test_garbled_output_fails_every_run(tmp_path, fake_ngspice):
     fake_ngspice(tmp_path / "bin", GARBLED)
     measured = measure("sky130", corners=["tt"], workers=1, folder=tmp_path / "runs")
-    assert measured["runs"] == 5
+    assert measured["runs"] == len(SHIFTS) * len(PATHS) + len(WALK_SHIFTS)
     assert len(measured["failed"]) == measured["runs"]
     assert measured["points"] == [] and measured["walks"] == []
     assert not any(line.startswith("worst_error_pct") for line in summary(measured))
@@ -287,34 +301,87 @@ def test_walk_deck_shifts_every_device(sky130_cells, shift, sign):
     transient = next(index for index, line in enumerate(lines) if line.strip().startswith("tran "))
     assert max(alters) < transient
     assert run.keep == ("failures",)
+    assert run.init == [*kit.spice_init(), *walk_init(kit)]
+
+
+# WALK TIMING
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_walk_timing_comes_from_the_signoff_configuration(kit_name):
+    lines = walk_init(get_kit(kit_name))
+    assert sorted(line.split()[1] for line in lines) == sorted(WALK_FIGURES)
+    assert all(line in Path(f"signoff/rowdec_{kit_name}.toml").read_text() for line in lines)
+
+
+def walk_config(folder, text):
+    (folder / "signoff").mkdir(exist_ok=True)
+    (folder / "signoff" / "rowdec_sky130.toml").write_text(text)
+
+
+TIMING = ["set walk_slot = 6e-9", "set walk_en_rise = 3.5e-9", "set walk_en_fall = 5.5e-9", "set walk_step = 2e-10"]
+
+
+@pytest.mark.parametrize("lines, words", [
+    (TIMING[1:], "walk_slot"),
+    (TIMING + ["set walk_slot = 7e-9"], "walk_slot"),
+    ([], "none"),
+], ids=["one missing", "one twice", "none"])
+def test_walk_timing_that_is_incomplete_fails(tmp_path, monkeypatch, lines, words):
+    monkeypatch.chdir(tmp_path)
+    walk_config(tmp_path, "[spice]\ninit = [" + ", ".join(f'"{line}"' for line in ["set other = 1", *lines]) + "]\n")
+    with pytest.raises(AccuracyError, match=words):
+        walk_init(get_kit("sky130"))
+
+
+def test_walk_timing_that_is_complete_is_taken(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    walk_config(tmp_path, "[spice]\ninit = [" + ", ".join(f'"{line}"' for line in ["set other = 1", *TIMING]) + "]\n")
+    assert walk_init(get_kit("sky130")) == TIMING
+
+
+@pytest.mark.parametrize("text", [None, "[spice\ninit = 3\n"], ids=["missing", "garbled"])
+def test_walk_timing_without_a_readable_configuration_fails(tmp_path, monkeypatch, text):
+    monkeypatch.chdir(tmp_path)
+    if text is not None:
+        walk_config(tmp_path, text)
+    with pytest.raises(AccuracyError, match="cannot read"):
+        walk_init(get_kit("sky130"))
 
 
 # REPORT
 
 def signoff_run(folder, corners):
-    """A signoff build folder with report.json and one accuracy.json per corner."""
+    """A signoff build folder with report.json and one accuracy.json per corner; corners maps each corner
+    to the rise error of each path, and every fall error is half of its rise error."""
     (folder / "spec" / "accuracy").mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {"netlist/sky130/rowdec.spice": "ab" * 32}}))
-    for corner, error in corners.items():
-        point = {"shift": 0.0, "predicted_ns": 1.0, "simulated_ns": 1.0 / (1 + error / 100), "window_ns": 3.0,
-                 "error_pct": error, "miss": abs(error) > 30}
-        data = {"kit": "sky130", "points": [dict(point, edge="rise"), dict(point, edge="fall", error_pct=error / 2)],
-                "walks": [{"shift": 0.1, "failures": 2}], "failed": []}
-        data["points"][1]["miss"] = abs(error / 2) > 30
+    for corner, errors in corners.items():
+        points = []
+        for path, error in errors.items():
+            for edge, share in (("rise", 1.0), ("fall", 0.5)):
+                points.append({"shift": 0.0, "path": path, "edge": edge, "predicted_ns": 1.0,
+                               "simulated_ns": 1.0 / (1 + share * error / 100), "window_ns": 3.0,
+                               "error_pct": share * error, "miss": abs(share * error) > 30})
+        data = {"kit": "sky130", "points": points, "walks": [{"shift": 0.1, "failures": 2}], "failed": []}
         (folder / "spec" / "accuracy" / corner).mkdir()
         (folder / "spec" / "accuracy" / corner / "accuracy.json").write_text(json.dumps(data))
     return folder
 
 
 @pytest.mark.parametrize("errors, worst_text", [
-    ({"tt": -31.0, "ss_cold": 20.0}, "-31.0 % at tt"),
-    ({"tt": 20.0, "ss_cold": -31.0}, "-31.0 % at ss_cold"),
+    ({"tt": {"enable": -31.0, "address": 5.0}, "ss_cold": {"enable": 20.0, "address": 5.0}}, "-31.0 % at tt, shift +0.00 V, enable rise"),
+    ({"tt": {"enable": 20.0, "address": 5.0}, "ss_cold": {"enable": -31.0, "address": 5.0}}, "-31.0 % at ss_cold, shift +0.00 V, enable rise"),
+    ({"tt": {"enable": 5.0, "address": 20.0}, "ss_cold": {"enable": 5.0, "address": -31.0}}, "-31.0 % at ss_cold, shift +0.00 V, address rise"),
+    ({"tt": {"enable": 5.0, "address": -31.0}, "ss_cold": {"enable": 5.0, "address": 20.0}}, "-31.0 % at tt, shift +0.00 V, address rise"),
 ])
-def test_report_names_the_worst_corner(tmp_path, errors, worst_text):
+def test_report_names_the_worst_corner_and_path(tmp_path, errors, worst_text):
     text = accuracy.markdown({"signoff/rowdec_sky130.toml": signoff_run(tmp_path / "run", errors)})
     assert f"Worst error: {worst_text}" in text
     assert "abababababab" in text
     assert text.count("**") == 2  # the one miss
+    for corner in errors:
+        assert sum(line.startswith(f"| {corner} | +0.00 | {path} |") for line in text.splitlines()
+                   for path in ("enable", "address")) == 2
 
 
 def test_report_without_accuracy_runs_fails(tmp_path):
@@ -324,14 +391,21 @@ def test_report_without_accuracy_runs_fails(tmp_path):
 
 
 def test_report_with_garbled_json_fails(tmp_path):
-    folder = signoff_run(tmp_path / "run", {"tt": 10.0})
+    folder = signoff_run(tmp_path / "run", {"tt": {"enable": 10.0, "address": 10.0}})
     (folder / "spec" / "accuracy" / "tt" / "accuracy.json").write_text("{\"kit\": ")
     with pytest.raises(AccuracyError, match="cannot read"):
         accuracy.markdown({"signoff/rowdec_sky130.toml": folder})
 
 
+def test_report_with_a_path_missing_fails(tmp_path):
+    """An accuracy.json without the address points, as a run from before the address path wrote it."""
+    folder = signoff_run(tmp_path / "run", {"tt": {"enable": 10.0}})
+    with pytest.raises(AccuracyError):
+        accuracy.markdown({"signoff/rowdec_sky130.toml": folder})
+
+
 def test_report_without_report_json_fails(tmp_path):
-    folder = signoff_run(tmp_path / "run", {"tt": 10.0})
+    folder = signoff_run(tmp_path / "run", {"tt": {"enable": 10.0, "address": 10.0}})
     (folder / "report.json").unlink()
     with pytest.raises(AccuracyError, match="report.json"):
         accuracy.markdown({"signoff/rowdec_sky130.toml": folder})

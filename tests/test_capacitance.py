@@ -5,7 +5,7 @@ import pytest
 
 from orishift import capacitance, spice
 from orishift.capacitance import CapacitanceError, measure
-from orishift.fit import FitError, corners
+from orishift.corners import FitError, corners
 from orishift.kits import KITS, KitError, get_kit
 from orishift.spice import Run, run_all
 

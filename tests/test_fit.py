@@ -10,7 +10,8 @@ import pytest
 
 from orishift import capacitance, fit, spice
 from orishift.cli import main
-from orishift.fit import FitError, corners, drain_current, fit_kit, fit_linear, fit_saturation, quality_lines, saturation_current
+from orishift.corners import FitError, corners
+from orishift.fit import drain_current, fit_kit, fit_linear, fit_saturation, quality_lines, saturation_current
 from orishift.kits import KITS, KitError, get_kit
 from orishift.spice import Run, SpiceError, run_all
 
@@ -115,19 +116,6 @@ def test_nokit_fails(tmp_path, capsys):
     assert not (tmp_path / "fit.json").exists()
 
 
-@pytest.mark.parametrize("text", ["", "kind = 'analog'\n", "[[corner]]\nname = 'tt'\n", "[[corner\n"])
-def test_limits_without_usable_corners_fail(tmp_path, text):
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
-    with pytest.raises(FitError):
-        corners("sky130", path)
-
-
-def test_missing_limits_fail(tmp_path):
-    with pytest.raises(FitError, match="cannot read"):
-        corners("sky130", tmp_path / "absent.toml")
-
-
 def test_missing_model_file_leaves_no_fit_file(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
     out = tmp_path / "fit.json"
@@ -190,7 +178,7 @@ def test_every_sized_device_has_a_fit(kit_name, sizing_data):
     sizing = sizing_data(kit_name)
     for cell, devices in ROLES.items():
         for name, role in devices.items():
-            if (cell, name) == ("replica", "decap"):
+            if name == "decap":
                 continue  # a capacitor, which the delay model does not drive
             entry = sizing[cell][name]
             assert (kit.device(role).model, entry["w"], entry["l"]) in fitted, f"{cell}.{name}"

@@ -1,45 +1,91 @@
 import copy
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from layout.sky130 import lcdrv, tech
+from layout.sky130 import addrconv, lcdrv, tech
+from layout.sky130.devices import WIDEST
 
 
-def draw_with(monkeypatch, change):
+def draw_with(monkeypatch, change, module=lcdrv):
     sizing = copy.deepcopy(tech.sizing())
-    change(sizing["lcdrv"])
+    change(sizing[module.NAME])
     monkeypatch.setattr(tech, "sizing", lambda *args: sizing)
     layout = db.Layout()
     layout.dbu = tech.DBU
-    return lcdrv.draw(layout).dbbox()
+    return layout, module.draw(layout)
 
 
-def test_slice_is_one_row_high(monkeypatch):
-    cell = draw_with(monkeypatch, lambda sizes: None)
-    assert cell.bottom >= 0
-    assert cell.top <= tech.ROW_PITCH + 1e-9
+def box_with(monkeypatch, change, module=lcdrv):
+    layout, cell = draw_with(monkeypatch, change, module)
+    return cell.dbbox()
 
 
-def test_widest_finger_that_fits(monkeypatch):
-    cell = draw_with(monkeypatch, lambda sizes: sizes["inv3p"].update(w=lcdrv.WIDEST))
-    assert cell.top <= tech.ROW_PITCH + 1e-9
+def texts(layout, cell, metal):
+    return {shape.text.string for shape in cell.each_shape(layout.layer(*tech.LABELS[metal]))}
 
 
-def test_finger_past_the_row_is_refused(monkeypatch):
-    with pytest.raises(ValueError, match="does not fit"):
-        draw_with(monkeypatch, lambda sizes: sizes["inv3p"].update(w=lcdrv.WIDEST + 0.005))
+def ports(name):
+    header = Path(f"netlist/sky130/{name}.spice").read_text().split(".SUBCKT")[1].split("\n\n")[0]
+    return set(header.replace("+", " ").split()[1:])
 
 
-def test_stack_widths_must_agree(monkeypatch):
-    with pytest.raises(ValueError, match="same finger width"):
-        draw_with(monkeypatch, lambda sizes: sizes["mnb"].update(w=sizes["mna"]["w"] - 0.05))
+# SLICE AND CONVERTER
+@pytest.mark.parametrize("module", [lcdrv, addrconv])
+def test_cell_is_one_row_high(monkeypatch, module):
+    box = box_with(monkeypatch, lambda sizes: None, module)
+    assert (box.bottom, box.top) == (0, tech.ROW_PITCH)
 
 
-def test_finger_count_follows_the_sizing(monkeypatch):
-    few = draw_with(monkeypatch, lambda sizes: sizes["inv3p"].update(fingers=4))
-    many = draw_with(monkeypatch, lambda sizes: sizes["inv3p"].update(fingers=8))
+@pytest.mark.parametrize("module", [lcdrv, addrconv])
+def test_every_port_is_labelled(monkeypatch, module):
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, module)
+    assert texts(layout, cell, "met1") | texts(layout, cell, "met2") == ports(module.NAME)
+
+
+@pytest.mark.parametrize("module, device", [(lcdrv, "drvp"), (lcdrv, "nandn"), (addrconv, "mpl")])
+def test_finger_count_follows_the_sizing(monkeypatch, module, device):
+    few = box_with(monkeypatch, lambda sizes: sizes[device].update(fingers=4), module)
+    many = box_with(monkeypatch, lambda sizes: sizes[device].update(fingers=8), module)
     assert many.width() > few.width()
+    assert many.top <= tech.ROW_PITCH + 1e-9
+
+
+@pytest.mark.parametrize("module, device", [(lcdrv, "drvp"), (addrconv, "mpy")])
+def test_widest_finger_that_fits(monkeypatch, module, device):
+    box = box_with(monkeypatch, lambda sizes: sizes[device].update(w=WIDEST), module)
+    assert box.top <= tech.ROW_PITCH + 1e-9
+
+
+@pytest.mark.parametrize("module, device", [(lcdrv, "drvp"), (lcdrv, "nandn"), (addrconv, "mpy")])
+def test_finger_past_the_row_is_refused(monkeypatch, module, device):
+    with pytest.raises(ValueError, match="does not fit"):
+        draw_with(monkeypatch, lambda sizes: sizes[device].update(w=WIDEST + 0.005), module)
+
+
+@pytest.mark.parametrize("module, change, message", [
+    (lcdrv, lambda sizes: sizes.pop("drvn"), "missing"),
+    (lcdrv, lambda sizes: sizes["nandp"].update(fingers="three"), "finger count"),
+    (addrconv, lambda sizes: sizes["mna"].update(l=None), "not a size"),
+    (addrconv, lambda sizes: sizes["inv2p"].update(fingers=0), "finger count"),
+])
+def test_garbled_cell_sizing_is_refused(monkeypatch, module, change, message):
+    with pytest.raises(ValueError, match=message):
+        draw_with(monkeypatch, change, module)
+
+
+def test_long_stack_gets_a_second_substrate_tap(monkeypatch):
+    def taps(fingers):
+        layout, cell = draw_with(monkeypatch, lambda sizes: sizes["nandn"].update(fingers=fingers))
+        return sum(1 for _ in cell.each_shape(layout.layer(*tech.LAYERS["tap"])))
+
+    assert taps(20) == taps(6) + 1
+
+
+def test_driver_beyond_tap_reach_is_refused(monkeypatch):
+    with pytest.raises(ValueError, match="latch-up reach"):
+        draw_with(monkeypatch, lambda sizes: sizes["drvn"].update(fingers=40))
 
 
 # BIT CELL

@@ -3,10 +3,11 @@ import re
 
 import pytest
 
+from orishift.kits import get_kit
 from orishift.netlist import write_all
-from orishift.sizing import SizingError
+from orishift.sizing import BITS, DECAP_RATIO, SizingError
 
-ROOT_CELLS = ("bitcell", "lcdrv", "row16", "predecoder", "replica", "rowdec", "reference", "inbuf")
+ROOT_CELLS = ("bitcell", "lcdrv", "enconv", "addrconv", "row16", "predecoder", "replica", "rowdec", "reference", "inbuf")
 
 
 def instances(text):
@@ -18,6 +19,15 @@ def instances(text):
             body = " ".join(line.lstrip("+ ") for line in lines[1:] if line.startswith("+"))
             found.append((lines[0], body))
     return found
+
+
+def subckt(text, name):
+    start = text.index(f".SUBCKT {name}\n")
+    return text[start:text.index(".ENDS", start)]
+
+
+def callees(text):
+    return [body.split()[-1] for _, body in instances(text)]
 
 
 @pytest.fixture(params=["sky130", "sg13g2"])
@@ -35,7 +45,7 @@ def test_every_cell_is_written_with_its_generator_line(written):
 
 def test_no_multiplier_on_own_subcircuits(written):
     _, texts = written
-    own = set(ROOT_CELLS) | {"refslice", "refpredecoder"}
+    own = set(ROOT_CELLS) | {"refconv", "refenable"}
     for text in texts.values():
         for name, body in instances(text):
             if own & set(body.split()):
@@ -48,14 +58,39 @@ def test_row16_repeats_the_cell(written):
     assert len(cells) == 16
 
 
+def models(text):
+    return {name: body.split()[4] for name, body in instances(text)}
+
+
 def test_stack_device_per_kit(written):
-    kit, texts = written
-    model = {"sky130": "sky130_fd_pr__nfet_01v8_lvt", "sg13g2": "sg13_lv_nmos"}[kit]
-    stack = [body for name, body in instances(texts["lcdrv"]) if name.startswith(("xmna", "xmnb"))]
-    assert stack and all(model in body.split() for body in stack)
-    if kit == "sky130":
-        driver = [body for name, body in instances(texts["lcdrv"]) if name.startswith("xinv")]
-        assert all("sky130_fd_pr__nfet_01v8_lvt" not in body for body in driver)
+    kit_name, texts = written
+    model = {"sky130": "sky130_fd_pr__nfet_01v8_lvt", "sg13g2": "sg13_lv_nmos"}[kit_name]
+    for cell, names in (("addrconv", ["xmna"]), ("replica", ["xmnr"]), ("enconv", ["xmne", "xmnre"])):
+        found = models(texts[cell])
+        assert [found[name] for name in names] == [model] * len(names), cell
+    if kit_name == "sky130":
+        inverters = [used for name, used in models(texts["addrconv"]).items() if name.startswith("xinv")]
+        assert inverters and model not in inverters
+
+
+def test_slice_holds_no_low_threshold_device_and_no_bias(written):
+    kit_name, texts = written
+    kit = get_kit(kit_name)
+    text = texts["lcdrv"]
+    assert set(models(text).values()) == {kit.device("vddh_n").model, kit.device("vddh_p").model}
+    if kit_name == "sky130":
+        assert "lvt" not in text
+    assert "VBIAS" not in text
+    assert subckt(text, "lcdrv").splitlines()[1].split() == ["+", "PA", "PB", "ENH", "WL", "VDDH", "VSS"]
+
+
+def test_keeper_sits_in_the_address_converter(written):
+    _, texts = written
+    assert {cell for cell in ROOT_CELLS if "xmpy" in dict(instances(texts[cell]))} == {"addrconv", "rowdec"}
+    body = dict(instances(subckt(texts["rowdec"], "addrconv")))["xmpy"]
+    assert body.split()[:4] == ["X", "AH", "VDDH", "VDDH"]
+    assert "xmpy" not in dict(instances(subckt(texts["rowdec"], "lcdrv")))
+    assert "xmpy" not in dict(instances(subckt(texts["rowdec"], "enconv")))
 
 
 def fingers(bodies, device):
@@ -64,52 +99,65 @@ def fingers(bodies, device):
                for name, body in bodies if re.fullmatch(rf"x{device}(_\d+)?", name))
 
 
-def test_fingers_are_kept(written, sizing_data):
+FINGERS = {  # cell: (instance, sizing entry) pairs
+    "addrconv": [("mna", "mna"), ("mpl", "mpl"), ("mpy", "mpy"), ("inv1p", "inv1p"), ("inv2n", "inv2n")],
+    "replica": [("mnr", "mnr"), ("mpr", "mpr"), ("mcd", "decap")],
+    "enconv": [("mne", "mne"), ("mple", "mple"), ("mnre", "mnre"), ("mpre", "mpre"), ("mcde", "decap"),
+               ("inv1n", "inv1n"), ("buf2p", "buf2p")],
+    "lcdrv": [("nandn0", "nandn"), ("nandn2", "nandn"), ("nandp1", "nandp"), ("drvn", "drvn"), ("drvp", "drvp")],
+    "predecoder": [("nand3n1", "nand_n"), ("nand0p0", "nand_p"), ("inv2n", "inv_n"), ("inv1p", "inv_p")],
+}
+
+
+@pytest.mark.parametrize("cell", FINGERS)
+def test_fingers_are_kept(written, sizing_data, cell):
     kit, texts = written
-    sizing = sizing_data(kit)["lcdrv"]
-    bodies = instances(texts["lcdrv"])
-    for device in ("inv3p", "mpl", "mna"):
-        assert fingers(bodies, device) == sizing[device]["fingers"]
-    chains = [name for name, _ in bodies if name.startswith("xmna")]
-    assert len(chains) == sizing["mna"]["fingers"]
+    sizing = sizing_data(kit)[cell]
+    bodies = instances(texts[cell])
+    for device, entry in FINGERS[cell]:
+        assert fingers(bodies, device) == sizing[entry]["fingers"], device
 
 
-def test_rowdec_has_every_slice_and_one_replica(written):
+def test_rowdec_holds_every_block(written):
     _, texts = written
-    bodies = instances(texts["rowdec"])
-    slices = [name for name, body in bodies if body.split()[-1] == "lcdrv"]
-    assert len(slices) == 16
-    assert [body.split()[-1] for name, body in bodies].count("replica") == 1
-    assert [body.split()[-1] for name, body in bodies].count("predecoder") == 2
+    used = callees(subckt(texts["rowdec"], "rowdec"))
+    assert {cell: used.count(cell) for cell in set(used)} == {
+        "lcdrv": 16, "predecoder": 2, "addrconv": 4, "replica": 1, "enconv": 1}
 
 
 def test_word_takes_its_predecoded_lines(written):
-    """Word w is selected by PA[w mod 4] and PB[w div 4]."""
+    """Word w is selected by PA[w mod 4] and PB[w div 4], and every slice takes ENH."""
     _, texts = written
-    for name, body in instances(texts["rowdec"]):
-        if body.split()[-1] == "lcdrv":
-            word = int(name[len("xslice"):])
-            assert body.split()[:4] == [f"PA{word % 4}", f"PB{word // 4}", "VBIAS", f"WL{word}"]
+    slices = [(name, body) for name, body in instances(texts["rowdec"]) if body.split()[-1] == "lcdrv"]
+    assert len(slices) == 16
+    for name, body in slices:
+        word = int(name[len("xslice"):])
+        assert body.split()[:4] == [f"PA{word % 4}", f"PB{word // 4}", "ENH", f"WL{word}"]
+
+
+def test_address_is_converted_before_it_is_decoded(written):
+    _, texts = written
+    nodes = {name: body.split()[:-1] for name, body in instances(subckt(texts["rowdec"], "rowdec"))}
+    for bit in range(BITS):
+        assert nodes[f"xaconv{bit}"] == [f"A{bit}", f"A{bit}H", f"A{bit}HB", "VBIAS", "VDDH", "VSS"]
+    assert nodes["xpredeca"][:4] == ["A0H", "A0HB", "A1H", "A1HB"]
+    assert nodes["xpredecb"][:4] == ["A2H", "A2HB", "A3H", "A3HB"]
+    assert nodes["xpredeca"][-2:] == nodes["xpredecb"][-2:] == ["VDDH", "VSS"]
+    assert nodes["xreplica"] == ["VBIAS", "VDDL", "VDDH", "VSS"]
+    assert nodes["xenconv"] == ["EN", "ENH", "VDDL", "VDDH", "VSS"]
 
 
 def test_reference_has_no_replica_and_no_vddl(written):
     _, texts = written
     text = texts["reference"]
-    assert "replica" not in text and "VDDL" not in text.split(".SUBCKT reference")[1]
+    assert not {"replica", "addrconv", "enconv"} & set(callees(text))
+    assert "VDDL" not in text and "VBIAS" not in text
 
 
-def test_replica_chains_and_mirror(written, sizing_data):
-    kit, texts = written
-    sizing = sizing_data(kit)["replica"]
-    bodies = instances(texts["replica"])
-    assert len([name for name, _ in bodies if name.startswith("xmnra")]) == sizing["chains"]
-    assert fingers(bodies, "mpr") == sizing["mpr"]["fingers"]
-
-
-def test_mpy_is_a_long_channel_keeper(sizing_data):
-    for kit in ("sky130", "sg13g2"):
-        mpy = sizing_data(kit)["lcdrv"]["mpy"]
-        assert mpy["l"] >= 1.0 and mpy["fingers"] == 1
+def test_mpy_is_a_long_channel_keeper(written, sizing_data):
+    kit, _ = written
+    mpy = sizing_data(kit)["addrconv"]["mpy"]
+    assert mpy["l"] >= 1.0 and mpy["fingers"] == 1
 
 
 def test_width_units(written):
@@ -130,6 +178,18 @@ def bad_file(tmp_path, change):
     return path
 
 
+# Bias line: (block of its decoupling, block of its load, load, loads on the line)
+BIAS_LINES = {"VBIAS": ("replica", "addrconv", "mpl", BITS), "VBIASE": ("enconv", "enconv", "mple", 1)}
+
+
+def decap_area(data, line, factor):
+    """One decoupling finger of factor times the area that the line's loads need."""
+    block, load_block, load, loads = BIAS_LINES[line]
+    entry = data[load_block][load]
+    need = DECAP_RATIO * loads * entry["w"] * entry["l"] * entry["fingers"]
+    data[block]["decap"].update(w=4.0, l=need * factor / 4.0, fingers=1)
+
+
 @pytest.mark.parametrize("case", ["missing", "garbled"])
 def test_missing_or_garbled_sizing_writes_nothing(tmp_path, case):
     path = {"missing": tmp_path / "nothing.json", "garbled": "tests/cases/sizing/garbled.json"}[case]
@@ -139,23 +199,34 @@ def test_missing_or_garbled_sizing_writes_nothing(tmp_path, case):
     assert not out.exists()
 
 
+def more_fingers(data, block, device, reference_block, reference):
+    data[block][device].update(fingers=data[reference_block][reference]["fingers"] + 1)
+
+
 @pytest.mark.parametrize("change, words", [
     (lambda data: data.pop("source"), "source"),
     (lambda data: data.update(kit="sg13g2"), "written for kit"),
-    (lambda data: data["lcdrv"].pop("mpy"), "lcdrv.mpy is missing"),
-    (lambda data: data["lcdrv"]["inv1n"].update(w=0.41), "below"),
+    (lambda data: data["addrconv"].pop("mpy"), "addrconv.mpy is missing"),
+    (lambda data: data["addrconv"]["inv1n"].update(w=0.41), "below"),
     (lambda data: data["bitcell"]["pu"].update(l=0.149), "below"),
-    (lambda data: data["lcdrv"]["mpl"].update(fingers=0), "fingers"),
-    (lambda data: data["lcdrv"]["mpl"].update(fingers=1.5), "fingers"),
-    (lambda data: data["lcdrv"]["mpl"].update(w="wide"), "number"),
-    (lambda data: data["lcdrv"]["mnb"].update(fingers=data["lcdrv"]["mna"]["fingers"] + 1), "same finger count"),
+    (lambda data: data["addrconv"]["mpl"].update(fingers=0), "fingers"),
+    (lambda data: data["addrconv"]["mpl"].update(fingers=1.5), "fingers"),
+    (lambda data: data["addrconv"]["mpl"].update(w="wide"), "number"),
     (lambda data: data["bitcell"]["pd"].update(l=0.42 / (0.42 / 0.25 * 1.49)), "cell ratio"),
     (lambda data: data["bitcell"]["pu"].update(l=0.249), "pull-up ratio"),
-    (lambda data: data["replica"].update(chains=0), "chains"),
-    (lambda data: data["replica"].update(chains=data["lcdrv"]["mna"]["fingers"] + 1), "more than the stack"),
-    (lambda data: data["replica"]["mpr"].update(l=1.0), "MPL's finger"),
-    (lambda data: data["replica"]["decap"].update(fingers=data["replica"]["decap"]["fingers"] - 1), "decoupling"),
+    (lambda data: data["replica"]["mpr"].update(l=1.0), "VBIAS diode must use its load's finger"),
+    (lambda data: data["enconv"]["mpre"].update(w=0.5), "VBIASE diode must use its load's finger"),
+    (lambda data: data["replica"]["mpr"].update(fingers=data["replica"]["mpr"]["fingers"] + 1), "VBIAS diode has .* even"),
+    (lambda data: data["enconv"]["mpre"].update(fingers=data["enconv"]["mpre"]["fingers"] - 1), "VBIASE diode has .* even"),
+    (lambda data: decap_area(data, "VBIAS", 1 - 1e-6), "VBIAS decoupling"),
+    (lambda data: decap_area(data, "VBIASE", 1 - 1e-6), "VBIASE decoupling"),
+    (lambda data: data["replica"]["mnr"].update(l=0.18), "replica.mnr must use the input device's finger"),
+    (lambda data: data["enconv"]["mnre"].update(w=0.5), "enconv.mnre must use the input device's finger"),
+    (lambda data: more_fingers(data, "replica", "mnr", "addrconv", "mna"), "replica.mnr has more fingers"),
+    (lambda data: more_fingers(data, "enconv", "mnre", "enconv", "mne"), "enconv.mnre has more fingers"),
     (lambda data: data.pop("predecoder"), "no 'predecoder' section"),
+    (lambda data: data.pop("addrconv"), "no 'addrconv' section"),
+    (lambda data: data.pop("enconv"), "no 'enconv' section"),
 ])
 def test_bad_sizing_is_refused(tmp_path, change, words):
     out = tmp_path / "out"
@@ -166,22 +237,36 @@ def test_bad_sizing_is_refused(tmp_path, change, words):
 
 def test_sizes_at_the_minimum_are_taken(tmp_path):
     def at_minimum(data):
-        data["lcdrv"]["inv1n"].update(w=0.42, l=0.15)
+        data["addrconv"]["inv1n"].update(w=0.42, l=0.15)
         data["bitcell"]["pd"].update(l=0.42 / (0.42 / 0.25 * 1.51))
         data["bitcell"]["pu"].update(l=0.251)
+        data["replica"]["mnr"].update(fingers=data["addrconv"]["mna"]["fingers"])
+        data["enconv"]["mnre"].update(fingers=data["enconv"]["mne"]["fingers"])
+        decap_area(data, "VBIAS", 1.0)
+        decap_area(data, "VBIASE", 1.0)
 
     assert write_all("sky130", sizing_path=bad_file(tmp_path, at_minimum), out_dir=tmp_path / "out")
 
 
 def test_reference_keeps_the_design_widths(written, sizing_data):
-    """DR-10: the reference decoder is the same widths at VDDH, a NAND2 of the stack and two MPL-sized PMOS."""
+    """DR-10: the reference decoder is the same widths at VDDH, with each converter an inverter of its
+    input device and an MPL-sized PMOS, and no replica."""
     kit, texts = written
-    lcdrv = sizing_data(kit)["lcdrv"]
+    sizing = sizing_data(kit)
     text = texts["reference"]
-    bodies = instances(text[text.index(".SUBCKT refslice"):text.index(".ENDS", text.index(".SUBCKT refslice"))])
-    count = {prefix: fingers(bodies, prefix) for prefix in ("mna", "mpa", "mpb", "inv1n", "inv3p")}
-    assert count["mna"] == lcdrv["mna"]["fingers"]
-    assert count["mpa"] == count["mpb"] == lcdrv["mpl"]["fingers"]
-    assert count["inv1n"] == lcdrv["inv1n"]["fingers"] and count["inv3p"] == lcdrv["inv3p"]["fingers"]
-    supplies = [body.split()[-3] for name, body in instances(text) if body.split()[-1] == "refpredecoder"]
-    assert supplies == ["VDDH", "VDDH"]
+
+    address = instances(subckt(text, "refconv"))
+    conv = sizing["addrconv"]
+    for device in ("mna", "mpl", "inv1n", "inv2p"):
+        assert fingers(address, device) == conv[device]["fingers"], device
+    assert dict(address)["xmpl"].split()[:3] == ["X", "A", "VDDH"]
+
+    enable = instances(subckt(text, "refenable"))
+    for device in ("mne", "mple", "inv1p", "buf1n", "buf2p"):
+        assert fingers(enable, device) == sizing["enconv"][device]["fingers"], device
+    assert dict(enable)["xmple"].split()[:3] == ["X", "EN", "VDDH"]
+
+    assert subckt(text, "lcdrv") == subckt(texts["rowdec"], "lcdrv")
+    assert subckt(text, "predecoder") == subckt(texts["rowdec"], "predecoder")
+    used = callees(subckt(text, "reference"))
+    assert {cell: used.count(cell) for cell in set(used)} == {"refconv": 4, "refenable": 1, "predecoder": 2, "lcdrv": 16}

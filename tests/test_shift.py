@@ -1,4 +1,3 @@
-import json
 from pathlib import Path
 
 import pytest
@@ -49,11 +48,15 @@ def test_threshold_read_at_constant_current():
 # INSTANCES BY MODEL NAME
 
 
-def test_every_stack_device_of_the_slice_is_found():
-    netlist = Path("netlist/sky130/lcdrv.spice").read_text() + "xdut pa pb vb wl vdd 0 lcdrv\n"
-    paths = device_paths(netlist, LVT)
-    chains = json.loads(Path("sizing/sky130.json").read_text())["lcdrv"]["mna"]["fingers"]
-    assert sorted(paths) == sorted([f"xdut.xmna_{i}" for i in range(chains)] + [f"xdut.xmnb_{i}" for i in range(chains)])
+DECODER_STACK = ["xdut.xaconv0.xmna", "xdut.xaconv1.xmna", "xdut.xaconv2.xmna", "xdut.xaconv3.xmna",
+                 "xdut.xreplica.xmnr", "xdut.xenconv.xmne", "xdut.xenconv.xmnre"]
+DECODER = "xdut a0 a1 a2 a3 en " + " ".join(f"wl{word}" for word in range(16)) + " vddh vddl 0 rowdec"
+
+
+def test_every_stack_device_of_the_decoder_is_found():
+    netlist = Path("netlist/sky130/rowdec.spice").read_text()
+    assert sorted(device_paths(netlist + DECODER + "\n", LVT)) == sorted(DECODER_STACK)
+    assert device_paths(netlist, LVT, top="lcdrv") == []
 
 
 def test_standard_devices_are_not_shifted():
@@ -103,34 +106,52 @@ def test_sg13g2_multiplier():
     assert apply_commands(kit, ["x1"], -0.10)[0] == "alterparam sg13g2_lv_nmos_vfbo = 1.106031"
 
 
-def test_delvto_adds_to_the_kit_value_in_ngspice(tmp_path, monkeypatch):
-    """Every stack device of a slice moves by exactly the asked amount from the value the kit gave it."""
-    monkeypatch.setattr(spice, "RUNS_DIR", tmp_path)
+def delvto_deck(kit, cells, top, paths, shift):
+    """An operating point at ss, each instance's own delvto printed, the shift applied, and delvto printed again."""
+    return "\n".join([
+        "* delvto before and after the shift",
+        *kit.model_lines("ss"),
+        *cells,
+        *top,
+        ".control",
+        "op",
+        *save_commands(kit, paths),
+        *[f"let before_{index} = delvto_base_{index}" for index in range(len(paths))],
+        *[f"print before_{index}" for index in range(len(paths))],
+        *apply_commands(kit, paths, shift),
+        "op",
+        *[f"let after_{index} = @m.{path}.m{LVT}[delvto]" for index, path in enumerate(paths)],
+        *[f"print after_{index}" for index in range(len(paths))],
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+@pytest.fixture(scope="module")
+def delvto_runs(tmp_path_factory):
     kit = get_kit("sky130")
-    netlist = Path("netlist/sky130/lcdrv.spice").read_text()
-    paths = device_paths(netlist + "xdut pa pb vb wl vdd 0 lcdrv\n", LVT)
-    deck = "\n".join(
-        [
-            "* delvto on every stack device",
-            *kit.model_lines("ss"),
-            netlist,
-            "xdut vdd vdd 0 wl vdd 0 lcdrv",
-            "vdd vdd 0 1.8",
-            ".control",
-            "op",
-            *save_commands(kit, paths),
-            *[f"let before_{index} = delvto_base_{index}" for index in range(len(paths))],
-            *[f"print before_{index}" for index in range(len(paths))],
-            *apply_commands(kit, paths, -0.10),
-            "op",
-            *[f"let after_{index} = @m.{path}.m{LVT}[delvto]" for index, path in enumerate(paths)],
-            *[f"print after_{index}" for index in range(len(paths))],
-            ".endc",
-            ".end",
-            "",
-        ]
-    )
-    assert len(paths) == 2 * json.loads(Path("sizing/sky130.json").read_text())["lcdrv"]["mna"]["fingers"]
-    result = run_all([Run("delvto", deck)], "shift", limit=1)[0]
-    for index in range(len(paths)):
-        assert result.value(f"after_{index}") - result.value(f"before_{index}") == pytest.approx(-0.10, abs=1e-6)
+    single = delvto_deck(kit, [], [kit.instance("m1", "stack", "vdd", "vdd", "0", "0", 0.55, 0.15), "vdd vdd 0 0.9"],
+                         ["xm1"], 0.10)
+    decoder = delvto_deck(kit, [Path("netlist/sky130/rowdec.spice").read_text()],
+                          [DECODER, "vh vddh 0 1.8", "vl vddl 0 0.9", *[f"va{bit} a{bit} 0 0" for bit in range(4)], "ven en 0 0"],
+                          DECODER_STACK, -0.10)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(spice, "RUNS_DIR", tmp_path_factory.mktemp("runs"))
+        single_run, decoder_run = run_all([Run("single", single), Run("decoder", decoder)], "shift", limit=2, workers=2)
+    return single_run, decoder_run
+
+
+def test_delvto_adds_to_the_instance_value_at_ss(delvto_runs):
+    """At ss the kit gives nfet_01v8_lvt a delvto of its own, and the shift must land on top of it."""
+    single, _ = delvto_runs
+    own = single.value("before_0")
+    assert abs(own) > 0.005
+    assert single.value("after_0") == pytest.approx(own + 0.10, abs=1e-6)
+
+
+def test_every_stack_device_of_the_decoder_moves_by_the_shift(delvto_runs):
+    _, decoder = delvto_runs
+    for index in range(len(DECODER_STACK)):
+        moved = decoder.value(f"after_{index}") - decoder.value(f"before_{index}")
+        assert moved == pytest.approx(-0.10, abs=1e-6), DECODER_STACK[index]

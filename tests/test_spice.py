@@ -55,13 +55,13 @@ def test_kept_values_only():
 
 
 def test_only_the_named_measurements_may_fail():
-    log = "Error: measure  t_inv3_rise  when(WHEN) : out of interval\n"
-    check_log(log, "log", may_fail=("t_inv3_rise",))
-    for allowed in ((), ("t_inv3_fall",), ("t_inv3",)):
+    log = "Error: measure  t_drv_rise  when(WHEN) : out of interval\n"
+    check_log(log, "log", may_fail=("t_drv_rise",))
+    for allowed in ((), ("t_drv_fall",), ("t_drv",)):
         with pytest.raises(SpiceError, match="out of interval"):
             check_log(log, "log", may_fail=allowed)
     with pytest.raises(SpiceError, match="singular matrix"):
-        check_log(log + "singular matrix\n", "log", may_fail=("t_inv3_rise",))
+        check_log(log + "singular matrix\n", "log", may_fail=("t_drv_rise",))
 
 
 # RUNS

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from layout.sky130.tech import box
+from layout.sky130.tech import box, pin
 
 # DESIGN RULES (um)
 CUT = 0.17  # licon and mcon
@@ -104,3 +104,168 @@ def tap(layout, cell, x, y0, y1):
     box(layout, cell, "tap", snap(x - half), y0, snap(x + half), y1)
     cut(layout, cell, "licon", x, (y0 + y1) / 2)
     return snap(x - half), snap(x + half)
+
+
+# ROW PLAN (um from the bottom edge of a one-row cell)
+VSS_RAIL, LOW, MIDDLE, HIGH, VDDH_RAIL = 0.20, 0.60, 1.00, 1.40, 1.80  # met1 and met2 track centres
+HALF = 0.13  # half a track
+EDGE = 0.07  # half the metal spacing, kept free along the top and bottom edges
+DIFF = 0.45  # bottom of every diffusion
+BAR = (1.265, 1.535)  # gate contact poly, centred on HIGH
+NPC = (1.215, 1.585)
+WIDEST = 0.55  # above this a finger reaches the gate contacts
+STRAP_END = CUT / 2 + M1_OVER_CUT
+TAP_HALF = CUT / 2 + 0.06
+NDIFF_TO_NWELL, NWELL_OVER_DIFF, TAP_TO_DIFF = 0.34, 0.18, 0.27
+IMPLANT_OVER_DIFF = 0.125
+REACH = 14.5  # Magic's LU.2 and LU.3 allow 15 um from a tap contact
+BUS_FIRST, BUS_PITCH, BUS_HALF = 0.25, 0.40, 0.13
+
+
+def read_sizes(sizing, cell, names):
+    """The named entries of one cell's sizing, refused unless every finger fits the row."""
+    section = sizing.get(cell)
+    if not isinstance(section, dict):
+        raise ValueError(f"{cell}: no sizing section")
+    for name in names:
+        entry = section.get(name)
+        if not isinstance(entry, dict):
+            raise ValueError(f"{cell}.{name}: missing from the sizing")
+        for key in ("w", "l"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise ValueError(f"{cell}.{name}.{key}: {value!r} is not a size in um")
+        fingers = entry.get("fingers")
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise ValueError(f"{cell}.{name}.fingers: {fingers!r} is not a finger count")
+        if entry["w"] > WIDEST + 1e-9:
+            raise ValueError(f"{cell}.{name}: a {entry['w']} um finger does not fit the row, {WIDEST} um at most")
+    return {name: section[name] for name in names}
+
+
+def alternate(left, other, fingers):
+    """Sources and drains of a multi-finger device from the left. An odd count ends on other."""
+    return [left if index % 2 == 0 else other for index in range(fingers + 1)]
+
+
+def device(layout, cell, x, entry, left, other, gate):
+    terminals = alternate(left, other, entry["fingers"])
+    return mos(layout, cell, x, DIFF, entry["w"], terminals, [(gate, entry["l"])] * entry["fingers"])
+
+
+def strap(layout, cell, x0, x1, y, half=HALF, metal="met1"):
+    box(layout, cell, metal, snap(x0), snap(y - half), snap(x1), snap(y + half))
+
+
+def jog(layout, cell, x, y0, y1, half=STRAP_END, metal="met1"):
+    box(layout, cell, metal, snap(x - half), snap(y0 - HALF), snap(x + half), snap(y1 + HALF))
+
+
+def to_track(layout, cell, device, net, track):
+    """Li from every contact of net to an mcon on a met1 track across the diffusion."""
+    centre = (device.y0 + device.y1) / 2
+    for x in device.xs(net):
+        low = min(centre - CUT / 2 - LI_OVER_CUT, track - CUT / 2)
+        high = max(centre + CUT / 2 + LI_OVER_CUT, track + CUT / 2)
+        li_column(layout, cell, x, low, high)
+        cut(layout, cell, "mcon", x, track)
+
+
+def to_rail(layout, cell, x, centre, rail):
+    """Li from a contact at height centre to an mcon on a supply rail."""
+    if rail < centre:
+        li_column(layout, cell, x, rail - CUT / 2, centre + CUT / 2 + LI_OVER_CUT)
+    else:
+        li_column(layout, cell, x, centre - CUT / 2 - LI_OVER_CUT, rail + CUT / 2)
+    cut(layout, cell, "mcon", x, rail)
+
+
+def sources(layout, cell, device, net, rail):
+    for x in device.xs(net):
+        to_rail(layout, cell, x, (device.y0 + device.y1) / 2, rail)
+
+
+def gate_contacts(layout, cell, device, pads):
+    """Join every gate of a single-net device by a poly bar carrying contacts over pads."""
+    for x0, x1, _ in device.gates:
+        box(layout, cell, "poly", x0, device.y1, x1, BAR[1])
+    reach = CUT / 2 + POLY_OVER_CUT[0]
+    left = min(device.gate_span()[0], min(pads) - reach)
+    right = max(device.gate_span()[1], max(pads) + reach)
+    box(layout, cell, "poly", snap(left), BAR[0], snap(right), BAR[1])
+    for x in pads:
+        poly_contact(layout, cell, x, HIGH)
+    return list(pads)
+
+
+def row_tap(layout, cell, x, rail):
+    """A tap of the row's diffusion height, tied to a rail."""
+    span = tap(layout, cell, x, DIFF, DIFF + WIDEST)
+    to_rail(layout, cell, x, DIFF + WIDEST / 2, rail)
+    return span
+
+
+def tap_after(x):
+    """Centre of a tap placed a diffusion space after x."""
+    return snap(x + TAP_TO_DIFF + TAP_HALF)
+
+
+def check_reach(name, taps, x0, x1):
+    """Refuse diffusion from x0 to x1 that no tap contact at taps reaches."""
+    cursor = x0
+    for centre in sorted(taps):
+        if centre - REACH <= cursor + 1e-9:
+            cursor = max(cursor, centre + REACH)
+    if cursor < x1 - 1e-9:
+        raise ValueError(f"{name}: diffusion at {cursor:.2f} um lies beyond the latch-up reach of its taps")
+
+
+def buses(layout, cell, names, shared, height):
+    """Vertical met2 buses with their pins. Shared ones run edge to edge, and stacked cells join them."""
+    positions = {}
+    for index, name in enumerate(names):
+        x = snap(BUS_FIRST + index * BUS_PITCH)
+        bottom, top = (0, height) if name in shared else (EDGE, height - EDGE)
+        box(layout, cell, "met2", x - BUS_HALF, bottom, x + BUS_HALF, top)
+        pin(layout, cell, "met2", name, x - BUS_HALF, bottom, x + BUS_HALF, top)
+        positions[name] = x
+    return positions
+
+
+def implants(layout, cell, spans, height):
+    """Full-height implant boxes, one per (layer, x0, x1)."""
+    for name, x0, x1 in spans:
+        box(layout, cell, name, snap(x0), 0, snap(x1), height)
+
+
+def wired(layout, cell, device, supply, rail, output, track):
+    """Tie a device's sources to its rail and its drains to a met1 track; returns its gate contact pads."""
+    sources(layout, cell, device, supply, rail)
+    to_track(layout, cell, device, output, track)
+    return gate_contacts(layout, cell, device, device.xs(output))
+
+
+def row_implants(layout, cell, height, ptap, ptaps, n_start, ntaps, n_end, ptap_end, pads):
+    """Implants of a row: the first tap, the NMOS run broken by its extra taps, the n-well with its two
+    taps, the last NMOS and the last tap; then the contact-poly opening over every gate pad.
+    """
+    spans = [("psdm", ptap[0] - IMPLANT_OVER_DIFF, ptap[1] + IMPLANT_OVER_DIFF)]
+    n_left = n_start - IMPLANT_OVER_DIFF
+    for centre in ptaps[1:]:
+        spans += [("nsdm", n_left, centre - TAP_HALF - IMPLANT_OVER_DIFF),
+                  ("psdm", centre - TAP_HALF - IMPLANT_OVER_DIFF, centre + TAP_HALF + IMPLANT_OVER_DIFF)]
+        n_left = centre + TAP_HALF + IMPLANT_OVER_DIFF
+    ntap_left, ntap_right = ntaps
+    spans += [("nsdm", n_left, ntap_left[1] + IMPLANT_OVER_DIFF),
+              ("psdm", ntap_left[1] + IMPLANT_OVER_DIFF, ntap_right[0] - IMPLANT_OVER_DIFF),
+              ("nsdm", ntap_right[0] - IMPLANT_OVER_DIFF, n_end + IMPLANT_OVER_DIFF),
+              ("psdm", n_end + IMPLANT_OVER_DIFF, ptap_end[1] + IMPLANT_OVER_DIFF)]
+    implants(layout, cell, spans, height)
+    box(layout, cell, "npc", snap(min(pads) - CUT / 2 - 0.10), NPC[0], snap(max(pads) + CUT / 2 + 0.10), NPC[1])
+
+
+def supply_rails(layout, cell, bus, width):
+    """VDDH and VSS rails in met1 from their buses to the cell's right edge."""
+    for name, rail in (("VDDH", VDDH_RAIL), ("VSS", VSS_RAIL)):
+        strap(layout, cell, bus[name] - VIA_PAD[0], width - EDGE, rail)
+        via1(layout, cell, bus[name], rail, metals=("met1",))

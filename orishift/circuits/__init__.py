@@ -1,4 +1,6 @@
+from .addrconv import addrconv
 from .bitcell import bitcell
+from .enconv import enconv
 from .inbuf import inbuf
 from .lcdrv import lcdrv
 from .predecoder import predecoder
@@ -10,6 +12,8 @@ from .rowdec import rowdec
 GENERATORS = {
     "bitcell": bitcell,
     "lcdrv": lcdrv,
+    "enconv": enconv,
+    "addrconv": addrconv,
     "row16": row16,
     "predecoder": predecoder,
     "replica": replica,

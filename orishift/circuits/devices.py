@@ -20,12 +20,3 @@ def ports(module, names):
 def signals(module, names):
     return [module.add(h.Signal(name=name)) for name in names]
 
-
-def add_chains(module, kit, stack, count, names, drain, gates, vss):
-    """count series chains of the stack's two devices from drain to VSS, each with a middle node of its own."""
-    for chain in range(count):
-        mid = module.add(h.Signal(name=f"MID{chain}"))
-        upper = {"w": stack["mna"]["w"], "l": stack["mna"]["l"], "fingers": 1}
-        lower = {"w": stack["mnb"]["w"], "l": stack["mnb"]["l"], "fingers": 1}
-        add_mos(module, kit, "stack", f"{names[0]}_{chain}", upper, d=drain, g=gates[0], s=mid, b=vss)
-        add_mos(module, kit, "stack", f"{names[1]}_{chain}", lower, d=mid, g=gates[1], s=vss, b=vss)

@@ -1,8 +1,9 @@
 import hdl21 as h
 
-from .devices import add_mos, ports, signals
+from .devices import add_mos, ports
 
-PORTS = ["A0", "A1", "EN", "P0", "P1", "P2", "P3", "VDDL", "VSS"]
+PORTS = ["A0", "A0B", "A1", "A1B", "P0", "P1", "P2", "P3", "VDDH", "VSS"]
+VDDH_ROLES = ("vddh_n", "vddh_p")
 
 
 def inverter(module, kit, name, size_n, size_p, inp, out, vdd, vss, roles=("vddl_n", "vddl_p")):
@@ -20,22 +21,16 @@ def nand(module, kit, name, size_n, size_p, inputs, out, vdd, vss, roles=("vddl_
         upper = lower
 
 
-def predecoder(kit, sizing, supply_roles=("vddl_n", "vddl_p"), name="predecoder"):
+def predecoder(kit, sizing, name="predecoder"):
     size = sizing["predecoder"]
     module = h.Module(name=name)
-    a0, a1, en, *outputs, vdd, vss = ports(module, PORTS)
-    a0b, a1b = signals(module, ["A0B", "A1B"])
-
-    # ADDRESS COMPLEMENTS
-    inverter(module, kit, "ainv0", size["ainv_n"], size["ainv_p"], a0, a0b, vdd, vss, supply_roles)
-    inverter(module, kit, "ainv1", size["ainv_n"], size["ainv_p"], a1, a1b, vdd, vss, supply_roles)
+    a0, a0b, a1, a1b, *outputs, vdd, vss = ports(module, PORTS)
 
     # DECODE
-    # EN sits next to the output in every NAND3, because it is the last input to arrive.
     for index, out in enumerate(outputs):
         high = a1 if index & 2 else a1b
         low = a0 if index & 1 else a0b
         node = module.add(h.Signal(name=f"N{index}"))
-        nand(module, kit, f"nand{index}", size["nand_n"], size["nand_p"], [en, high, low], node, vdd, vss, supply_roles)
-        inverter(module, kit, f"inv{index}", size["inv_n"], size["inv_p"], node, out, vdd, vss, supply_roles)
+        nand(module, kit, f"nand{index}", size["nand_n"], size["nand_p"], [high, low], node, vdd, vss, VDDH_ROLES)
+        inverter(module, kit, f"inv{index}", size["inv_n"], size["inv_p"], node, out, vdd, vss, VDDH_ROLES)
     return module

@@ -1,28 +1,37 @@
 import hdl21 as h
 
-from .devices import add_chains, add_mos, ports, signals
-from .predecoder import inverter, nand, predecoder
-from .rowdec import WORDS
+from .devices import add_mos, ports, signals
+from .predecoder import inverter
+from .rowdec import WORDS, decode
 
 PORTS = ["A0", "A1", "A2", "A3", "EN"] + [f"WL{word}" for word in range(WORDS)] + ["VDDH", "VSS"]
+VDDH_ROLES = ("vddh_n", "vddh_p")
 
 
-def refslice(kit, sizing):
-    """The row slice with a static NAND2 in place of the converter: the stack's NMOS, two MPL-sized PMOS."""
-    size = sizing["lcdrv"]
-    module = h.Module(name="refslice")
-    pa, pb, wl, vdd, vss = ports(module, ["PA", "PB", "WL", "VDDH", "VSS"])
-    x, xb, wlb = signals(module, ["X", "XB", "WLB"])
+def refconv(kit, sizing):
+    """The address converter as an inverter pair: its pull-down and an MPL-sized PMOS, both gated by A."""
+    size = sizing["addrconv"]
+    module = h.Module(name="refconv")
+    a, ah, ahb, vdd, vss = ports(module, ["A", "AH", "AHB", "VDDH", "VSS"])
+    (x,) = signals(module, ["X"])
+    add_mos(module, kit, "stack", "mna", size["mna"], d=x, g=a, s=vss, b=vss)
+    add_mos(module, kit, "vddh_p", "mpl", size["mpl"], d=x, g=a, s=vdd, b=vdd)
+    inverter(module, kit, "inv1", size["inv1n"], size["inv1p"], x, ah, vdd, vss, VDDH_ROLES)
+    inverter(module, kit, "inv2", size["inv2n"], size["inv2p"], ah, ahb, vdd, vss, VDDH_ROLES)
+    return module
 
-    # NAND2
-    add_chains(module, kit, size, size["mna"]["fingers"], ("mna", "mnb"), x, (pa, pb), vss)
-    add_mos(module, kit, "vddh_p", "mpa", size["mpl"], d=x, g=pa, s=vdd, b=vdd)
-    add_mos(module, kit, "vddh_p", "mpb", size["mpl"], d=x, g=pb, s=vdd, b=vdd)
 
-    # DRIVER
-    for stage, (inp, out) in enumerate([(x, xb), (xb, wlb), (wlb, wl)], start=1):
-        inverter(module, kit, f"inv{stage}", size[f"inv{stage}n"], size[f"inv{stage}p"], inp, out, vdd, vss,
-                 ("vddh_n", "vddh_p"))
+def refenable(kit, sizing):
+    """The enable path with an inverter pair in place of the converter: its pull-down and load, then INV1."""
+    size = sizing["enconv"]
+    module = h.Module(name="refenable")
+    en, enh, vdd, vss = ports(module, ["EN", "ENH", "VDDH", "VSS"])
+    x, xb, enhb = signals(module, ["X", "XB", "ENHB"])
+    add_mos(module, kit, "stack", "mne", size["mne"], d=x, g=en, s=vss, b=vss)
+    add_mos(module, kit, "vddh_p", "mple", size["mple"], d=x, g=en, s=vdd, b=vdd)
+    inverter(module, kit, "inv1", size["inv1n"], size["inv1p"], x, xb, vdd, vss, VDDH_ROLES)
+    inverter(module, kit, "buf1", size["buf1n"], size["buf1p"], xb, enhb, vdd, vss, VDDH_ROLES)
+    inverter(module, kit, "buf2", size["buf2n"], size["buf2p"], enhb, enh, vdd, vss, VDDH_ROLES)
     return module
 
 
@@ -31,18 +40,16 @@ def reference(kit, sizing):
     module = h.Module(name="reference")
     named = dict(zip(PORTS, ports(module, PORTS)))
     vdd, vss = named["VDDH"], named["VSS"]
-    pa = [module.add(h.Signal(name=f"PA{index}")) for index in range(4)]
-    pb = [module.add(h.Signal(name=f"PB{index}")) for index in range(4)]
+    enh = module.add(h.Signal(name="ENH"))
 
-    # PREDECODERS
-    cell = predecoder(kit, sizing, name="refpredecoder")
-    for name, (low, high), lines in (("predeca", ("A0", "A1"), pa), ("predecb", ("A2", "A3"), pb)):
-        module.add(cell(A0=named[low], A1=named[high], EN=named["EN"], P0=lines[0], P1=lines[1], P2=lines[2],
-                        P3=lines[3], VDDL=vdd, VSS=vss), name=name)
+    # ADDRESS AND ENABLE
+    high = [module.add(h.Signal(name=f"A{bit}H")) for bit in range(4)]
+    low = [module.add(h.Signal(name=f"A{bit}HB")) for bit in range(4)]
+    cell = refconv(kit, sizing)
+    for bit in range(4):
+        module.add(cell(A=named[f"A{bit}"], AH=high[bit], AHB=low[bit], VDDH=vdd, VSS=vss), name=f"aconv{bit}")
+    module.add(refenable(kit, sizing)(EN=named["EN"], ENH=enh, VDDH=vdd, VSS=vss), name="enable")
 
-    # ROW SLICES
-    slice_cell = refslice(kit, sizing)
-    for word in range(WORDS):
-        module.add(slice_cell(PA=pa[word % 4], PB=pb[word // 4], WL=named[f"WL{word}"], VDDH=vdd, VSS=vss),
-                   name=f"slice{word}")
+    # PREDECODERS AND ROW SLICES
+    decode(module, kit, sizing, high, low, enh, [named[f"WL{word}"] for word in range(WORDS)], vdd, vss)
     return module

@@ -1,19 +1,17 @@
 import hdl21 as h
 
-from .devices import add_chains, add_mos, ports
+from .devices import add_mos, ports
 
 PORTS = ["VBIAS", "VDDL", "VDDH", "VSS"]
 
 
 def replica(kit, sizing):
     size = sizing["replica"]
-    stack = sizing["lcdrv"]
     module = h.Module(name="replica")
     vbias, vddl, vdd, vss = ports(module, PORTS)
 
-    # SCALED STACK
-    # Both gates sit at VDDL, so every chain is a copy of one selected row's chain.
-    add_chains(module, kit, stack, size["chains"], ("mnra", "mnrb"), vbias, (vddl, vddl), vss)
+    # INPUT DEVICE AT VDDL
+    add_mos(module, kit, "stack", "mnr", size["mnr"], d=vbias, g=vddl, s=vss, b=vss)
 
     # DIODE AND DECOUPLING
     add_mos(module, kit, "vddh_p", "mpr", size["mpr"], d=vbias, g=vbias, s=vdd, b=vdd)

@@ -1,0 +1,117 @@
+import klayout.db as db
+
+from layout.sky130 import tech
+from layout.sky130.devices import (
+    HALF, HIGH, IMPLANT_OVER_DIFF, LOW, MIDDLE, NDIFF_TO_NWELL, NWELL_OVER_DIFF, REACH, STRAP_END, TAP_HALF,
+    TAP_TO_DIFF, VDDH_RAIL, VIA_PAD, VSS_RAIL, buses, check_reach, device, jog, read_sizes, row_implants, row_tap,
+    snap, strap, supply_rails, tap_after, via1, wired,
+)
+
+NAME = "addrconv"
+DEVICES = ("mna", "mpl", "mpy", "inv1n", "inv1p", "inv2n", "inv2p")
+
+# COLUMN PLAN (um)
+BUSES = ["VDDH", "VSS", "A", "VBIAS"]  # met2, left to right
+SHARED = {"VDDH", "VSS"}  # VBIAS stops short, clear of the PB bus of a slice above
+PTAP_X = 1.65
+STACK_X = 2.45
+GAP = 0.40  # between diffusions of one well
+RISE = 0.335  # a met1 jog between two diffusions, past the left one
+LVT_MARGIN = 0.18
+LVT_GAP = 0.60  # clears lvtn.3b from the next fet
+
+
+def draw(layout):
+    sizes = read_sizes(tech.sizing(), NAME, DEVICES)
+    cell = layout.create_cell(NAME)
+    height = tech.ROW_PITCH
+    bus = buses(layout, cell, BUSES, SHARED, height)
+    pads = []
+
+    # INPUT DEVICE AND INV1N
+    ptap = row_tap(layout, cell, PTAP_X, VSS_RAIL)
+    mna = device(layout, cell, STACK_X, sizes["mna"], "VSS", "X", "A")
+    tech.box(layout, cell, "lvtn", mna.x0 - LVT_MARGIN, mna.y0 - LVT_MARGIN, mna.x1 + LVT_MARGIN, mna.y1 + LVT_MARGIN)
+    x_rise = snap(mna.x1 + RISE)
+    inv1n = device(layout, cell, mna.x1 + LVT_GAP, sizes["inv1n"], "VSS", "AH", "X")
+    pads += wired(layout, cell, mna, "VSS", VSS_RAIL, "X", LOW)
+    pads += wired(layout, cell, inv1n, "VSS", VSS_RAIL, "AH", MIDDLE)
+
+    # SECOND SUBSTRATE TAP
+    ptaps = [PTAP_X]
+    nmos_end = inv1n.x1
+    if inv1n.x1 > PTAP_X + REACH:
+        ptaps.append(tap_after(inv1n.x1))
+        row_tap(layout, cell, ptaps[-1], VSS_RAIL)
+        nmos_end = ptaps[-1] + TAP_HALF
+    check_reach(f"{NAME}.mna", ptaps, mna.x0, inv1n.x1)
+
+    # N-WELL
+    nwell_left = snap(nmos_end + NDIFF_TO_NWELL)
+    ntaps = [snap(nwell_left + NWELL_OVER_DIFF + TAP_HALF)]
+    ntap_left = row_tap(layout, cell, ntaps[0], VDDH_RAIL)
+    inv1p = device(layout, cell, ntap_left[1] + TAP_TO_DIFF, sizes["inv1p"], "VDDH", "AH", "X")
+    mpl = device(layout, cell, inv1p.x1 + GAP, sizes["mpl"], "VDDH", "X", "VBIAS")
+    ah_drop = snap(mpl.x1 + RISE)
+    mpy = device(layout, cell, mpl.x1 + GAP, sizes["mpy"], "VDDH", "X", "AH")
+    inv2p = device(layout, cell, mpy.x1 + GAP, sizes["inv2p"], "VDDH", "AHB", "AH")
+    ntaps.append(tap_after(inv2p.x1))
+    ntap_right = row_tap(layout, cell, ntaps[1], VDDH_RAIL)
+    nwell_right = snap(ntap_right[1] + NWELL_OVER_DIFF)
+    check_reach(f"{NAME} n-well", ntaps, inv1p.x0, inv2p.x1)
+    for pmos, output, track in ((inv1p, "AH", MIDDLE), (mpl, "X", LOW), (mpy, "X", LOW), (inv2p, "AHB", LOW)):
+        pads += wired(layout, cell, pmos, "VDDH", VDDH_RAIL, output, track)
+
+    # INV2N
+    inv2n = device(layout, cell, nwell_right + NDIFF_TO_NWELL, sizes["inv2n"], "VSS", "AHB", "AH")
+    pads += wired(layout, cell, inv2n, "VSS", VSS_RAIL, "AHB", LOW)
+    ptap_end_x = tap_after(inv2n.x1)
+    ptap_end = row_tap(layout, cell, ptap_end_x, VSS_RAIL)
+    check_reach(f"{NAME}.inv2n", [ptap_end_x], inv2n.x0, inv2n.x1)
+    width = snap(ptap_end[1] + IMPLANT_OVER_DIFF + 0.10)
+
+    # WELLS AND IMPLANTS
+    tech.box(layout, cell, "nwell", nwell_left, 0, nwell_right, height)
+    row_implants(layout, cell, height, ptap, ptaps, mna.x0, (ntap_left, ntap_right), inv2n.x1, ptap_end, pads)
+
+    # SUPPLY RAILS
+    supply_rails(layout, cell, bus, width)
+
+    # A
+    via1(layout, cell, bus["A"], HIGH, metals=("met1",))
+    strap(layout, cell, bus["A"] - VIA_PAD[0], max(mna.xs("X")) + STRAP_END, HIGH)
+
+    # VBIAS
+    vbias_via = min(mpl.xs("X"))
+    strap(layout, cell, bus["VBIAS"], vbias_via, HIGH, metal="met2")
+    via1(layout, cell, vbias_via, HIGH)
+    strap(layout, cell, vbias_via - STRAP_END, max(mpl.xs("X")) + STRAP_END, HIGH)
+
+    # X
+    strap(layout, cell, min(mna.xs("X")) - STRAP_END, max(mpy.xs("X")) + STRAP_END, LOW)
+    jog(layout, cell, x_rise, LOW, HIGH, half=VIA_PAD[0])
+    strap(layout, cell, x_rise, max(inv1p.xs("AH")) + STRAP_END, HIGH)
+
+    # AH
+    strap(layout, cell, min(inv1n.xs("AH")) - STRAP_END, ah_drop, MIDDLE)
+    jog(layout, cell, ah_drop, MIDDLE, HIGH, half=VIA_PAD[0])
+    strap(layout, cell, ah_drop, width, HIGH)
+    tech.pin(layout, cell, "met1", "AH", width - 0.30, HIGH - HALF, width, HIGH + HALF)
+
+    # AHB
+    strap(layout, cell, min(inv2p.xs("AHB")) - STRAP_END, width, LOW)
+    tech.pin(layout, cell, "met1", "AHB", width - 0.30, LOW - HALF, width, LOW + HALF)
+    return cell
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = draw(layout)
+    path = tech.write(layout, "build/gds/addrconv.gds")
+    box = cell.dbbox()
+    print(f"{path}: {cell.name} {box.width():.3f} x {box.height():.3f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,6 +1,6 @@
 # orishift
 
-orishift sizes, draws and signs off a dual-VDD level-converting row decoder for a 16-word register file. The decoder takes its address and enable at VDDL and drives its word lines at VDDH through replica-biased pseudo-NMOS level converters. SKY130 (0.9 V and 1.8 V) is laid out and signed off in this release. SG13G2 (0.6 V and 1.2 V) is sized and netlisted from the same Hdl21 generators, and its layout follows in the next release.
+orishift sizes, draws and signs off a dual-VDD level-converting row decoder for a 16-word register file. The decoder takes its address and enable at VDDL, lifts each of them to VDDH once with a replica-biased pseudo-NMOS level converter, and decodes and gates its word lines at VDDH. SKY130 (0.9 V and 1.8 V) is laid out and signed off in this release. SG13G2 (0.6 V and 1.2 V) is sized and netlisted from the same Hdl21 generators, and its layout follows in the next release.
 
 ## Set-up
 
@@ -13,6 +13,14 @@ make test   # the tests
 ```
 
 `make` creates the project's venv (`.venv`, from `requirements.txt`) on first use.
+
+The venv needs Python 3.11 or 3.12. Hdl21 7.0.0 and its kit packages are published for Python below 3.13, and NumPy 2.4 and SciPy 1.17 need 3.11 or later. `make venv` takes the first of `python3.12`, `python3.11` and `python3` on PATH that is one of these, and stops with a message if none is. Another interpreter can be named with `PYTHON_FOR_VENV`. It is then the only one tried, so an unfit choice stops the build instead of falling back to the search.
+
+```
+make venv PYTHON_FOR_VENV=/path/to/python3.12
+```
+
+An existing `.venv` of 3.11 or 3.12 is kept, and it must be deleted to move the project to another interpreter. One of any other version is built again.
 
 ## Tools
 
@@ -32,7 +40,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | path | content |
 |---|---|
 | `orishift/` | the tool: kit table, ngspice runner, alpha-power fit, device capacitance, threshold shift, delay model, sizing search, stage timing in ngspice, prediction accuracy and the shifted walk, sizing file reader, netlist writer, command line |
-| `orishift/circuits/` | Hdl21 generators (bitcell, row16, lcdrv, predecoder, replica, rowdec, reference, inbuf) |
+| `orishift/circuits/` | Hdl21 generators (bitcell, row16, addrconv, enconv, replica, predecoder, lcdrv, rowdec, reference, inbuf) |
 | `benches/` | ngspice decks that signoff runs (convert, delay); the accuracy bench is `orishift accuracy --signoff` |
 | `layout/sky130/` | klayout.db generators, one per cell, writing `build/gds/` |
 | `fits/K.json` | the alpha-power fit and device capacitances of each kit, written by `orishift fit`; `make views` refreshes it and the plots in `doc/fits/` |
@@ -46,7 +54,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ```
 .venv/bin/orishift fit --kit sky130 [--out FILE] [--plots DIR] [--workers N]
-.venv/bin/orishift size --kit sky130 [--fits FILE] [--out FILE] [--verify N] [--workers N]
+.venv/bin/orishift size --kit sky130 [--fits FILE] [--out FILE] [--verify N] [--workers N] [--second]
 .venv/bin/orishift netlist --kit sky130 [--sizing FILE] [--out DIR]
 .venv/bin/orishift accuracy --kit sky130 [--corner C ...] [--fits FILE] [--sizing FILE] [--out FILE] [--workers N]
 .venv/bin/orishift accuracy-doc [--out FILE] [--run CONFIG=FOLDER ...]
