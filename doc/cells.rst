@@ -54,7 +54,7 @@ Row of sixteen cells
 Row slice
 ---------
 
-``lcdrv`` is one word-line slice, and all of it runs at VDDH. A NAND3 of PA, PB and ENH gives WLB, and one inverter (drvn, drvp) drives WL. With the current sizing it is 29.0 um long and 2.0 um high. All devices sit side by side along the row with vertical poly, so a wider device costs length, not height. Fingers are at most 0.55 um wide, and the generator refuses a wider one.
+``lcdrv`` is one word-line slice, and all of it runs at VDDH. A NAND3 of PA, PB and ENH gives WLB, and one inverter (drvn, drvp) drives WL. With the current sizing it is 27.7 um long and 2.0 um high. All devices sit side by side along the row with vertical poly, so a wider device costs length, not height. Fingers are at most 0.55 um wide, and the generator refuses a wider one.
 
 From left to right the slice holds:
 
@@ -86,7 +86,7 @@ The VDDH and VSS rails also run in met1 along the top and bottom of the slice.
 Address converter
 -----------------
 
-``addrconv`` brings one address bit to VDDH. The input device mna (nfet_01v8_lvt, gate A) pulls X low against mpl (gate VBIAS) and the long-channel keeper mpy (gate AH), and two inverters give AH and AHB. It is drawn in the same single-row style and to the same 2.0 um pitch as the slice, 28.0 um long with the current sizing.
+``addrconv`` brings one address bit to VDDH. The input device mna (nfet_01v8_lvt, gate A) pulls X low against mpl (gate VBIAS) and the long-channel keeper mpy (gate AH), and two inverters give AH and AHB. It is drawn in the same single-row style and to the same 2.0 um pitch as the slice, 30.6 um long with the current sizing.
 
 From left to right the converter holds a substrate tap, mna under lvtn, inv1n, the n-well with inv1p, mpl, mpy and inv2p between two well taps, then inv2n and a last substrate tap. X runs on met1 from mna past mpl to the keeper and rises once to the gates of inv1n and inv1p.
 
@@ -115,7 +115,7 @@ We checked a column of four converters, two slices stacked plainly, three slices
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/rowdec_sky130.toml --only drc,lvs,pex`` with the provisional hand sizing of the new decoder in ``sizing/sky130.json``:
+From the ``signoff run signoff/rowdec_sky130.toml`` of a two-core ``.ci/run`` on a fresh clone at this commit, with the committed ``sizing/sky130.json``:
 
 .. list-table::
    :header-rows: 1
@@ -136,14 +136,14 @@ From ``signoff run signoff/rowdec_sky130.toml --only drc,lvs,pex`` with the prov
      - 52.13
      - pass
    * - lcdrv
-     - 29.005 x 2.00
-     - 58.01
-     - 29.71
+     - 27.715 x 2.00
+     - 55.43
+     - 28.27
      - pass
    * - addrconv
-     - 28.045 x 2.00
-     - 56.09
-     - 24.84
+     - 30.565 x 2.00
+     - 61.13
+     - 28.51
      - pass
 
 Of the 52.13 fF of wiring capacitance in the extracted ``row16``, 19.95 fF touches the word line, summed from the extracted netlist. That is more than the 4 to 8 fF the plan expected, because the word line is a full-width met1 rail beside both supply rails and under the bit lines. The driver pitch goal passes with a margin of 0 um, since both cells use the full pitch.

@@ -15,7 +15,7 @@ Each row is a fault of the plan that was found before design work began, with th
    * - DR-1
      - At ss, -40 C and VDDL 0.81 V the bypass PMOS is fully on while the stack pulls X down, so X stays near 1.35 V, above INV1's trip, and the word line never rises.
      - critical
-     - MPY is a long-channel keeper, its full-on current enters the selecting edge and the conversion bound I_stack(V_trip) >= 1.25 (I_MPL + I_MPY) at every corner, VDDL and shift. A keeper of 0.42/1.0 um still gives 9.8 uA at ss, -40 C, against 0.34 uA of one stack chain at VDDL 0.81 V and +0.10 V, so the keeper was lengthened to 8 um (1.3 uA) and the stack widened to 16 chains.
+     - MPY is a long-channel keeper, its full-on current enters the selecting edge and the conversion bound I_stack(V_trip) >= 1.25 (I_MPL + I_MPY) at every corner, VDDL and shift. A keeper of 0.42/1.0 um still gives 9.8 uA at ss, -40 C, against 0.34 uA of one stack chain at VDDL 0.81 V and +0.10 V, so the keeper was lengthened to 8 um (1.3 uA) and the stack widened to 16 chains. Since the address is converted at the inputs, the keeper sits in each single-device address converter, where a 0.42/2 um keeper's 5.3 uA at ss_cold is a fifth of MPL's current at VDDL 0.81 V.
      - ``tests/test_size.py::test_strong_bypass_breaks_the_margin`` (MPY of 20 fingers fails the bound at ss_cold, VDDL 0.81 V, +0.10 V, and the sized MPY passes it). The convert bench at ss_cold and 0.81 V in ``signoff/rowdec_sky130.toml``.
    * - DR-2
      - The SKY130 models have no flavour-wide threshold parameter, so a shift set that way moves nothing and the 0.10 V guard stops every sizing run.
@@ -46,12 +46,12 @@ Each row is a fault of the plan that was found before design work began, with th
      - About 150 ngspice runs and the extracted array take 38 to 45 min on two cores before SG13G2, over the CI limit.
      - major
      - Short convert walk and pattern, serial accuracy runs inside signoff, and a budget rebuilt from measured times on two cores. Two further costs showed up once the decoder existed: ngspice spent about 30 ms expanding each flattened SKY130 instance (100 s a convert run), and its default solver spent 90 % of an SG13G2 run factoring. Multi-finger devices are now one instance with ``m``, and the benches use KLU.
-     - ``doc/ci_budget.rst``, from the bench times and step times of a timed run of ``.ci/run`` under ``taskset -c 0,1`` (37 min with the accuracy bench). The pattern, static, energy and capmodel benches are not built yet.
+     - ``doc/ci_budget.rst``, from the bench times and step times of timed runs of ``.ci/run`` under ``taskset -c 0,1`` and on eight cores (20.3 min on two cores with the new decoder, against 37 min for the first). The pattern, static, energy and capmodel benches are not built yet.
    * - DR-7
      - At ss, -40 C and VDDL 0.9 V the predecoders alone take 0.45 to 0.54 ns of the 1.0 ns word-line delay.
      - major
      - All VDDL logic uses nfet_01v8_lvt and pfet_01v8_lvt, and the tool sizes the predecoders with the rest and prints each block's share of the slowest nominal corner against a budget of 0.3 ns each.
-     - ``tests/test_kits.py::test_sky130_vddl_logic_is_low_threshold`` for the device choice, ``tests/test_size.py::test_budget_sums_stages_into_blocks_and_flags_just_past`` for the budget lines. The sized decoder is over budget in every block at ss_cold (``doc/sizing.rst``).
+     - ``tests/test_kits.py::test_sky130_vddl_logic_is_low_threshold`` for the device choice, ``tests/test_size.py::test_budget_sums_stages_into_blocks_and_flags_just_past`` for the budget lines. The predecoders are off the timed path since the address is converted at the inputs. At ss_cold the enable converter with its INV1 takes 0.316 ns in ngspice against 0.3 ns, the ENH buffer 0.175 ns against 0.2 ns and the slice 0.154 ns against 0.3 ns (``doc/sizing.rst``).
    * - DR-8
      - Magic's extraction holds only the wiring of the word line, so a model fed from it alone is 2 to 4 times low, and a hand sum of its own inputs cannot show that.
      - major
@@ -81,7 +81,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - The conversion margin was held at VDDL 10 % low together with the +0.10 V shift, which the specification does not judge, and that forced 16 chains and an 8 um keeper.
      - major
      - The margin is held at every corner at VDDL nominal and +-10 % without a shift, and at nominal VDDL with either shift. The combined case is printed.
-     - ``tests/test_size.py`` checks the tool's case list (``judged``) and that a margin breach in a combined case is not flagged. The conversion rows of signoff.
+     - ``tests/test_size.py::test_judged_cases`` checks the tool's case list on both kits and that a margin or setup breach in a combined case is not flagged. The conversion rows of signoff.
    * - DR-14
      - The greedy descent ended on a slower sizing when the constraints were loosened.
      - major
@@ -91,12 +91,12 @@ Each row is a fault of the plan that was found before design work began, with th
      - An ``alter`` that sets ``delvto`` erases the corner's own term and the mismatch draw, and moves V_TH by 0.045 V at ss and 0.152 V at ff.
      - major
      - The shift is added to each instance's own ``delvto``, and the 0.10 V guard runs at the corner and temperature of the run.
-     - ``tests/test_shift.py`` shifts an nfet_01v8_lvt carrying its own ``delvto`` at ss and reads the sum back from ngspice. Every ``orishift fit`` run measures the shift at each corner.
+     - ``tests/test_shift.py::test_delvto_adds_to_the_instance_value_at_ss`` shifts an nfet_01v8_lvt carrying its own ``delvto`` at ss and reads the sum back from ngspice. Every ``orishift fit`` run measures the shift at each corner.
    * - DR-16
      - With k = 3 the halved replica still converts at ss, because every row then runs at k = 1.5.
      - major
      - The tool evaluates the patched circuit (MPL at twice its current, MPY on) and holds the selected X 0.1 V above INV1's trip at ss_cold and ss_hot with VDDL 0.81 V. With the address converted at the inputs, the bound applies to the four address converters, and the sized k is 1.5.
-     - ``tests/test_replica_fault.py`` at the sized k, and the ``replica_bias_halved`` fault entry of ``signoff/rowdec_sky130.toml``.
+     - ``tests/test_replica_fault.py::test_halved_replica_stops_conversion_at_ss`` and ``test_halved_replica_fails_the_convert_walk_at_ss`` at the sized k, and the ``replica_bias_halved`` fault entry of ``signoff/rowdec_sky130.toml``, caught by the conversion row.
    * - DR-17
      - The walk counted the late fall of the word line selected in the slot before as a failure.
      - major
@@ -106,7 +106,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - The setup constraint was held at VDDL 0.81 V with the +0.10 V shift, where the row converter alone took 5.5 ns.
      - major
      - The setup is held at 3.0 ns in the cases that a walk judges, with a factor of 1.3 for mismatch at ss with VDDL 10 % low, and the combined case is printed as not judged.
-     - ``tests/test_size.py``, a setup just past 3.0 ns and the case list.
+     - ``tests/test_size.py::test_case_limits`` (a setup just past 3.0 ns), ``test_setup_limit_is_tighter_at_ss_with_low_vddl`` and ``test_judged_cases``, and ``test_setup_against_ngspice``.
    * - DR-19
      - A two-high stack in the enable converter added 0.15 to 0.35 ns to the rising edge at ss_cold.
      - major

@@ -172,7 +172,7 @@ Finger counts of ``sizing/K.json`` at this commit. Fingers are 0.55 um wide, wit
      - 276,255, 33
      - 299,970, 37
 
-Every SKY130 constraint holds. The halved-replica bound sets k = 1.5 and the wide, low-density mirror (MPR 24 fingers for an 8-finger MNR), and the sizing keeps 0.10 V over INV1's trip at ss_cold with VDDL 0.81 V. The worst judged setup is 1.45 ns, at ss_cold with VDDL 0.9 V and +0.10 V. With VDDL 0.81 V and +0.10 V, a case that is not judged, the model's address converter does not switch. The SG13G2 sizing breaks the mismatch bound at ss_cold with VDDL 0.6 V and -0.10 V (80 %), where the search ends on the least violation.
+Every SKY130 constraint holds. The halved-replica bound sets k = 1.5 and the wide, low-density mirror (MPR 24 fingers for an 8-finger MNR), and the sizing keeps the halved X 0.11 V over INV1's trip at ss_cold with VDDL 0.81 V. The worst judged setup is 1.45 ns, at ss_cold with VDDL 0.9 V and +0.10 V. With VDDL 0.81 V and +0.10 V, a case that is not judged, the model's address converter does not switch. That case was not simulated. The SG13G2 sizing breaks the mismatch bound at ss_cold with VDDL 0.6 V and -0.10 V (80 %), where the search ends on the least violation.
 
 Stage delays
 ------------
@@ -254,6 +254,18 @@ Stage delays at ss_cold, VDDL nominal and no shift, predicted against ngspice on
      - 0.920 / 0.773
 
 At SKY130's budget case the enable converter with its INV1 takes 0.316 ns in ngspice against a budget of 0.3 ns, the ENH buffer 0.175 ns against 0.2 ns, and the slice 0.154 ns against 0.3 ns, so the 0.2 ns kept for extraction is still there (0.645 ns in all). The model is 8 to 17 % fast on SKY130. On SG13G2 it is 42 % fast on the address path's rise, where the input device of the address converter runs near threshold at 0.6 V and its gate ramp and INV1's slow input are underestimated. The negative SG13G2 converter stage on the releasing edge is real: X passes INV1's trip before A0 is half down, because the input device is off once A0 drops below its V_TH.
+
+Model changes
+-------------
+
+The converter edges were the model's largest error on the new decoder, and four changes were made to it, each checked against ngspice at ss_cold on the committed SKY130 sizing over both paths, both edges and the three shifts (12 delays):
+
+- The input gate follows its driving inverter in time instead of a linear ramp, because near threshold the last tenth of the gate swing carries most of the input current.
+- A quarter of the load's gate capacitance is counted on X while selecting. An ideal EN step with 10 fF added to X gave 3.7 ps per fF, which puts X at 15 fF against 13.8 fF in the model.
+- The gate-drain overlap of the input device (0.3 of its gate capacitance) loads the gate with X's swing. It moves the worst of the 12 errors from 26.3 to 18.6 %.
+- The load's share is left out of the releasing edge, where the load is saturated. Before that change the releasing edges with +0.10 V read 36 to 41 % slow.
+
+A fifth change, handing INV1 the slope of X halfway from the trip to where X settles, made the address path with +0.10 V 69 % slow and was taken out. On SG13G2 the errors stay beyond 30 % with +0.10 V and at ss_cold on the address path's rise, where the input device sits near threshold at 0.6 V (``doc/accuracy.md``).
 
 Sign-off on the schematic
 -------------------------
