@@ -261,7 +261,7 @@ Model changes
 The converter edges were the model's largest error on the new decoder, and four changes were made to it, each checked against ngspice at ss_cold on the committed SKY130 sizing over both paths, both edges and the three shifts (12 delays):
 
 - The input gate follows its driving inverter in time instead of a linear ramp, because near threshold the last tenth of the gate swing carries most of the input current.
-- A quarter of the load's gate capacitance is counted on X while selecting. An ideal EN step with 10 fF added to X gave 3.7 ps per fF, which puts X at 15 fF against 13.8 fF in the model.
+- A quarter of the load's gate capacitance is counted on X while selecting. An ideal EN step with 10 fF added to X gave 3.7 ps per fF on an earlier sizing (MNE 16, MPLE 9), which puts X at 15 fF against 13.8 fF in the model.
 - The gate-drain overlap of the input device (0.3 of its gate capacitance) loads the gate with X's swing. It moves the worst of the 12 errors from 26.3 to 18.6 %.
 - The load's share is left out of the releasing edge, where the load is saturated. Before that change the releasing edges with +0.10 V read 36 to 41 % slow.
 
