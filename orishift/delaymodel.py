@@ -259,6 +259,14 @@ class Model:
         delay = self.slope_term(role, supply, transition) + charge
         return delay, load * supply / half
 
+    def vddh_gate(self, load, edge, fingers_n, fingers_p, transition, series=1, load_up=None):
+        """A VDDH gate whose output moves by edge: pulled down by its NMOS (series of them) or lifted by one
+        PMOS, with load_up in place of load where rising also lifts inner nodes.
+        """
+        if edge == "fall":
+            return self.gate(load, "fall", "vddh_n", fingers_n, self.vddh, transition, series=series)
+        return self.gate(load if load_up is None else load_up, "rise", "vddh_p", fingers_p, self.vddh, transition)
+
     # STAGES
 
     def loads(self, size):
@@ -444,48 +452,38 @@ class Model:
 
         # ADDRESS PATH
         # Word 1 follows A0 through AH0: selected as A0 rises, released as it falls, with EN held high.
-        arise, afall = {"aconv": select["select"]}, {"aconv": release["release"]}
-        arise["ainv1"], slope_up = self.gate(loads["ainv1"], "rise", "vddh_p", size["inv1p"], vddh, select["select_slope"])
-        afall["ainv1"], slope_down = self.gate(loads["ainv1"], "fall", "vddh_n", size["inv1n"], vddh, release["release_slope"])
-        arise["pnand"], slope = self.gate(loads["pnand"], "fall", "vddh_n", size["pnand_n"], vddh, slope_up, series=2)
-        arise["pinv"], pa_up = self.gate(loads["pinv"], "rise", "vddh_p", size["pinv_p"], vddh, slope)
-        afall["pnand"], slope = self.gate(loads["pnand_up"], "rise", "vddh_p", size["pnand_p"], vddh, slope_down)
-        afall["pinv"], pa_down = self.gate(loads["pinv"], "fall", "vddh_n", size["pinv_n"], vddh, slope)
-        arise["rnand"], slope = self.gate(loads["nand"], "fall", "vddh_n", size["nandn"], vddh, pa_up, series=3)
-        arise["rdrv"], _ = self.gate(loads["drv"], "rise", "vddh_p", size["drvp"], vddh, slope)
-        afall["rnand"], slope = self.gate(loads["nand_up"], "rise", "vddh_p", size["nandp"], vddh, pa_down)
-        afall["rdrv"], _ = self.gate(loads["drv"], "fall", "vddh_n", size["drvn"], vddh, slope)
-        result["address_stages"] = {"rise": arise, "fall": afall}
-        result["address_rise"] = sum(arise.values())
-        result["address_fall"] = sum(afall.values())
-
-        # SETUP
-        # The complement lines take one stage more, through INV2. Each path ends where its predecoded
-        # line has settled, taken as its half-swing point plus 0.4 of its transition.
+        # The complement lines take one stage more, through INV2, so the setup also follows AHB to its
+        # predecoded line. Each line has settled at its half swing plus 0.4 of its transition.
         late = []
-        for first, x_slope, edge_ah in ((select["select"], select["select_slope"], "rise"),
-                                        (release["release"], release["release_slope"], "fall")):
-            ah_delay, ah_slope = self.gate(loads["ainv1"], edge_ah, "vddh_p" if edge_ah == "rise" else "vddh_n",
-                                           size["inv1p"] if edge_ah == "rise" else size["inv1n"], vddh, x_slope)
-            edge_ahb = "fall" if edge_ah == "rise" else "rise"
-            ahb_delay, ahb_slope = self.gate(loads["ainv2"], edge_ahb, "vddh_n" if edge_ahb == "fall" else "vddh_p",
-                                             size["inv2n"] if edge_ahb == "fall" else size["inv2p"], vddh, ah_slope)
-            for arrival, line_slope, line_edge in ((first + ah_delay, ah_slope, edge_ah),
-                                                   (first + ah_delay + ahb_delay, ahb_slope, edge_ahb)):
-                for nand_edge in ("rise", "fall"):
-                    # A line that rises pulls its NAND down through two devices; one that falls lets one PMOS lift it.
-                    if (nand_edge == "fall") != (line_edge == "rise"):
-                        continue
-                    nand_delay, nand_slope = self.gate(
-                        loads["pnand" if nand_edge == "fall" else "pnand_up"], nand_edge, "vddh_n" if nand_edge == "fall" else "vddh_p",
-                        size["pnand_n"] if nand_edge == "fall" else size["pnand_p"], vddh, line_slope,
-                        series=2 if nand_edge == "fall" else 1)
-                    out_edge = "rise" if nand_edge == "fall" else "fall"
-                    inv_delay, inv_slope = self.gate(loads["pinv"], out_edge, "vddh_p" if out_edge == "rise" else "vddh_n",
-                                                     size["pinv_p"] if out_edge == "rise" else size["pinv_n"], vddh, nand_slope)
-                    late.append(arrival + nand_delay + inv_delay + SETTLE_SHARE * inv_slope)
+        address = {}
+        for edge, other, converter in (("rise", "fall", select), ("fall", "rise", release)):
+            stages = {"aconv": converter[edge_name(edge)]}
+            stages["ainv1"], ah = self.vddh_gate(loads["ainv1"], edge, size["inv1n"], size["inv1p"],
+                                                 converter[edge_name(edge) + "_slope"])
+            stages["pnand"], line = self.vddh_gate(loads["pnand"], other, size["pnand_n"], size["pnand_p"], ah,
+                                                   series=2, load_up=loads["pnand_up"])
+            stages["pinv"], pa = self.vddh_gate(loads["pinv"], edge, size["pinv_n"], size["pinv_p"], line)
+            late.append(sum(stages.values()) + SETTLE_SHARE * pa)
+            stages["rnand"], line = self.vddh_gate(loads["nand"], other, size["nandn"], size["nandp"], pa,
+                                                   series=3, load_up=loads["nand_up"])
+            stages["rdrv"], _ = self.vddh_gate(loads["drv"], edge, size["drvn"], size["drvp"], line)
+            address[edge] = stages
+
+            ahb_delay, ahb = self.vddh_gate(loads["ainv2"], other, size["inv2n"], size["inv2p"], ah)
+            nand_delay, line = self.vddh_gate(loads["pnand"], edge, size["pnand_n"], size["pnand_p"], ahb,
+                                              series=2, load_up=loads["pnand_up"])
+            inv_delay, pa = self.vddh_gate(loads["pinv"], other, size["pinv_n"], size["pinv_p"], line)
+            late.append(stages["aconv"] + stages["ainv1"] + ahb_delay + nand_delay + inv_delay + SETTLE_SHARE * pa)
+        result["address_stages"] = address
+        result["address_rise"] = sum(address["rise"].values())
+        result["address_fall"] = sum(address["fall"].values())
         result["setup"] = np.max(np.stack(late), axis=0)
         return result
+
+
+def edge_name(edge):
+    """The converter edge that moves a word line by edge: a rising word line is a selecting X."""
+    return "select" if edge == "rise" else "release"
 
 
 def flat_size(sizing):

@@ -9,7 +9,7 @@ from scipy.optimize import differential_evolution
 
 from .delaymodel import ADDRESS_STAGES, BUDGET_NS, STAGE_BLOCK, STAGES, Model, ModelError, flat_size, read_fits
 from .kits import get_kit
-from .sizing import BITS, DECAP_RATIO, SizingError, gate_area, load
+from .sizing import BITS, DECAP_RATIO, SizingError, gate_area, load, mirror_ratio
 
 # CONSTRAINTS
 MARGIN_MIN = 1.25  # I_input(V_trip) over I_MPL + I_MPY
@@ -82,11 +82,11 @@ VIOLATION_WEIGHT = 1e3  # ns per unit past a limit, so that the search walks to 
 
 
 def k_of(size):
-    return size["mna"] / size["mnr"] * size["mpr"] / size["mpl"]
+    return mirror_ratio(size["mna"], size["mnr"], size["mpr"], size["mpl"])
 
 
 def k_enable(size):
-    return size["mne"] / size["mnre"] * size["mpre"] / size["mple"]
+    return mirror_ratio(size["mne"], size["mnre"], size["mpre"], size["mple"])
 
 
 def fingers(size):
@@ -497,14 +497,23 @@ def verify_lines(kit_name, document, model, result, count, workers=None):
 
 
 WALK_MARGIN = 1.5  # on each predicted figure that sets a walk of the kit's own
+WALK_TAIL_NS = 0.5  # least time from EN's fall to the slot's end, as on SKY130
+
+
+def walk_window(setup, rise, fall):
+    """EN's rise and fall and the slot's length, in ns, from the worst setup and word-line edges.
+
+    EN rises after the setup and stays high for the rising edge. The slot ends once the falling edge is
+    done, less the setup of the next slot, before whose EN rise the last word line must be low.
+    """
+    en_rise = round(WALK_MARGIN * setup, 1)
+    en_fall = round(en_rise + WALK_MARGIN * rise, 1)
+    slot = round(max(en_fall + WALK_MARGIN * fall - en_rise, en_fall + WALK_TAIL_NS), 1)
+    return en_rise, en_fall, slot
 
 
 def walk_timing(kit_name, fits_path=None, sizing_path=None):
-    """A walk's enable window and slot, in ns, from the worst predicted setup and edges of the judged cases.
-
-    EN rises after the setup, stays high for the rising edge and the slot ends once the falling edge
-    is done, less the setup of the next slot, before whose EN rise the last word line must be low.
-    """
+    """A kit's walk from the committed sizing's worst predictions over the judged cases."""
     kit = get_kit(kit_name)
     fits = read_fits(fits_path or f"fits/{kit.name}.json", kit.name)
     model = Model(kit.name, fits, fits["capacitance"])
@@ -513,8 +522,6 @@ def walk_timing(kit_name, fits_path=None, sizing_path=None):
     worst = {key: float(np.max(result[key][held])) * 1e9 for key in ("setup", "rise", "fall")}
     if not all(math.isfinite(value) for value in worst.values()):
         raise ModelError(f"{kit.name}: a judged case never switches, so no walk can be set")
-    rise = round(WALK_MARGIN * worst["setup"], 1)
-    fall = round(rise + WALK_MARGIN * worst["rise"], 1)
-    slot = round(max(fall + WALK_MARGIN * worst["fall"] - rise, fall + 0.5), 1)
+    en_rise, en_fall, slot = walk_window(worst["setup"], worst["rise"], worst["fall"])
     return {"predicted_ns": {key: round(value, 2) for key, value in worst.items()},
-            "en_rise_ns": rise, "en_fall_ns": fall, "slot_ns": slot}
+            "en_rise_ns": en_rise, "en_fall_ns": en_fall, "slot_ns": slot}

@@ -122,13 +122,18 @@ def check_replica(path, data):
             raise SizingError(f"{path}: {block}.{device} has more fingers than the input device it replicates")
 
 
+def mirror_ratio(input_fingers, replica_fingers, diode_fingers, load_fingers):
+    """k = I(input) / I(load) as a replica mirror sets it, from finger counts."""
+    return input_fingers / replica_fingers * diode_fingers / load_fingers
+
+
 def ratio_k(data):
-    """k = I(input) / I(MPL) of the address converters as the mirror sets it."""
+    """k of the address converters in a sizing file."""
     conv, replica = data["addrconv"], data["replica"]
-    return conv["mna"]["fingers"] / replica["mnr"]["fingers"] * replica["mpr"]["fingers"] / conv["mpl"]["fingers"]
+    return mirror_ratio(conv["mna"]["fingers"], replica["mnr"]["fingers"], replica["mpr"]["fingers"], conv["mpl"]["fingers"])
 
 
 def ratio_k_enable(data):
-    """k of the enable converter."""
+    """k of the enable converter in a sizing file."""
     enable = data["enconv"]
-    return enable["mne"]["fingers"] / enable["mnre"]["fingers"] * enable["mpre"]["fingers"] / enable["mple"]["fingers"]
+    return mirror_ratio(enable["mne"]["fingers"], enable["mnre"]["fingers"], enable["mpre"]["fingers"], enable["mple"]["fingers"])

@@ -627,3 +627,43 @@ def test_budget_sums_stages_into_blocks_and_flags_just_past():
         "fall buffer: 0.200 ns predicted, over its 0.2 ns budget",
         "fall slice: 0.300 ns predicted, over its 0.3 ns budget",
     ]
+
+
+# WALK OF A KIT'S OWN
+
+
+def test_walk_window_by_hand():
+    # 1.5 x 6.84 = 10.26, then 10.3 + 1.5 x 9.55 = 24.625, and 24.6 + 1.5 x 10.05 - 10.3 = 29.375
+    assert size.walk_window(6.84, 9.55, 10.05) == (10.3, 24.6, 29.4)
+
+
+def test_walk_window_keeps_a_tail_after_en_falls():
+    # a falling edge that is done before the next setup ends leaves the slot at EN's fall plus the tail
+    assert size.walk_window(10.0, 1.0, 0.1) == (15.0, 16.5, 17.0)
+
+
+def test_walk_window_is_set_by_each_figure():
+    base = size.walk_window(2.0, 3.0, 4.0)
+    assert size.walk_window(2.1, 3.0, 4.0)[0] > base[0]
+    assert size.walk_window(2.0, 3.1, 4.0)[1] > base[1]
+    assert size.walk_window(2.0, 3.0, 4.1)[2] > base[2]
+
+
+def test_sg13g2_walk_in_the_configuration_is_the_predicted_one():
+    from orishift.accuracy import walk_init
+
+    figures = {line.split()[1]: float(line.split("=")[1]) for line in walk_init(get_kit("sg13g2"))}
+    timing = size.walk_timing("sg13g2")
+    assert figures["walk_en_rise"] == pytest.approx(timing["en_rise_ns"] * 1e-9)
+    assert figures["walk_en_fall"] == pytest.approx(timing["en_fall_ns"] * 1e-9)
+    assert figures["walk_slot"] == pytest.approx(timing["slot_ns"] * 1e-9)
+
+
+def test_walk_timing_without_a_sizing_fails(tmp_path):
+    with pytest.raises(SizingError):
+        size.walk_timing("sg13g2", sizing_path=tmp_path / "missing.json")
+
+
+def test_walk_timing_with_a_garbled_fit_fails():
+    with pytest.raises(ModelError):
+        size.walk_timing("sg13g2", fits_path=CASES / "garbled.json")

@@ -2,9 +2,8 @@ import klayout.db as db
 
 from layout.sky130 import tech
 from layout.sky130.devices import (
-    HALF, HIGH, IMPLANT_OVER_DIFF, LOW, MIDDLE, NDIFF_TO_NWELL, NWELL_OVER_DIFF, REACH, STRAP_END, TAP_HALF,
-    TAP_TO_DIFF, VDDH_RAIL, VIA_PAD, VSS_RAIL, buses, check_reach, device, jog, read_sizes, row_implants, row_tap,
-    snap, strap, supply_rails, tap_after, via1, wired,
+    HALF, HIGH, LOW, MIDDLE, NDIFF_TO_NWELL, STRAP_END, VDDH_RAIL, VIA_PAD, VSS_RAIL, buses, device, jog, nwell_end,
+    nwell_start, read_sizes, row_end, row_implants, row_tap, second_ptap, snap, strap, supply_rails, via1, wired,
 )
 
 NAME = "addrconv"
@@ -38,37 +37,23 @@ def draw(layout):
     pads += wired(layout, cell, inv1n, "VSS", VSS_RAIL, "AH", MIDDLE)
 
     # SECOND SUBSTRATE TAP
-    ptaps = [PTAP_X]
-    nmos_end = inv1n.x1
-    if inv1n.x1 > PTAP_X + REACH:
-        ptaps.append(tap_after(inv1n.x1))
-        row_tap(layout, cell, ptaps[-1], VSS_RAIL)
-        nmos_end = ptaps[-1] + TAP_HALF
-    check_reach(f"{NAME}.mna", ptaps, mna.x0, inv1n.x1)
+    ptaps, nmos_end = second_ptap(layout, cell, f"{NAME}.mna", PTAP_X, mna.x0, inv1n.x1)
 
     # N-WELL
-    nwell_left = snap(nmos_end + NDIFF_TO_NWELL)
-    ntaps = [snap(nwell_left + NWELL_OVER_DIFF + TAP_HALF)]
-    ntap_left = row_tap(layout, cell, ntaps[0], VDDH_RAIL)
-    inv1p = device(layout, cell, ntap_left[1] + TAP_TO_DIFF, sizes["inv1p"], "VDDH", "AH", "X")
+    nwell_left, ntap_x, ntap_left, x = nwell_start(layout, cell, nmos_end)
+    inv1p = device(layout, cell, x, sizes["inv1p"], "VDDH", "AH", "X")
     mpl = device(layout, cell, inv1p.x1 + GAP, sizes["mpl"], "VDDH", "X", "VBIAS")
     ah_drop = snap(mpl.x1 + RISE)
     mpy = device(layout, cell, mpl.x1 + GAP, sizes["mpy"], "VDDH", "X", "AH")
     inv2p = device(layout, cell, mpy.x1 + GAP, sizes["inv2p"], "VDDH", "AHB", "AH")
-    ntaps.append(tap_after(inv2p.x1))
-    ntap_right = row_tap(layout, cell, ntaps[1], VDDH_RAIL)
-    nwell_right = snap(ntap_right[1] + NWELL_OVER_DIFF)
-    check_reach(f"{NAME} n-well", ntaps, inv1p.x0, inv2p.x1)
+    ntap_right, nwell_right = nwell_end(layout, cell, f"{NAME} n-well", ntap_x, inv1p.x0, inv2p.x1)
     for pmos, output, track in ((inv1p, "AH", MIDDLE), (mpl, "X", LOW), (mpy, "X", LOW), (inv2p, "AHB", LOW)):
         pads += wired(layout, cell, pmos, "VDDH", VDDH_RAIL, output, track)
 
     # INV2N
     inv2n = device(layout, cell, nwell_right + NDIFF_TO_NWELL, sizes["inv2n"], "VSS", "AHB", "AH")
     pads += wired(layout, cell, inv2n, "VSS", VSS_RAIL, "AHB", LOW)
-    ptap_end_x = tap_after(inv2n.x1)
-    ptap_end = row_tap(layout, cell, ptap_end_x, VSS_RAIL)
-    check_reach(f"{NAME}.inv2n", [ptap_end_x], inv2n.x0, inv2n.x1)
-    width = snap(ptap_end[1] + IMPLANT_OVER_DIFF + 0.10)
+    ptap_end, width = row_end(layout, cell, f"{NAME}.inv2n", inv2n)
 
     # WELLS AND IMPLANTS
     tech.box(layout, cell, "nwell", nwell_left, 0, nwell_right, height)

@@ -269,3 +269,42 @@ def supply_rails(layout, cell, bus, width):
     for name, rail in (("VDDH", VDDH_RAIL), ("VSS", VSS_RAIL)):
         strap(layout, cell, bus[name] - VIA_PAD[0], width - EDGE, rail)
         via1(layout, cell, bus[name], rail, metals=("met1",))
+
+
+def second_ptap(layout, cell, name, first, x0, x1):
+    """The substrate taps of a row's NMOS run from x0 to x1: the one at first, and one after the run
+    where the first cannot reach its end. Returns the taps and where the run with its taps ends.
+    """
+    taps, end = [first], x1
+    if x1 > first + REACH:
+        taps.append(tap_after(x1))
+        row_tap(layout, cell, taps[-1], VSS_RAIL)
+        end = taps[-1] + TAP_HALF
+    check_reach(name, taps, x0, x1)
+    return taps, end
+
+
+def nwell_start(layout, cell, nmos_end):
+    """The n-well's left edge and first tap after an NMOS run; returns the edge, the tap's span and the
+    x of the first PMOS.
+    """
+    left = snap(nmos_end + NDIFF_TO_NWELL)
+    tap_x = snap(left + NWELL_OVER_DIFF + TAP_HALF)
+    span = row_tap(layout, cell, tap_x, VDDH_RAIL)
+    return left, tap_x, span, span[1] + TAP_TO_DIFF
+
+
+def nwell_end(layout, cell, name, first_tap, x0, x1):
+    """The n-well's second tap after its PMOS run from x0 to x1; returns the tap's span and the well's right edge."""
+    taps = [first_tap, tap_after(x1)]
+    span = row_tap(layout, cell, taps[1], VDDH_RAIL)
+    check_reach(name, taps, x0, x1)
+    return span, snap(span[1] + NWELL_OVER_DIFF)
+
+
+def row_end(layout, cell, name, last):
+    """The last substrate tap after the row's last NMOS; returns its span and the cell's width."""
+    tap_x = tap_after(last.x1)
+    span = row_tap(layout, cell, tap_x, VSS_RAIL)
+    check_reach(name, [tap_x], last.x0, last.x1)
+    return span, snap(span[1] + IMPLANT_OVER_DIFF + 0.10)

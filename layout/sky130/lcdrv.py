@@ -2,9 +2,9 @@ import klayout.db as db
 
 from layout.sky130 import tech
 from layout.sky130.devices import (
-    CUT, HALF, HIGH, IMPLANT_OVER_DIFF, LOW, MIDDLE, NDIFF_TO_NWELL, NWELL_OVER_DIFF, REACH, STRAP_END, TAP_HALF,
-    TAP_TO_DIFF, VDDH_RAIL, VIA_PAD, VSS_RAIL, buses, check_reach, cut, device, gate_contacts, jog, li_column,
-    read_sizes, row_implants, row_tap, snap, sources, strap, supply_rails, tap_after, to_track, via1, wired,
+    CUT, HALF, HIGH, LOW, MIDDLE, NDIFF_TO_NWELL, STRAP_END, VDDH_RAIL, VIA_PAD, VSS_RAIL, buses, cut, device,
+    gate_contacts, jog, li_column, nwell_end, nwell_start, read_sizes, row_end, row_implants, row_tap, second_ptap,
+    snap, sources, strap, supply_rails, to_track, via1, wired,
 )
 
 NAME = "lcdrv"
@@ -54,28 +54,16 @@ def draw(layout):
     strap(layout, cell, min(middle.xs("S0")) - STRAP_END, max(upper.xs("S0")) + STRAP_END, MIDDLE)
 
     # SECOND SUBSTRATE TAP
-    ptaps = [PTAP_X]
-    nmos_end = upper.x1
-    if upper.x1 > PTAP_X + REACH:
-        ptaps.append(tap_after(upper.x1))
-        row_tap(layout, cell, ptaps[-1], VSS_RAIL)
-        nmos_end = ptaps[-1] + TAP_HALF
-    check_reach(f"{NAME}.nandn", ptaps, lower.x0, upper.x1)
+    ptaps, nmos_end = second_ptap(layout, cell, f"{NAME}.nandn", PTAP_X, lower.x0, upper.x1)
 
     # NAND PULL-UP AND DRIVER PMOS
-    nwell_left = snap(nmos_end + NDIFF_TO_NWELL)
-    ntaps = [snap(nwell_left + NWELL_OVER_DIFF + TAP_HALF)]
-    ntap_left = row_tap(layout, cell, ntaps[0], VDDH_RAIL)
-    x = ntap_left[1] + TAP_TO_DIFF
+    nwell_left, ntap_x, ntap_left, x = nwell_start(layout, cell, nmos_end)
     pull_ups = {}
     for gate in ("PA", "ENH", "PB"):
         pull_ups[gate] = device(layout, cell, x, sizes["nandp"], "VDDH", "WLB", gate)
         x = pull_ups[gate].x1 + GAP
     drvp = device(layout, cell, x, sizes["drvp"], "VDDH", "WL", "WLB")
-    ntaps.append(tap_after(drvp.x1))
-    ntap_right = row_tap(layout, cell, ntaps[1], VDDH_RAIL)
-    nwell_right = snap(ntap_right[1] + NWELL_OVER_DIFF)
-    check_reach(f"{NAME} n-well", ntaps, pull_ups["PA"].x0, drvp.x1)
+    ntap_right, nwell_right = nwell_end(layout, cell, f"{NAME} n-well", ntap_x, pull_ups["PA"].x0, drvp.x1)
     for pull_up in pull_ups.values():
         pads += wired(layout, cell, pull_up, "VDDH", VDDH_RAIL, "WLB", LOW)
     pads += wired(layout, cell, drvp, "VDDH", VDDH_RAIL, "WL", LOW)
@@ -83,10 +71,7 @@ def draw(layout):
     # DRIVER NMOS
     drvn = device(layout, cell, nwell_right + NDIFF_TO_NWELL, sizes["drvn"], "VSS", "WL", "WLB")
     pads += wired(layout, cell, drvn, "VSS", VSS_RAIL, "WL", LOW)
-    ptap_end_x = tap_after(drvn.x1)
-    ptap_end = row_tap(layout, cell, ptap_end_x, VSS_RAIL)
-    check_reach(f"{NAME}.drvn", [ptap_end_x], drvn.x0, drvn.x1)
-    width = snap(ptap_end[1] + IMPLANT_OVER_DIFF + 0.10)
+    ptap_end, width = row_end(layout, cell, f"{NAME}.drvn", drvn)
 
     # WELLS AND IMPLANTS
     tech.box(layout, cell, "nwell", nwell_left, 0, nwell_right, height)

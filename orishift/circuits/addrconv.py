@@ -1,10 +1,9 @@
 import hdl21 as h
 
 from .devices import add_mos, ports, signals
-from .predecoder import inverter
+from .predecoder import VDDH_ROLES, inverter
 
 PORTS = ["A", "AH", "AHB", "VBIAS", "VDDH", "VSS"]
-VDDH_ROLES = ("vddh_n", "vddh_p")
 
 
 def addrconv(kit, sizing):

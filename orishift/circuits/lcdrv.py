@@ -1,10 +1,9 @@
 import hdl21 as h
 
 from .devices import ports, signals
-from .predecoder import inverter, nand
+from .predecoder import VDDH_ROLES, inverter, nand
 
 PORTS = ["PA", "PB", "ENH", "WL", "VDDH", "VSS"]
-VDDH_ROLES = ("vddh_n", "vddh_p")
 
 
 def lcdrv(kit, sizing):

@@ -1,11 +1,10 @@
 import hdl21 as h
 
 from .devices import add_mos, ports, signals
-from .predecoder import inverter
+from .predecoder import VDDH_ROLES, inverter
 from .rowdec import WORDS, decode
 
 PORTS = ["A0", "A1", "A2", "A3", "EN"] + [f"WL{word}" for word in range(WORDS)] + ["VDDH", "VSS"]
-VDDH_ROLES = ("vddh_n", "vddh_p")
 
 
 def refconv(kit, sizing):
