@@ -76,12 +76,21 @@ CASES = {
     "double": {4: pulse(4, release=5 * SLOT + EN_RISE + 0.5e-9)},
     "weak": {7: pulse(7, top=0.8)},
     "glitch": {12: pulse(12) + bump(9, 0.2)},
+    # just past and just inside the 90 % and 10 % levels
+    "weak_just": {7: pulse(7, top=0.89)},
+    "strong_just": {7: pulse(7, top=0.91)},
+    "glitch_just": {12: pulse(12) + bump(9, 0.11)},
+    "glitch_under": {12: pulse(12) + bump(9, 0.09)},
 }
 EXPECTED = {
     "clean": set(),
     "double": {(4, 5)},
     "weak": {(7, 7)},
     "glitch": {(12, 9)},
+    "weak_just": {(7, 7)},
+    "strong_just": set(),
+    "glitch_just": {(12, 9)},
+    "glitch_under": set(),
 }
 
 
