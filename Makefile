@@ -1,12 +1,12 @@
 PYTHON := .venv/bin/python
 ORISHIFT := .venv/bin/orishift
 KITS := sky130 sg13g2
-CELLS_SKY130 := bitcell lcdrv row16 addrconv
+CELLS_SKY130 := bitcell lcdrv row16 addrconv predecoder replica enconv rowdec
 PYTHON_FOR_VENV ?=  # interpreter for the venv (default: the first of python3.12, python3.11, python3 that fits)
 
-.PHONY: all venv fit size netlist schematics views accuracy-doc layout signoff signoff-sg13g2 test clean
+.PHONY: all venv fit size netlist schematics views accuracy-doc layout nwell pex signoff signoff-sg13g2 test clean
 
-all: fit size netlist layout signoff
+all: fit size netlist layout nwell pex signoff
 
 venv: .venv/.installed
 
@@ -54,6 +54,15 @@ accuracy-doc: venv
 # LAYOUTS
 layout: venv
 	for cell in $(CELLS_SKY130); do $(PYTHON) -m layout.sky130.$$cell || exit 1; done
+
+# The VDDL and VDDH n-wells of the decoder must stay apart; our own check, run on every build.
+nwell: venv
+	$(PYTHON) checks/nwell_split.py build/gds/rowdec.gds
+
+# The decoder's extraction with its parallel fingers merged, which signoff simulates in place of Magic's.
+pex: venv
+	signoff extract signoff/rowdec_sky130.toml rowdec -D merged=
+	$(ORISHIFT) merge-fingers build/extracted/rowdec.spice build/pex/rowdec.spice
 
 # SIGN-OFF
 signoff:

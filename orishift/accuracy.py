@@ -11,6 +11,7 @@ from . import shift as vshift
 from .delaymodel import SHIFTS, Case, Model, flat_size, read_fits
 from .kits import get_kit
 from .netlist import render
+from .wiring import WiringError, net_capacitance, node_wiring
 from .sizing import load
 from .spice import RUNS_DIR, Run, SpiceError, run_one
 from .verify import PATHS, Cells, bench_deck, deck, own_cells, read_bench, shifted_paths
@@ -236,7 +237,17 @@ def measure(kit_name, corners=None, fits_path=None, sizing_path=None, env=None, 
     corners = list(corners or fits["corners"])
     cases = corner_cases(fits, corners, supplies)
 
-    model = Model(kit.name, fits, fits["capacitance"], cases=cases)
+    # On a decoder with extracted wiring, the model takes each node's wire from it in place of its estimates.
+    wiring = None
+    if env is not None:
+        try:
+            totals = net_capacitance(Path(env["SIGNOFF_NETLIST"]).read_text())
+            wiring = node_wiring(totals) if totals else None
+        except OSError as error:
+            raise AccuracyError(f"SIGNOFF_NETLIST {env['SIGNOFF_NETLIST']}: cannot read it ({error.strerror})") from None
+        except WiringError as error:
+            raise AccuracyError(f"SIGNOFF_NETLIST: {error}") from None
+    model = Model(kit.name, fits, fits["capacitance"], cases=cases, wiring=wiring)
     result = model.evaluate(flat_size(sizing))
     predicted = {path: [{edge: float(result[prefix + edge][index]) for edge in EDGES} for index in range(len(cases))]
                  for path, prefix in (("enable", ""), ("address", "address_"))}
@@ -276,12 +287,16 @@ def measure(kit_name, corners=None, fits_path=None, sizing_path=None, env=None, 
         except (SpiceError, AccuracyError) as error:
             failed.append(f"{case.label} {kind}: {error}")
     return {"kit": kit.name, "cases": [case.__dict__ for case in cases], "points": points, "walks": walks,
-            "failed": failed, "runs": len(runs)}
+            "failed": failed, "runs": len(runs),
+            "wiring_ff": {node: round(value * 1e15, 2) for node, value in (wiring or {}).items()}}
 
 
 def summary(measured):
     """The report's lines, ending with the two figures; the figures are left out when a run failed."""
-    lines = [point.line() for point in measured["points"]]
+    wiring = measured.get("wiring_ff")
+    lines = [("model wiring from the extraction (fF): " + ", ".join(f"{node} {value:g}" for node, value in wiring.items()))
+             if wiring else "model wiring: the estimates (the netlist has no extracted capacitance)"]
+    lines += [point.line() for point in measured["points"]]
     lines += [f"walk {walk['corner']} shift {walk['shift']:+.2f} V: {walk['failures']} failures" for walk in measured["walks"]]
     lines += [f"failed: {text}" for text in measured["failed"]]
     misses = [point for point in measured["points"] if point.miss]
@@ -304,7 +319,8 @@ def document(measured):
     return {"source": f"orishift accuracy --kit {measured['kit']} wrote this file", "kit": measured["kit"],
             "limit_pct": LIMIT_PCT, "points": points, "walks": measured["walks"], "failed": measured["failed"],
             "worst": None if top is None else {"where": top.where, "error_pct": round(top.error_pct, 2)},
-            "shift_failures": sum(walk["failures"] for walk in measured["walks"]), "ngspice_runs": measured["runs"]}
+            "shift_failures": sum(walk["failures"] for walk in measured["walks"]), "ngspice_runs": measured["runs"],
+            "wiring_ff": measured.get("wiring_ff", {})}
 
 
 def write(path, measured):

@@ -45,6 +45,10 @@ def main(argv=None):
     accuracy_doc.add_argument("--out", default="doc/accuracy.md")
     accuracy_doc.add_argument("--run", action="append", metavar="CONFIG=FOLDER",
                               help="a signoff configuration and its build folder (default: both kits under build/signoff)")
+    merge = commands.add_parser("merge-fingers", help="merge the parallel fingers of an extracted netlist into"
+                                " instances with m and mult")
+    merge.add_argument("source", metavar="IN", help="netlist extracted by Magic")
+    merge.add_argument("target", metavar="OUT", help="merged netlist")
     args = parser.parse_args(argv)
 
     try:
@@ -98,6 +102,11 @@ def main(argv=None):
             runs = dict(pair.split("=", 1) for pair in pairs)
             Path(args.out).write_text(markdown(runs))
             print(f"wrote {args.out}")
+        elif args.command == "merge-fingers":
+            from .pex import merge_file
+
+            before, after = merge_file(args.source, args.target)
+            print(f"wrote {args.target}: {before} device instances in, {after} out")
     except (KitError, SizingError, FitError, SpiceError, ModelError, AccuracyError) as error:
         print(f"orishift: {error}", file=sys.stderr)
         return 2

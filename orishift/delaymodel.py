@@ -35,6 +35,16 @@ RAMP_STEPS = 12  # time steps of a converter's input ramp
 RAMP_WINDOW = 3.0  # driver transitions that the time steps cover
 SLICES_PER_LINE = {"enh": 16, "pa": 4}
 
+# Nodes of the model and the extracted nets that load them (the worst of the nets matching each pattern).
+# The word line's row16 wiring stays in wire_ff, and the decoder's own share of WL is added to it.
+WIRED_NODES = {
+    "en": r"EN", "a": r"A[0-3]",
+    "enconv": r"xenconv_x", "enconv_up": r"xenconv_x", "inv1": r"xenconv_xb", "buf1": r"xenconv_enhb", "buf2": r"enh",
+    "nand": r"xslice\d+_wlb", "nand_up": r"xslice\d+_wlb", "drv": r"WL\d+",
+    "aconv": r"xaconv\d_x", "aconv_up": r"xaconv\d_x", "ainv1": r"a\dh", "ainv2": r"a\dhb",
+    "pnand": r"xpredec[ab]_n\d", "pnand_up": r"xpredec[ab]_n\d", "pinv": r"p[ab]\d",
+}
+
 # Budget of the timed path at the worst corner, ns
 BUDGET_NS = {"converter": 0.3, "buffer": 0.2, "slice": 0.3}
 STAGES = ("enconv", "inv1", "buf1", "buf2", "nand", "drv")
@@ -120,11 +130,15 @@ class Model:
     Every quantity is an array over the cases (corner, VDDL and shift), so one call covers them all.
     """
 
-    def __init__(self, kit_name, fits, capacitance, wire_ff=None, cases=None):
+    def __init__(self, kit_name, fits, capacitance, wire_ff=None, cases=None, wiring=None):
         self.kit = get_kit(kit_name)
         self.fits = fits
         self.capacitance = capacitance
         self.wire_ff = WORD_LINE_WIRE_FF[kit_name] if wire_ff is None else wire_ff
+        self.wiring = dict(wiring or {})  # extracted wiring of the decoder's own nodes, in F
+        unknown = set(self.wiring) - set(WIRED_NODES)
+        if unknown:
+            raise ValueError(f"wiring given for nodes the model does not have: {', '.join(sorted(unknown))}")
         self.cases = cases or [
             Case(name, corner["process"], corner["temp"], corner["vddh"], round(corner["vddl"] * factor, 4), shift)
             for name, corner in fits["corners"].items()
@@ -283,7 +297,9 @@ class Model:
         bench = size["bench_n"] * cd("vddl_n") + size["bench_p"] * cd("vddl_p")
         slice_in = inverter_in("nandn", "nandp")
         predecoder_in = inverter_in("pnand_n", "pnand_p")
-        return {
+        bus = SLICES_PER_LINE["enh"] * BUS_WIRE_UM_PER_WORD * per_um  # estimate, until the layout is extracted
+        enh_wire, line_wire = self.wiring.get("buf2", bus), self.wiring.get("pinv", bus)
+        loads = {
             "en": size["mne"] * cg("stack") + bench,
             "a": size["mna"] * cg("stack") + bench,
             "enconv": size["mne"] * cd("stack") + size["mple"] * (cd("load") + LOAD_CHANNEL_SHARE * cg("load"))
@@ -291,8 +307,7 @@ class Model:
             "enconv_up": size["mne"] * cd("stack") + size["mple"] * cd("load") + inverter_in("einv1n", "einv1p"),
             "inv1": inverter_out("einv1n", "einv1p") + inverter_in("buf1n", "buf1p"),
             "buf1": inverter_out("buf1n", "buf1p") + inverter_in("buf2n", "buf2p"),
-            "buf2": inverter_out("buf2n", "buf2p") + SLICES_PER_LINE["enh"] * slice_in
-            + SLICES_PER_LINE["enh"] * BUS_WIRE_UM_PER_WORD * per_um,
+            "buf2": inverter_out("buf2n", "buf2p") + SLICES_PER_LINE["enh"] * slice_in + enh_wire,
             "nand": inverter_out("nandn", "nandp", parallel_p=3) + inverter_in("drvn", "drvp"),
             # Rising, WLB also lifts the stack's inner nodes through the devices still on, to about VDDH - V_TH.
             "nand_up": inverter_out("nandn", "nandp", parallel_p=3) + inverter_in("drvn", "drvp") + 2 * size["nandn"] * cd("vddh_n"),
@@ -307,9 +322,12 @@ class Model:
             "ainv2": inverter_out("inv2n", "inv2p") + 2 * predecoder_in,
             "pnand": inverter_out("pnand_n", "pnand_p", parallel_p=2) + inverter_in("pinv_n", "pinv_p"),
             "pnand_up": inverter_out("pnand_n", "pnand_p", parallel_p=2) + inverter_in("pinv_n", "pinv_p") + size["pnand_n"] * cd("vddh_n"),
-            "pinv": inverter_out("pinv_n", "pinv_p") + SLICES_PER_LINE["pa"] * slice_in
-            + SLICES_PER_LINE["enh"] * BUS_WIRE_UM_PER_WORD * per_um,
+            "pinv": inverter_out("pinv_n", "pinv_p") + SLICES_PER_LINE["pa"] * slice_in + line_wire,
         }
+        for node, wire in self.wiring.items():
+            if node not in ("buf2", "pinv"):
+                loads[node] += wire
+        return loads
 
     def converter(self, load, input_fingers, load_fingers, bias, keeper_fingers, trip, driver, edges=("select", "release")):
         """Both edges of a single-device converter node X, from its input's half swing to INV1's trip.
