@@ -147,3 +147,16 @@ From the ``signoff run signoff/rowdec_sky130.toml`` of a two-core ``.ci/run`` on
      - pass
 
 Of the 52.13 fF of wiring capacitance in the extracted ``row16``, 19.95 fF touches the word line, summed from the extracted netlist. That is more than the 4 to 8 fF the plan expected, because the word line is a full-width met1 rail beside both supply rails and under the bit lines. The driver pitch goal passes with a margin of 0 um, since both cells use the full pitch.
+
+Decoder
+-------
+
+``layout/sky130/rowdec.py`` stacks the blocks in one column, from the bottom: the row replica with its VBIAS decoupling (22 fingers of 4/4 um in four strips), address converters 0 and 1, predecoder A, converters 2 and 3, predecoder B, the enable converter with its own replica, VBIASE decoupling and ENH buffer, and the sixteen slices. Each block is a cell of its own (``predecoder.py``, ``replica.py``, ``enconv.py``, with ``decap.py``) and passes DRC and LVS alone. The VDDH and VSS met2 buses at x 0.25 and 0.65 um join by abutment, and every row's rails also climb to two met3 straps on the right. ENH leaves the enable converter on the slices' own met2 bus.
+
+Vertical wiring runs in a met2 channel on the left: each predecoder's four input lines run down over its two converters, whose outputs come back in met3, and PA0 to PA3 and PB0 to PB3 run up the slices and enter each one in met1. VBIAS runs between two VSS lines from the replica to the four converters, and VBIASE is shielded the same way inside the enable converter. VDDL enters at a pin at the bottom and feeds both replicas. The decoder holds no VDDL PMOS, so its n-wells form one VDDH region, which ``checks/nwell_split.py`` confirms.
+
+The outline is 41.805 um by 92.000 um (3,846 um2), of which the slices take the top 32 um. DRC and LVS pass, with 218 devices after merging parallel fingers. The picture (``doc/rowdec.png``) is rendered from the GDS by ``scripts/render_layout.py``.
+
+.. image:: rowdec.png
+
+Benches simulate the decoder's Magic extraction with its parallel fingers merged (``orishift merge-fingers``, 1,072 instances to 218), because ngspice spends about 12 ms expanding each kit instance. On the extracted decoder the word line takes 0.893 ns rising and 0.809 ns falling at ss_cold (0.644 and 0.576 ns on the schematic), and the mismatch is at most 18.3 % (ff_hot), from ``signoff sim`` of the delay bench. The time goes into wiring: ENH carries 100 fF of extracted wire, each PA line 44 to 47 fF and each AH line about 23 fF. With these figures in the delay model (``orishift/wiring.py`` reads them from the netlist that signoff passes), the worst prediction error is 18.8 % (ss_cold), against 53 % with the model's estimates.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault of the plan that was found before design work began, with the case that shows it. The plan has been corrected for every one. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130. The last column names the test or run that covers each case, or the part that will cover it once it is built.
+Each row is a fault of the plan that was found before design work began, with the case that shows it. The plan has been corrected for every one. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. The last column names the test or run that covers each case, or the part that will cover it once it is built.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,13 @@ Each row is a fault of the plan that was found before design work began, with th
      - minor
      - The static bench holds word line 15, and the reference decoder replaces each converter by an inverter pair of its pull-down and an MPL-sized PMOS.
      - ``tests/test_netlist.py`` for the reference decoder. The static and energy benches are not built yet.
+   * - DR-24
+     - A VDDH n-well merged with a VDDL n-well, or a PMOS in a well tied to the other supply, forward-biases a junction whenever the supplies differ. The drawn decoder holds no VDDL PMOS since the address and enable are converted at the inputs, so every well is a VDDH well, and the check guards later edits.
+     - major
+     - ``checks/nwell_split.py`` traces every n-well region of ``rowdec`` to its taps and PMOS terminals through the metal stack and fails on both supplies in one region, a PMOS on the other supply or a region without a tap.
+     - ``make nwell`` in every ``.ci/run`` (the drawn decoder is one VDDH region and passes). ``tests/test_nwell_split.py`` with the planted merged-well layout of ``tests/cases/nwell/merged.py`` and the other planted cases, and a missing or garbled GDS, which fail.
+   * - DR-25
+     - An open VDDL strap leaves the gates of both replicas' input devices floating, so VBIAS and VBIASE drift and every converter's load current is undefined.
+     - major
+     - VDDL enters at its pin and runs as one met2 strap to the row replica and the enable replica.
+     - The ``vddl_strap_open`` fault entry of ``signoff/rowdec_sky130.toml`` (``tests/faults/vddl_strap_open.patch`` cuts the strap after the pin), caught by ``lvs:rowdec``. The ``replica_bias_halved`` entry now runs on the layout and its merged extraction and is caught by the conversion row. ``tests/test_layout_rowdec.py`` applies the strap patch to a copy.
