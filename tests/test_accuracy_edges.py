@@ -54,8 +54,8 @@ def test_tool_agrees_with_the_worst_corner_of_report_json():
     report = json.loads((SIGNOFF / "rowdec_sky130" / "report.json").read_text())
     items = {item["name"]: item["text"] for item in report["checks"]["spec"]["items"]}
     for row, edge in (("wl_rise_delay", "rise"), ("wl_fall_delay", "fall")):
-        corner = re.search(r" at (\w+);", items[f"{row}/schematic"]).group(1)
-        value = report["figures"][f"spec.{row}.schematic"]
+        corner = re.search(r" at (\w+);", items[row]).group(1)
+        value = report["figures"][f"spec.{row}"]
         assert tool_delay("sky130", corner)[edge] == pytest.approx(value, rel=AGREEMENT), (row, corner)
 
 
