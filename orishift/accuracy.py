@@ -11,10 +11,10 @@ from . import shift as vshift
 from .delaymodel import SHIFTS, Case, Model, flat_size, read_fits
 from .kits import get_kit
 from .netlist import render
-from .wiring import WiringError, net_capacitance, node_wiring
 from .sizing import load
 from .spice import RUNS_DIR, Run, SpiceError, run_one
 from .verify import PATHS, Cells, bench_deck, deck, own_cells, read_bench, shifted_paths
+from .wiring import WiringError, net_capacitance, node_wiring
 
 LIMIT_PCT = 30.0  # the specification's bound on a predicted delay
 WALK_SHIFTS = (-0.10, 0.10)  # the walk without a shift is the convert bench itself

@@ -297,8 +297,9 @@ class Model:
         bench = size["bench_n"] * cd("vddl_n") + size["bench_p"] * cd("vddl_p")
         slice_in = inverter_in("nandn", "nandp")
         predecoder_in = inverter_in("pnand_n", "pnand_p")
-        bus = SLICES_PER_LINE["enh"] * BUS_WIRE_UM_PER_WORD * per_um  # estimate, until the layout is extracted
-        enh_wire, line_wire = self.wiring.get("buf2", bus), self.wiring.get("pinv", bus)
+        # ENH and the predecoded lines carry an estimate of their wire until the layout is extracted
+        bus = SLICES_PER_LINE["enh"] * BUS_WIRE_UM_PER_WORD * per_um
+        wire = {node: self.wiring.get(node, bus if node in ("buf2", "pinv") else 0.0) for node in WIRED_NODES}
         loads = {
             "en": size["mne"] * cg("stack") + bench,
             "a": size["mna"] * cg("stack") + bench,
@@ -307,7 +308,7 @@ class Model:
             "enconv_up": size["mne"] * cd("stack") + size["mple"] * cd("load") + inverter_in("einv1n", "einv1p"),
             "inv1": inverter_out("einv1n", "einv1p") + inverter_in("buf1n", "buf1p"),
             "buf1": inverter_out("buf1n", "buf1p") + inverter_in("buf2n", "buf2p"),
-            "buf2": inverter_out("buf2n", "buf2p") + SLICES_PER_LINE["enh"] * slice_in + enh_wire,
+            "buf2": inverter_out("buf2n", "buf2p") + SLICES_PER_LINE["enh"] * slice_in,
             "nand": inverter_out("nandn", "nandp", parallel_p=3) + inverter_in("drvn", "drvp"),
             # Rising, WLB also lifts the stack's inner nodes through the devices still on, to about VDDH - V_TH.
             "nand_up": inverter_out("nandn", "nandp", parallel_p=3) + inverter_in("drvn", "drvp") + 2 * size["nandn"] * cd("vddh_n"),
@@ -322,12 +323,9 @@ class Model:
             "ainv2": inverter_out("inv2n", "inv2p") + 2 * predecoder_in,
             "pnand": inverter_out("pnand_n", "pnand_p", parallel_p=2) + inverter_in("pinv_n", "pinv_p"),
             "pnand_up": inverter_out("pnand_n", "pnand_p", parallel_p=2) + inverter_in("pinv_n", "pinv_p") + size["pnand_n"] * cd("vddh_n"),
-            "pinv": inverter_out("pinv_n", "pinv_p") + SLICES_PER_LINE["pa"] * slice_in + line_wire,
+            "pinv": inverter_out("pinv_n", "pinv_p") + SLICES_PER_LINE["pa"] * slice_in,
         }
-        for node, wire in self.wiring.items():
-            if node not in ("buf2", "pinv"):
-                loads[node] += wire
-        return loads
+        return {node: load + wire[node] for node, load in loads.items()}
 
     def converter(self, load, input_fingers, load_fingers, bias, keeper_fingers, trip, driver, edges=("select", "release")):
         """Both edges of a single-device converter node X, from its input's half swing to INV1's trip.

@@ -2,9 +2,7 @@ import re
 from collections import defaultdict
 
 from .delaymodel import WIRED_NODES
-
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)f?$", re.IGNORECASE)
+from .pex import PexError, parse_value, read_statements
 
 
 class WiringError(ValueError):
@@ -17,27 +15,26 @@ def net_capacitance(text, cell="rowdec"):
     A netlist without C lines in the cell (a schematic) gives None.
     """
     inside, found, totals = False, False, defaultdict(float)
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-            found |= inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("c"):
-            continue
-        match = VALUE.match(words[3]) if len(words) == 4 else None
-        if match is None:
-            raise WiringError(f"line {number}: {line!r} is not a capacitor between two nets")
-        value = float(match.group(1)) * SCALE[match.group(2).lower()]
-        for net in words[1:3]:
-            totals[net] += value
+    try:
+        statements = read_statements(text, "netlist")
+        for statement in statements:
+            words = statement.text.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                inside = len(words) > 1 and words[1].lower() == cell.lower()
+                found |= inside
+            elif keyword == ".ends":
+                inside = False
+            elif inside and keyword.startswith("c"):
+                if len(words) != 4:
+                    raise WiringError(f"line {statement.number}: {statement.text!r} is not a capacitor between two nets")
+                value = parse_value(words[3], f"line {statement.number}")
+                for net in words[1:3]:
+                    totals[net] += value
+    except PexError as error:
+        raise WiringError(str(error)) from None
     if not found:
         raise WiringError(f"no subcircuit {cell} in the netlist")
     return dict(totals) or None

@@ -1,39 +1,11 @@
-import copy
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from layout.sky130 import enconv, tech
 from layout.sky130.devices import HIGH, WIDEST
+from layout_helpers import COMMITTED, draw_with, labels, ports, region
 
-SIZING = tech.sizing()
-
-
-def draw_with(monkeypatch, change):
-    sizing = copy.deepcopy(SIZING)
-    change(sizing[enconv.NAME])
-    monkeypatch.setattr(tech, "sizing", lambda *args: sizing)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout, enconv.draw(layout)
-
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(tech.layer(layout, name)))
-
-
-def labels(layout, cell):
-    found = {}
-    for metal in ("met1", "met2"):
-        for shape in cell.each_shape(layout.layer(*tech.LABELS[metal])):
-            found[shape.text.string] = (metal, shape.text.x * layout.dbu, shape.text.y * layout.dbu)
-    return found
-
-
-def ports():
-    header = Path("netlist/sky130/enconv.spice").read_text().split(".SUBCKT")[1].split("\n\n")[0]
-    return set(header.replace("+", " ").split()[1:])
+SIZING = COMMITTED
 
 
 def gates(layout, cell):
@@ -42,7 +14,7 @@ def gates(layout, cell):
 
 
 def test_outline_is_whole_rows_within_the_column(monkeypatch):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, enconv)
     box = cell.dbbox()
     assert box.left >= 0 and box.bottom == 0 and box.right <= enconv.WIDEST_BLOCK
     assert box.top % tech.ROW_PITCH == pytest.approx(0) and box.top >= 4 * tech.ROW_PITCH
@@ -50,12 +22,12 @@ def test_outline_is_whole_rows_within_the_column(monkeypatch):
 
 
 def test_every_port_is_labelled(monkeypatch):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
-    assert set(labels(layout, cell)) == ports()
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, enconv)
+    assert set(labels(layout, cell)) == ports("enconv")
 
 
 def test_inputs_are_stubs_and_enh_reaches_the_top_edge(monkeypatch):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, enconv)
     found = labels(layout, cell)
     for name in ("EN", "VDDL"):
         metal, x, y = found[name]
@@ -72,7 +44,7 @@ def test_inputs_are_stubs_and_enh_reaches_the_top_edge(monkeypatch):
 
 def test_gate_count_follows_the_sizing(monkeypatch):
     def count(change):
-        layout, cell = draw_with(monkeypatch, change)
+        layout, cell = draw_with(monkeypatch, change, enconv)
         return gates(layout, cell)
 
     assert count(lambda sizes: None) == sum(entry["fingers"] for entry in SIZING[enconv.NAME].values())
@@ -84,7 +56,7 @@ def test_gate_count_follows_the_sizing(monkeypatch):
 def test_finger_count_widens_its_row(monkeypatch, device, row):
     def end(more):
         fingers = SIZING[enconv.NAME][device]["fingers"] + more
-        layout, cell = draw_with(monkeypatch, lambda sizes: sizes[device].update(fingers=fingers))
+        layout, cell = draw_with(monkeypatch, lambda sizes: sizes[device].update(fingers=fingers), enconv)
         top = cell.dbbox().top - row * tech.ROW_PITCH
         band = db.DBox(0, top - tech.ROW_PITCH, cell.dbbox().right, top).to_itype(layout.dbu)
         return (region(layout, cell, "diff") & db.Region(band)).bbox().right
@@ -94,14 +66,14 @@ def test_finger_count_widens_its_row(monkeypatch, device, row):
 
 def test_long_input_device_gets_a_second_substrate_tap(monkeypatch):
     def taps(fingers):
-        layout, cell = draw_with(monkeypatch, lambda sizes: sizes["mne"].update(fingers=fingers))
+        layout, cell = draw_with(monkeypatch, lambda sizes: sizes["mne"].update(fingers=fingers), enconv)
         return region(layout, cell, "tap").count()
 
     assert taps(34) == taps(16) + 1
 
 
 def test_low_threshold_devices_carry_lvtn(monkeypatch):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, enconv)
     channels = (region(layout, cell, "poly") & region(layout, cell, "diff")).merged()
     marked = channels & region(layout, cell, "lvtn")
     sizes = SIZING[enconv.NAME]
@@ -118,4 +90,4 @@ def test_low_threshold_devices_carry_lvtn(monkeypatch):
 ])
 def test_garbled_sizing_is_refused(monkeypatch, change, message):
     with pytest.raises(ValueError, match=message):
-        draw_with(monkeypatch, change)
+        draw_with(monkeypatch, change, enconv)

@@ -1,42 +1,13 @@
-import copy
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from layout.sky130 import predecoder, tech
 from layout.sky130.devices import LOW, WIDEST
-
-
-def draw_with(monkeypatch, change):
-    sizing = copy.deepcopy(tech.sizing())
-    change(sizing[predecoder.NAME])
-    monkeypatch.setattr(tech, "sizing", lambda *args: sizing)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout, predecoder.draw(layout)
-
-
-def box_with(monkeypatch, change):
-    layout, cell = draw_with(monkeypatch, change)
-    return cell.dbbox()
-
-
-def labels(layout, cell):
-    found = {}
-    for metal in ("met1", "met2"):
-        for shape in cell.each_shape(layout.layer(*tech.LABELS[metal])):
-            found[shape.text.string] = (metal, shape.text.x * layout.dbu, shape.text.y * layout.dbu)
-    return found
-
-
-def ports():
-    header = Path("netlist/sky130/predecoder.spice").read_text().split(".SUBCKT")[1].split("\n\n")[0]
-    return set(header.replace("+", " ").split()[1:])
+from layout_helpers import box_with, draw_with, labels, ports, region
 
 
 def test_outline_is_four_rows_with_the_address_lines_on_the_left(monkeypatch):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, predecoder)
     box = cell.dbbox()
     assert (box.left, box.bottom, box.top) == (-1.99, 0, 4 * tech.ROW_PITCH)
     assert box.right < 31
@@ -44,12 +15,12 @@ def test_outline_is_four_rows_with_the_address_lines_on_the_left(monkeypatch):
 
 
 def test_every_port_is_labelled(monkeypatch):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
-    assert set(labels(layout, cell)) == ports()
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, predecoder)
+    assert set(labels(layout, cell)) == ports("predecoder")
 
 
 def test_outputs_leave_on_low_at_the_right_edge(monkeypatch):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, predecoder)
     found = labels(layout, cell)
     right = cell.dbbox().right
     for index in range(4):
@@ -61,8 +32,8 @@ def test_outputs_leave_on_low_at_the_right_edge(monkeypatch):
 
 @pytest.mark.parametrize("device", ["nand_n", "nand_p", "inv_n", "inv_p"])
 def test_finger_count_follows_the_sizing(monkeypatch, device):
-    few = box_with(monkeypatch, lambda sizes: sizes[device].update(fingers=3))
-    many = box_with(monkeypatch, lambda sizes: sizes[device].update(fingers=6))
+    few = box_with(monkeypatch, lambda sizes: sizes[device].update(fingers=3), predecoder)
+    many = box_with(monkeypatch, lambda sizes: sizes[device].update(fingers=6), predecoder)
     assert many.width() > few.width()
     assert many.top == 4 * tech.ROW_PITCH
 
@@ -75,4 +46,4 @@ def test_finger_count_follows_the_sizing(monkeypatch, device):
 ])
 def test_garbled_sizing_is_refused(monkeypatch, change, message):
     with pytest.raises(ValueError, match=message):
-        draw_with(monkeypatch, change)
+        draw_with(monkeypatch, change, predecoder)

@@ -1,41 +1,12 @@
-import copy
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from layout.sky130 import replica, tech
 from layout.sky130.decap import WIDTH_LIMIT, decap
 from layout.sky130.devices import EDGE, HALF, VIA_PAD
+from layout_helpers import box_with, draw_with, labels, ports, region
 
 ENTRY = {"w": 4.0, "l": 4.0, "fingers": 22}
-
-
-def draw_with(monkeypatch, change):
-    sizing = copy.deepcopy(tech.sizing())
-    change(sizing[replica.NAME])
-    monkeypatch.setattr(tech, "sizing", lambda *args: sizing)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout, replica.draw(layout)
-
-
-def box_with(monkeypatch, change):
-    layout, cell = draw_with(monkeypatch, change)
-    return cell.dbbox()
-
-
-def shapes(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
-
-
-def texts(layout, cell, metal):
-    return {shape.text.string for shape in cell.each_shape(layout.layer(*tech.LABELS[metal]))}
-
-
-def ports(name):
-    header = Path(f"netlist/sky130/{name}.spice").read_text().split(".SUBCKT")[1].split("\n\n")[0]
-    return set(header.replace("+", " ").split()[1:])
 
 
 def um(layout, x0, y0, x1, y1):
@@ -50,35 +21,35 @@ def decap_alone(entry, y0=0.0):
 
 # REPLICA BLOCK
 def test_block_outline(monkeypatch):
-    box = box_with(monkeypatch, lambda sizes: None)
+    box = box_with(monkeypatch, lambda sizes: None, replica)
     assert box.left >= 0 and box.bottom == 0
     assert box.top % tech.ROW_PITCH == pytest.approx(0)
     assert box.right <= WIDTH_LIMIT
 
 
 def test_every_port_is_labelled(monkeypatch):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
-    assert texts(layout, cell, "met1") | texts(layout, cell, "met2") == ports(replica.NAME)
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, replica)
+    assert set(labels(layout, cell)) == ports("replica")
 
 
 def test_edges_hold_only_the_supply_buses(monkeypatch):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, replica)
     top = cell.dbbox().top
-    assert shapes(layout, cell, "met3").is_empty()
+    assert region(layout, cell, "met3").is_empty()
     edges = db.Region(um(layout, 0, 0, 40, EDGE)) + db.Region(um(layout, 0, top - EDGE, 40, top))
-    near = shapes(layout, cell, "met2") & edges
+    near = region(layout, cell, "met2") & edges
     centres = sorted({round(piece.bbox().center().x * layout.dbu, 3) for piece in near.merged().each()})
     assert centres == [0.25, 0.65]
 
 
 @pytest.mark.parametrize("port", sorted(replica.STUBS))
 def test_input_track_is_free_from_the_left_edge(monkeypatch, port):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
+    layout, cell = draw_with(monkeypatch, lambda sizes: None, replica)
     x, track = replica.STUBS[port]
     y = cell.dbbox().top - tech.ROW_PITCH + track
     lane = db.Region(um(layout, 0, y - HALF, x - VIA_PAD[0], y + HALF))
-    assert (shapes(layout, cell, "met1") & lane).is_empty()
-    assert not (shapes(layout, cell, "via") & db.Region(um(layout, x - 0.01, y - 0.01, x + 0.01, y + 0.01))).is_empty()
+    assert (region(layout, cell, "met1") & lane).is_empty()
+    assert not (region(layout, cell, "via") & db.Region(um(layout, x - 0.01, y - 0.01, x + 0.01, y + 0.01))).is_empty()
 
 
 @pytest.mark.parametrize("device", ["mnr", "mpr"])
@@ -87,7 +58,7 @@ def test_row_finger_count_follows_the_sizing(monkeypatch, device):
         def change(sizes):
             sizes["decap"].update(fingers=3)
             sizes[device].update(fingers=fingers)
-        return box_with(monkeypatch, change)
+        return box_with(monkeypatch, change, replica)
 
     few, many = sized(20 if device == "mpr" else 4), sized(26 if device == "mpr" else 12)
     assert many.width() > few.width()
@@ -95,8 +66,8 @@ def test_row_finger_count_follows_the_sizing(monkeypatch, device):
 
 
 def test_decap_finger_count_sets_the_height(monkeypatch):
-    few = box_with(monkeypatch, lambda sizes: sizes["decap"].update(fingers=3))
-    many = box_with(monkeypatch, lambda sizes: sizes["decap"].update(fingers=22))
+    few = box_with(monkeypatch, lambda sizes: sizes["decap"].update(fingers=3), replica)
+    many = box_with(monkeypatch, lambda sizes: sizes["decap"].update(fingers=22), replica)
     assert few.height() == 4 * tech.ROW_PITCH
     assert many.height() > few.height()
 
@@ -112,14 +83,14 @@ def test_decap_finger_count_sets_the_height(monkeypatch):
 ])
 def test_garbled_sizing_is_refused(monkeypatch, change, message):
     with pytest.raises(ValueError, match=message):
-        draw_with(monkeypatch, change)
+        draw_with(monkeypatch, change, replica)
 
 
 # DECAP REGION
 @pytest.mark.parametrize("fingers", [1, 3, 7, 22, 40])
 def test_decap_draws_every_finger_within_the_width(fingers):
     layout, cell, height, _ = decap_alone(dict(ENTRY, fingers=fingers))
-    gates = (shapes(layout, cell, "poly") & shapes(layout, cell, "diff")).merged()
+    gates = (region(layout, cell, "poly") & region(layout, cell, "diff")).merged()
     assert gates.count() == fingers
     boxes = [gate.bbox() for gate in gates.each()]
     assert {(round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3)) for box in boxes} == {(4.0, 4.0)}
@@ -129,9 +100,9 @@ def test_decap_draws_every_finger_within_the_width(fingers):
 
 def test_decap_contacts_every_source_and_drain():
     layout, cell, _, _ = decap_alone(dict(ENTRY, fingers=3))
-    diff = shapes(layout, cell, "diff")
-    pieces = (diff - shapes(layout, cell, "poly")).merged()
-    assert all(not (shapes(layout, cell, "licon") & db.Region(piece)).is_empty() for piece in pieces.each())
+    diff = region(layout, cell, "diff")
+    pieces = (diff - region(layout, cell, "poly")).merged()
+    assert all(not (region(layout, cell, "licon") & db.Region(piece)).is_empty() for piece in pieces.each())
 
 
 def test_decap_sits_at_its_offset_with_the_gate_on_top():
@@ -140,6 +111,6 @@ def test_decap_sits_at_its_offset_with_the_gate_on_top():
     assert (box.bottom, box.top) == (4.0, 4.0 + height)
     probe = db.Region(um(layout, x - 0.01, y - 0.01, x + 0.01, y + 0.01))
     for name in ("met1", "via", "met2"):
-        assert not (shapes(layout, cell, name) & probe).is_empty()
-    buses = shapes(layout, cell, "met2") & db.Region(um(layout, 0, 4.0, 1.0, 4.0 + height))
+        assert not (region(layout, cell, name) & probe).is_empty()
+    buses = region(layout, cell, "met2") & db.Region(um(layout, 0, 4.0, 1.0, 4.0 + height))
     assert {round(piece.bbox().height() * layout.dbu, 3) for piece in buses.merged().each()} == {height}

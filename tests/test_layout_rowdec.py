@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from layout.sky130 import rowdec, tech
+from layout_helpers import labels, ports, region
 
 FAULT = Path("tests/faults/vddl_strap_open.patch")
 
@@ -16,27 +17,15 @@ def drawn():
     return layout, rowdec.draw(layout)
 
 
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
-
-
 def column(layout, cell, name, x, y0, y1):
     """Whether met2 of this layer covers x from y0 to y1 in one piece."""
     probe = db.Region(db.DBox(x - 0.01, y0, x + 0.01, y1).to_itype(layout.dbu))
     return (probe - region(layout, cell, name)).is_empty()
 
 
-def ports(name):
-    header = Path(f"netlist/sky130/{name}.spice").read_text().split(f".SUBCKT {name}\n")[1].split("\n\n")[0]
-    return set(header.replace("+", " ").split())
-
-
 def test_every_port_is_labelled_in_the_top_cell(drawn):
     layout, cell = drawn
-    labels = set()
-    for metal in ("met1", "met2", "met3"):
-        labels |= {shape.text.string for shape in cell.each_shape(layout.layer(*tech.LABELS[metal]))}
-    assert labels == ports("rowdec")
+    assert set(labels(layout, cell)) == ports("rowdec")
 
 
 def test_sixteen_slices_on_the_row_pitch_above_the_blocks(drawn):

@@ -32,9 +32,13 @@ def test_each_capacitor_counts_on_both_its_nets():
     assert totals["VSS"] == pytest.approx(3.5e-15)
 
 
-@pytest.mark.parametrize("value", ["2f", "2e-15", "0.002p", "2000a", "2fF"])
+@pytest.mark.parametrize("value", ["2f", "2e-15", "0.002p", "2F"])
 def test_values_with_and_without_a_scale(value):
     assert net_capacitance(f".subckt rowdec a b\nC0 a b {value}\n.ends\n")["a"] == pytest.approx(2e-15)
+
+
+def test_a_continued_capacitor_line_is_read():
+    assert net_capacitance(".subckt rowdec a b\nC0 a b\n+ 2f\n.ends\n")["b"] == pytest.approx(2e-15)
 
 
 def test_capacitors_of_other_cells_are_left_out():
@@ -47,7 +51,8 @@ def test_a_schematic_has_no_wiring():
 
 
 @pytest.mark.parametrize("text", ["* no cell\nC0 a b 1f\n", ".subckt rowdec a b\nC0 a b\n.ends\n",
-                                  ".subckt rowdec a b\nC0 a b one\n.ends\n", ".subckt rowdec a b\nC0 a b 1f 2f\n.ends\n"])
+                                  ".subckt rowdec a b\nC0 a b one\n.ends\n", ".subckt rowdec a b\nC0 a b 1f 2f\n.ends\n",
+                                  ".subckt rowdec a b\nC0 a b 2fF\n.ends\n", "+ C0 a b 1f\n"])
 def test_missing_cell_or_garbled_capacitor_is_refused(text):
     with pytest.raises(WiringError):
         net_capacitance(text)

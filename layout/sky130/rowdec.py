@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from layout.sky130 import addrconv, enconv, lcdrv, predecoder, replica, tech
-from layout.sky130.devices import HALF, HIGH, LOW, MIDDLE, VDDH_RAIL, VIA, VIA_PAD, VSS_RAIL, cut, snap
+from layout.sky130.devices import BUS_FIRST, BUS_PITCH, HALF, LOW, VDDH_RAIL, VIA, VIA_PAD, VSS_RAIL, cut, snap, strap, via1
 
 NAME = "rowdec"
 WORDS = 16
@@ -30,7 +30,8 @@ PA_X = [-3.85, -4.35, -4.85, -5.35]
 PB_X = [-5.85, -6.35, -6.85, -7.35]
 VDDL_X = -7.85
 LEFT = -8.15  # the decoder's left edge
-ADDRESS_TRACK = {"VBIAS": LOW}  # the jumper track of a stub that has no via1 of its own
+VSS_BUS = BUS_FIRST + BUS_PITCH  # every block's VSS met2 bus
+BARE_STUB_TRACK = {"VBIAS": LOW}  # the jumper track of a stub that has no via1 of its own (addrconv)
 
 # STRAPS (met3, right of the blocks)
 STRAP_GAP, STRAP_WIDTH, STRAP_SPACE = 0.60, 1.00, 0.40
@@ -40,17 +41,6 @@ VIA2, VIA2_PAD, M3_OVER_VIA2 = 0.20, (0.185, 0.14), 0.165
 # PRIMITIVES
 def line(layout, cell, x, y0, y1):
     tech.box(layout, cell, "met2", snap(x - LINE_HALF), snap(y0), snap(x + LINE_HALF), snap(y1))
-
-
-def jumper(layout, cell, x0, x1, y):
-    tech.box(layout, cell, "met1", snap(min(x0, x1)), snap(y - HALF), snap(max(x0, x1)), snap(y + HALF))
-
-
-def land(layout, cell, x, y):
-    """A via1 from a met1 jumper onto a channel line, its met1 landing long along the jumper."""
-    cut(layout, cell, "via", x, y, VIA)
-    along, across = VIA_PAD
-    tech.box(layout, cell, "met1", snap(x - along), snap(y - across), snap(x + along), snap(y + across))
 
 
 def drop(layout, cell, x, y):
@@ -99,8 +89,8 @@ def stub_track(layout, cell, name, pin_box):
     heights = sorted({round(via.bbox().center().y * layout.dbu, 3) for via in vias.each()})
     if heights:
         return heights[0], False
-    if name in ADDRESS_TRACK:
-        return ADDRESS_TRACK[name], True
+    if name in BARE_STUB_TRACK:
+        return BARE_STUB_TRACK[name], True
     raise ValueError(f"{cell.name}.{name}: no via1 on the stub, so no track for its jumper")
 
 
@@ -157,10 +147,10 @@ def draw(layout):
     def feed(x_line, name, port):
         """A met1 jumper from a channel line to an input stub."""
         x, y, bare = stub(name, port)
-        jumper(layout, top, x_line - VIA_PAD[0], x, y)
-        land(layout, top, x_line, y)
+        strap(layout, top, x_line - VIA_PAD[0], x, y)
+        via1(layout, top, x_line, y, metals=("met1",))
         if bare:
-            land(layout, top, x, y)
+            via1(layout, top, x, y, metals=("met1",))
         return y
 
     # ADDRESS CONVERTERS TO PREDECODERS
@@ -208,9 +198,9 @@ def draw(layout):
             rail = snap(base + row + VSS_RAIL)
             if min(bias_ys) - tech.ROW_PITCH < rail < max(bias_ys) + tech.ROW_PITCH:
                 rails.append(rail)
-                jumper(layout, top, SHIELD_OUTER - VIA_PAD[0], 0.65, rail)
+                strap(layout, top, SHIELD_OUTER - VIA_PAD[0], VSS_BUS, rail)
                 for x in (SHIELD_INNER, SHIELD_OUTER):
-                    land(layout, top, x, rail)
+                    via1(layout, top, x, rail, metals=("met1",))
     for x in (SHIELD_INNER, SHIELD_OUTER):
         line(layout, top, x, min(bias_ys + rails) - 0.3, max(bias_ys + rails) + 0.3)
 
@@ -222,10 +212,10 @@ def draw(layout):
     # ADDRESS AND ENABLE INPUTS
     for bit in range(4):
         x, y_in, _ = stub(f"aconv{bit}", "A")
-        jumper(layout, top, LEFT, x, y_in)
+        strap(layout, top, LEFT, x, y_in)
         tech.pin(layout, top, "met1", f"A{bit}", LEFT, snap(y_in - HALF), LEFT + 0.3, snap(y_in + HALF))
     x, y_in, _ = stub("enconv", "EN")
-    jumper(layout, top, LEFT, x, y_in)
+    strap(layout, top, LEFT, x, y_in)
     tech.pin(layout, top, "met1", "EN", LEFT, snap(y_in - HALF), LEFT + 0.3, snap(y_in + HALF))
 
     # SUPPLY STRAPS
@@ -242,14 +232,14 @@ def draw(layout):
         for row in rows_with_rails(layout, cell, width):
             for strap_x, rail in ((vddh_x, VDDH_RAIL), (vss_x, VSS_RAIL)):
                 y_rail = snap(base + row + rail)
-                jumper(layout, top, width - 0.07, strap_x + VIA_PAD[0], y_rail)
+                strap(layout, top, width - 0.07, strap_x + VIA_PAD[0], y_rail)
                 stack(layout, top, strap_x, y_rail)
 
     # WORD LINES
     for word in range(WORDS):
         _, box = pin_box(f"slice{word}", "WL")
         y_wl = snap(box.center().y)
-        jumper(layout, top, box.right - 0.1, right, y_wl)
+        strap(layout, top, box.right - 0.1, right, y_wl)
         tech.pin(layout, top, "met1", f"WL{word}", right - 0.3, snap(y_wl - HALF), right, snap(y_wl + HALF))
     return top
 
