@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each of its steps and prints the times at the end. The table holds the times of two runs of the script at the commit that converted the address at the inputs, one under ``taskset -c 0,1`` and one on all eight cores of the build machine. The issue's bound for this decoder is 35 minutes on two cores, which leaves the extracted decoder and the array their share of the 60.
+CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each of its steps and prints the times at the end. The table holds two runs of the script at the decoder layout (d397cc3), one under ``taskset -c 0,1`` while other jobs held the remaining six cores, and one on all eight cores of the build machine. Both runs sign off the extracted decoder.
 
 .. list-table::
    :header-rows: 1
@@ -13,29 +13,32 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 0
      - 0
    * - venv and install
-     - 36
-     - 34
+     - 55
+     - 44
    * - fits and capacitances (20 ngspice runs)
-     - 37
-     - 20
+     - 54
+     - 27
    * - sizing (two searches, one per core, no ngspice)
-     - 82
-     - 78
+     - 104
+     - 75
    * - netlists and layouts
+     - 5
      - 4
-     - 3
+   * - n-well check and extraction
+     - 5
+     - 4
    * - signoff sky130
-     - 293
-     - 82
+     - 396
+     - 127
    * - signoff sg13g2
-     - 516
-     - 128
+     - 589
+     - 167
    * - tests
-     - 251
-     - 234
+     - 332
+     - 279
    * - whole script
-     - 1219 (20.3 min)
-     - 579 (9.6 min)
+     - 1540 (25.7 min)
+     - 727 (12.1 min, sum of the steps)
 
 Benches
 -------
@@ -51,41 +54,41 @@ Time of one run and the run count of each bench in the two-core run, read from t
      - Total (s)
    * - sky130 convert, corners and VDDL (rows conversion and the VDDL 0.6 V stretch row)
      - 20
-     - 3.2
-     - 65
+     - 4.1
+     - 82
    * - sky130 convert, mismatch samples
      - 80
-     - 2.9
-     - 232
+     - 3.5
+     - 284
    * - sky130 delay
      - 5
-     - 5.8
-     - 29
+     - 6.5
+     - 33
    * - sky130 accuracy (six timing runs and two walks a corner, one at a time)
      - 5
-     - 27.7
-     - 138
-   * - sky130 faults (bypass LVS and the halved replica's conversion walks)
-     - 2
+     - 39
+     - 194
+   * - sky130 faults (the halved replica's conversion walks 77 s, two LVS faults 13 s)
+     - 3
      -
-     - 50
+     - 90
    * - sg13g2 convert, corners and VDDL
      - 15
-     - 6.7
-     - 100
+     - 8.2
+     - 123
    * - sg13g2 convert, mismatch samples
      - 80
-     - 7.1
-     - 571
+     - 7.8
+     - 628
    * - sg13g2 delay
      - 5
-     - 9.8
-     - 49
+     - 11.6
+     - 58
    * - sg13g2 accuracy
      - 5
-     - 51.6
-     - 258
+     - 62
+     - 309
 
-The bench runs add up to about 25 CPU minutes. A SKY130 convert run costs 3 s against 11 s for the first decoder, because the slices hold no converter and the walk's netlist is smaller. The SG13G2 walk has slots of 29.4 ns against SKY130's 6 ns, so each of its runs takes the 1 ns step ceiling of ``walk_step`` to keep its cost near SKY130's. Its 80 mismatch samples are now the largest single cost, at 9.5 minutes of CPU. The sizing runs both kits at once under ``make -j2 size``, and the second search method runs only in the tests (about 100 s of the test step). On eight cores the tests take 40 % of the run, because those searches and the ngspice tests of the model run one after another.
+The bench runs add up to about 30 CPU minutes. The extracted decoder costs the SKY130 benches about a quarter more than the schematic did (a convert run 4.1 s against 3.2 s), because ``make pex`` merges the 1,072 finger instances of Magic's extraction into 218, and ngspice spends about 12 ms expanding each kit instance. The extraction itself and the n-well check take 5 s. The accuracy bench grew from 28 to 39 s a corner, as it now times the extracted netlist. The SG13G2 mismatch samples remain the largest single cost, at 10.5 minutes of CPU.
 
-Not built yet, and so not in the table: the static, energy, pattern and capmodel benches, the extracted decoder and the extracted 16x16 array. The plan's estimate for the array pattern alone is 13 to 20 min a run, so the budget must be rebuilt when the array lands.
+Not built yet, and so not in the table: the static, energy, pattern and capmodel benches and the extracted 16x16 array. The decoder leaves 34 minutes of the 60 on two cores for them.

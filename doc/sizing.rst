@@ -309,3 +309,44 @@ From ``signoff run`` of both configurations at this commit, on the schematic. Th
 On SKY130 every row is met on the schematic: the word line takes at most 0.644 ns rising and 0.576 ns falling at ss_cold, which leaves 0.36 ns for extraction, and the mismatch is at most 16.0 %. No walk has an event, the 80 mismatch samples at ss_cold and ss_hot with VDDL 0.81 V have none, the shifted walks have none at any corner, and the worst prediction error is 21.9 % (ff_cold). Both planted faults are caught: ``bypass_shorted`` by LVS of ``addrconv`` and ``replica_bias_halved`` by the conversion row. Conversion at VDDL 0.6 V, a stretch row, fails at tt and ss with 29 to 35 events.
 
 On SG13G2 the decoder converts in every walk and every mismatch sample at its own slots. Its word line takes 1.59 ns at ss_cold, over the 1.0 ns stretch row, with 44.6 % mismatch there. The prediction misses 30 % at four corners, and the accuracy bench stops at ss_cold (``signoff/pending``).
+
+Sign-off on the extracted decoder
+---------------------------------
+
+From the ``.ci/run`` of the decoder layout (d397cc3) under ``taskset -c 0,1``, on the extraction of the drawn ``rowdec`` with its parallel fingers merged (``make pex``). The delay bench loads word line 0 with the extracted ``row16``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rise / fall (ns)
+     - mismatch
+     - prediction error
+     - events at VDDL 0.6 V (stretch)
+   * - tt
+     - 0.578 / 0.632
+     - 9.4 %
+     - 14.0 %
+     - 35
+   * - ss_cold
+     - 0.893 / 0.809
+     - 10.3 %
+     - 18.8 %
+     - 27
+   * - ss_hot
+     - 0.747 / 0.762
+     - 2.0 %
+     - 13.0 %
+     - 31
+   * - ff_cold
+     - 0.435 / 0.507
+     - 16.5 %
+     - 15.0 %
+     - 40
+   * - ff_hot
+     - 0.435 / 0.515
+     - 18.3 %
+     - 15.0 %
+     - 0
+
+Every binding row holds on the extracted decoder: no conversion event at VDDL 0.81, 0.9 and 0.99 V, none in the 80 mismatch samples, none in the shifted walks. Extraction adds 0.25 ns to the rise at ss_cold, most of it on ENH (100.5 fF of wiring against the 13.4 fF estimate) and on the predecoded lines (up to 47 fF). The rise keeps 0.107 ns under the 1.0 ns row. The model reads each node's wiring from the C lines of the netlist that signoff hands to the accuracy bench, so its error stays at 18.8 % (``doc/accuracy.md``), where the estimates alone gave 53 %. ``orishift size`` still searches with the estimates, so a new sizing does not yet see the extracted ENH load.
