@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 ORISHIFT := .venv/bin/orishift
 KITS := sky130 sg13g2
-CELLS_SKY130 := bitcell lcdrv row16 addrconv predecoder replica enconv rowdec
+CELLS_SKY130 := bitcell lcdrv row16 addrconv predecoder replica enconv rowdec column colperiph rf16x16
 PYTHON_FOR_VENV ?=  # interpreter for the venv (default: the first of python3.12, python3.11, python3 that fits)
 
 .PHONY: all venv fit size netlist schematics views accuracy-doc layout nwell pex signoff signoff-sg13g2 test clean
@@ -55,14 +55,17 @@ accuracy-doc: venv
 layout: venv
 	for cell in $(CELLS_SKY130); do $(PYTHON) -m layout.sky130.$$cell || exit 1; done
 
-# The VDDL and VDDH n-wells of the decoder must stay apart; our own check, run on every build.
+# The VDDL and VDDH n-wells must stay apart; our own check, run on every build.
 nwell: venv
 	$(PYTHON) checks/nwell_split.py build/gds/rowdec.gds
+	$(PYTHON) checks/nwell_split.py build/gds/rf16x16.gds
 
-# The decoder's extraction with its parallel fingers merged, which signoff simulates in place of Magic's.
+# The extractions of the decoder and the array with their parallel fingers merged, which signoff
+# simulates in place of Magic's.
 pex: venv
-	signoff extract signoff/rowdec_sky130.toml rowdec -D merged=
+	signoff extract signoff/rowdec_sky130.toml rowdec rf16x16 -D merged= -D merged_array=
 	$(ORISHIFT) merge-fingers build/extracted/rowdec.spice build/pex/rowdec.spice
+	$(ORISHIFT) merge-fingers build/extracted/rf16x16.spice build/pex/rf16x16.spice
 
 # SIGN-OFF
 signoff:

@@ -142,3 +142,18 @@ Each row is a fault of the plan that was found before design work began, with th
      - major
      - VDDL enters at its pin and runs as one met2 strap to the row replica and the enable replica.
      - The ``vddl_strap_open`` fault entry of ``signoff/rowdec_sky130.toml`` (``tests/faults/vddl_strap_open.patch`` cuts the strap after the pin), caught by ``lvs:rowdec``. The ``replica_bias_halved`` entry now runs on the layout and its merged extraction and is caught by the conversion row. ``tests/test_layout_rowdec.py`` applies the strap patch to a copy.
+   * - DR-26
+     - The write driver's low-threshold stack has its gates at VDDL only. At ss and -40 C with VDDL 0.81 V a stack of 1.1 um stalls the bit line at 0.80 V against the cell's pull-up seen through the access device, and the cell keeps its data. A stack of 2.2 um still lost the write at ss_cold and ss_hot with VDDL 0.81 V.
+     - critical
+     - The write stacks are 4.4 um, which write at every corner with VDDL 10 % low, with 39 mV of gate headroom left at ss_cold. WE rises 2 ns before EN through a two-stage VDDL buffer, which its 64 write-driver gates slow to about 2 ns at ss_cold, so the bit line is already low when the word line arrives.
+     - The ``array_pattern`` row of ``signoff/rowdec_sky130.toml`` on the extracted array, and ``orishift margins`` at every corner with VDDL nominal and 10 % low (``doc/array.rst``), whose limits and hand calculation are tested in ``tests/test_margins.py``.
+   * - DR-27
+     - A pseudo-NMOS converter draws its load current whenever its input is high. Converting PRE directly keeps the precharge converter on for the whole precharge, about 1.3 mA from VDDH at tt.
+     - minor
+     - PRE is inverted at VDDL before the converter, whose output then drives the precharge gates directly, so the converter conducts only while the bit lines are released.
+     - ``tests/test_netlist.py`` for the inverter in front of the precharge converter. The static bench is not built yet.
+   * - DR-28
+     - The precharge converter's input device is a large gate for a VDDL inverter. With a PRE inverter of 2 and 2 fingers, PCHB rose 2.5 ns after PRE fell at ss_cold on the extracted array, so the precharge fought the write drivers while the word line was high and 256 bits read back wrong.
+     - critical
+     - The PRE inverter is 4 and 8 fingers, and PRE falls 2.5 ns before EN in the pattern bench, 0.5 ns before WE rises.
+     - The ``array_pattern`` row on the extracted array at ss_cold.

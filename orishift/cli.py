@@ -45,6 +45,14 @@ def main(argv=None):
     accuracy_doc.add_argument("--out", default="doc/accuracy.md")
     accuracy_doc.add_argument("--run", action="append", metavar="CONFIG=FOLDER",
                               help="a signoff configuration and its build folder (default: both kits under build/signoff)")
+    margins = commands.add_parser("margins", help="read and write margins of the bit cell on the column's own bit-line load")
+    margins.add_argument("--kit", required=True)
+    margins.add_argument("--corner", action="extend", nargs="+", metavar="NAME",
+                         help="corners of the locked limits (default: every one)")
+    margins.add_argument("--wire-ff", type=float, help="wire capacitance of each bit line in fF"
+                         " (default: 0.262 fF/um over the sixteen 2 um rows)")
+    margins.add_argument("--out", help="report file (default build/margins/KIT.json)")
+    margins.add_argument("--workers", type=int, help="parallel ngspice runs (default: one per core)")
     merge = commands.add_parser("merge-fingers", help="merge the parallel fingers of an extracted netlist into"
                                 " instances with m and mult")
     merge.add_argument("source", metavar="IN", help="netlist extracted by Magic")
@@ -102,6 +110,21 @@ def main(argv=None):
             runs = dict(pair.split("=", 1) for pair in pairs)
             Path(args.out).write_text(markdown(runs))
             print(f"wrote {args.out}")
+        elif args.command == "margins":
+            from .margins import MarginError, failing, measure, summary, write
+
+            try:
+                measured = measure(args.kit, args.corner, args.wire_ff, args.workers)
+            except MarginError as error:
+                print(f"orishift: {error}", file=sys.stderr)
+                return 2
+            path = write(args.out or f"build/margins/{args.kit}.json", measured)
+            for line in summary(measured):
+                print(line)
+            print(f"wrote {path} from {measured['runs']} ngspice runs")
+            if failing(measured):
+                print(f"orishift: {len(failing(measured))} points fail a read or a write", file=sys.stderr)
+                return 2
         elif args.command == "merge-fingers":
             from .pex import merge_file
 

@@ -65,6 +65,15 @@ GEOMETRY = {  # sizing device: fitted device whose finger it uses
     **{("lcdrv", f"{gate}{polarity}"): f"vddh_{polarity}" for gate in ("nand", "drv") for polarity in "np"},
     **{("bench", f"inv_{polarity}"): f"vddl_{polarity}" for polarity in "np"},
 }
+# COLUMN PERIPHERY
+# Stated sizes, not searched: device: (fitted device, finger width in its widths, fingers). The hand
+# calculation behind them is in doc/array.rst.
+PERIPHERY = {
+    "pre_p": ("vddh_p", 1, 1), "eq_p": ("vddh_p", 1, 1), "prein_n": ("vddl_n", 1, 4), "prein_p": ("vddl_p", 1, 8),
+    "webuf1_n": ("vddl_n", 1, 2), "webuf1_p": ("vddl_p", 1, 4), "webuf2_n": ("vddl_n", 1, 8), "webuf2_p": ("vddl_p", 1, 16),
+    "wr_n": ("stack", 8, 1), "din_n": ("vddl_n", 1, 1), "din_p": ("vddl_p", 1, 1),
+    "rd_n": ("vddh_n", 1, 1), "rd_p": ("vddh_p", 1, 1), "qo_n": ("vddl_n", 1, 1), "qo_p": ("vddl_p", 1, 1),
+}
 # Sizing file entries of the flat names
 PLACES = {
     **{name: ("addrconv", name) for name in ("mna", "mpl", "mpy", "inv1n", "inv1p", "inv2n", "inv2p")},
@@ -325,6 +334,8 @@ def initial(kit):
     out = {"source": "", "kit": kit.name}
     for (cell, name), device in GEOMETRY.items():
         out.setdefault(cell, {})[name] = {"w": fitted[device].w, "l": fitted[device].l, "fingers": 1}
+    out["periphery"] = {name: {"w": round(fitted[device].w * width, 4), "l": fitted[device].l, "fingers": count}
+                        for name, (device, width, count) in PERIPHERY.items()}
     out["replica"]["decap"] = {"w": DECAP[0], "l": DECAP[1], "fingers": 1}
     out["enconv"]["decap"] = {"w": DECAP[0], "l": DECAP[1], "fingers": 1}
     return written(out, START)

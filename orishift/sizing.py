@@ -39,6 +39,23 @@ ROLES = {
     "predecoder": {"nand_n": "vddh_n", "nand_p": "vddh_p", "inv_n": "vddh_n", "inv_p": "vddh_p"},
     "replica": {"mnr": "stack", "mpr": "vddh_p", "decap": "vddh_p"},
     "bench": {"inv_n": "vddl_n", "inv_p": "vddl_p"},
+    "periphery": {
+        "pre_p": "vddh_p",
+        "eq_p": "vddh_p",
+        "prein_n": "vddl_n",
+        "prein_p": "vddl_p",
+        "webuf1_n": "vddl_n",
+        "webuf1_p": "vddl_p",
+        "webuf2_n": "vddl_n",
+        "webuf2_p": "vddl_p",
+        "wr_n": "stack",
+        "din_n": "vddl_n",
+        "din_p": "vddl_p",
+        "rd_n": "vddh_n",
+        "rd_p": "vddh_p",
+        "qo_n": "vddl_n",
+        "qo_p": "vddl_p",
+    },
 }
 DECAP_RATIO = 20  # bias-line decoupling over the gate area of the loads it feeds
 WORDS = 16

@@ -7,7 +7,8 @@ from orishift.kits import get_kit
 from orishift.netlist import write_all
 from orishift.sizing import BITS, DECAP_RATIO, SizingError
 
-ROOT_CELLS = ("bitcell", "lcdrv", "enconv", "addrconv", "row16", "predecoder", "replica", "rowdec", "reference", "inbuf")
+ROOT_CELLS = ("bitcell", "lcdrv", "enconv", "addrconv", "row16", "predecoder", "replica", "rowdec", "column", "colperiph",
+              "rf16x16", "reference", "inbuf")
 
 
 def instances(text):
@@ -86,7 +87,7 @@ def test_slice_holds_no_low_threshold_device_and_no_bias(written):
 
 def test_keeper_sits_in_the_address_converter(written):
     _, texts = written
-    assert {cell for cell in ROOT_CELLS if "xmpy" in dict(instances(texts[cell]))} == {"addrconv", "rowdec"}
+    assert {cell for cell in ROOT_CELLS if "xmpy" in dict(instances(texts[cell]))} == {"addrconv", "rowdec", "rf16x16"}
     body = dict(instances(subckt(texts["rowdec"], "addrconv")))["xmpy"]
     assert body.split()[:4] == ["X", "AH", "VDDH", "VDDH"]
     assert "xmpy" not in dict(instances(subckt(texts["rowdec"], "lcdrv")))
@@ -270,3 +271,27 @@ def test_reference_keeps_the_design_widths(written, sizing_data):
     assert subckt(text, "predecoder") == subckt(texts["rowdec"], "predecoder")
     used = callees(subckt(text, "reference"))
     assert {cell: used.count(cell) for cell in set(used)} == {"refconv": 4, "refenable": 1, "predecoder": 2, "lcdrv": 16}
+
+
+def test_write_driver_takes_vddl_gates_on_low_threshold_devices(written):
+    kit_name, texts = written
+    kit = get_kit(kit_name)
+    bodies = dict(instances(subckt(texts["column"], "column")))
+    stack = kit.device("stack").model
+    expected = {"xmwe1": ["BL", "WE", "WBL", "VSS"], "xmwd1": ["WBL", "DB", "VSS", "VSS"],
+                "xmwe2": ["BLB", "WE", "WBLB", "VSS"], "xmwd2": ["WBLB", "D", "VSS", "VSS"]}
+    for name, nodes in expected.items():
+        assert bodies[name].split()[:5] == [*nodes, stack], name
+    assert bodies["xdinp"].split()[:4] == ["DB", "D", "VDDL", "VDDL"]
+    assert bodies["xqop"].split()[:4] == ["Q", "RB", "VDDL", "VDDL"]
+    assert bodies["xrdp"].split()[:4] == ["RB", "BL", "VDDH", "VDDH"]
+
+
+def test_precharge_converter_is_fed_the_inverted_pre(written):
+    _, texts = written
+    bodies = dict(instances(subckt(texts["colperiph"], "colperiph")))
+    assert bodies["xpreinn"].split()[:2] == ["PREB", "PRE"]
+    converter = bodies["xpreconv"].split()
+    assert converter[:2] == ["PREB", "PCHB"] and converter[-1] == "enconv"
+    columns = [body for body in bodies.values() if body.split()[-1] == "column"]
+    assert len(columns) == 16 and all(body.split()[5] == "PCHB" for body in columns)

@@ -154,12 +154,7 @@ def draw(layout):
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    cell = draw(layout)
-    path = tech.write(layout, f"build/gds/{NAME}.gds")
-    box = cell.dbbox()
-    print(f"{path}: {cell.name} {box.width():.3f} x {box.height():.3f} um")
+    tech.build(NAME, draw)
 
 
 if __name__ == "__main__":

@@ -245,12 +245,7 @@ def draw(layout):
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    cell = draw(layout)
-    path = tech.write(layout, "build/gds/rowdec.gds")
-    box = cell.dbbox()
-    print(f"{path}: {cell.name} {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.0f} um2")
+    tech.build(NAME, draw)
 
 
 if __name__ == "__main__":

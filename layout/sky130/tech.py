@@ -21,6 +21,8 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -81,3 +83,15 @@ def write(layout, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     return path
+
+
+def build(name, draw):
+    """Draw a cell into a new layout, write build/gds/NAME.gds and print its outline."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = draw(layout)
+    path = write(layout, f"build/gds/{name}.gds")
+    box = cell.dbbox()
+    print(f"{path}: {cell.name} {box.width():.3f} x {box.height():.3f} um, x {box.left:.3f} to {box.right:.3f},"
+          f" y {box.bottom:.3f} to {box.top:.3f}")
+    return cell

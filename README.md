@@ -1,6 +1,6 @@
 # orishift
 
-orishift sizes, draws and signs off a dual-VDD level-converting row decoder for a 16-word register file. The decoder takes its address and enable at VDDL, lifts each of them to VDDH once with a replica-biased pseudo-NMOS level converter, and decodes and gates its word lines at VDDH. SKY130 (0.9 V and 1.8 V) is laid out and signed off in this release. SG13G2 (0.6 V and 1.2 V) is sized and netlisted from the same Hdl21 generators, and its layout follows in the next release.
+orishift sizes, draws and signs off a dual-VDD level-converting row decoder for a 16-word register file, and the 16x16 register file around it (`rf16x16`: the decoder, sixteen rows of its own 6T bit cell and a column periphery). The decoder takes its address and enable at VDDL, lifts each of them to VDDH once with a replica-biased pseudo-NMOS level converter, and decodes and gates its word lines at VDDH. SKY130 (0.9 V and 1.8 V) is laid out and signed off in this release. SG13G2 (0.6 V and 1.2 V) is sized and netlisted from the same Hdl21 generators, and its layout follows in the next release.
 
 ## Set-up
 
@@ -40,15 +40,15 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | path | content |
 |---|---|
 | `orishift/` | the tool: kit table, ngspice runner, alpha-power fit, device capacitance, threshold shift, delay model, sizing search, stage timing in ngspice, prediction accuracy and the shifted walk, sizing file reader, netlist writer, command line |
-| `orishift/circuits/` | Hdl21 generators (bitcell, row16, addrconv, enconv, replica, predecoder, lcdrv, rowdec, reference, inbuf) |
-| `benches/` | ngspice decks that signoff runs (convert, delay); the accuracy bench is `orishift accuracy --signoff` |
+| `orishift/circuits/` | Hdl21 generators (bitcell, row16, addrconv, enconv, replica, predecoder, lcdrv, rowdec, column, colperiph, rf16x16, reference, inbuf) |
+| `benches/` | ngspice decks that signoff runs (convert, delay, pattern); the accuracy bench is `orishift accuracy --signoff` |
 | `layout/sky130/` | klayout.db generators, one per cell, writing `build/gds/` |
 | `fits/K.json` | the alpha-power fit and device capacitances of each kit, written by `orishift fit`; `make views` refreshes it and the plots in `doc/fits/` |
 | `sizing/K.json` | the sizing of each kit, written by `orishift size` with its predicted figures and search counts |
 | `netlist/K/` | generated netlists, committed; `make views` refreshes them after a sizing change |
 | `signoff/` | sign-off configuration, locked limits (copies), pending list |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` planted faults |
-| `doc/` | design review table, notes on the cells, the fits and the sizing, prediction accuracy (`make accuracy-doc` after both sign-off runs), CI budget |
+| `doc/` | design review table, notes on the cells, the array, the fits and the sizing, prediction accuracy (`make accuracy-doc` after both sign-off runs), CI budget |
 
 ## Commands
 
@@ -58,6 +58,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 .venv/bin/orishift netlist --kit sky130 [--sizing FILE] [--out DIR]
 .venv/bin/orishift accuracy --kit sky130 [--corner C ...] [--fits FILE] [--sizing FILE] [--out FILE] [--workers N]
 .venv/bin/orishift accuracy-doc [--out FILE] [--run CONFIG=FOLDER ...]
+.venv/bin/orishift margins --kit sky130 [--corner C ...] [--wire-ff X] [--out FILE] [--workers N]
+.venv/bin/orishift merge-fingers IN OUT
 .venv/bin/python -m layout.sky130.bitcell
 ```
 
