@@ -177,6 +177,8 @@ def test_every_sized_device_has_a_fit(kit_name, sizing_data):
     fitted = {(kit.device(device.role).model, device.w, device.l) for device in kit.fit_devices}
     sizing = sizing_data(kit_name)
     for cell, devices in ROLES.items():
+        if cell == "periphery":
+            continue  # stated sizes of the column periphery, which the delay model does not drive
         for name, role in devices.items():
             if name == "decap":
                 continue  # a capacitor, which the delay model does not drive
