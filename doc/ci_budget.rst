@@ -1,49 +1,49 @@
 CI budget
 =========
 
-CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each of its steps and prints the times at the end. The table holds two runs of the script at the decoder layout (d397cc3), one under ``taskset -c 0,1`` while other jobs held the remaining six cores, and one on all eight cores of the build machine. Both runs sign off the extracted decoder.
+CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each of its steps and prints the times at the end. The table holds two runs of the script under two cores each. The first is the decoder layout (d397cc3) under ``taskset -c 0,1`` while other jobs held the remaining six cores. The second is the 16x16 array (b4a73a6) under ``taskset -c 2,3`` while another ``.ci/run`` of the same tree ran on cores 0 and 1, so both shared the machine's memory bandwidth.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 2 cores (s)
-     - 8 cores (s)
+     - decoder, 2 cores (s)
+     - array, 2 cores (s)
    * - system packages
      - 0
      - 0
    * - venv and install
      - 55
-     - 44
+     - 53
    * - fits and capacitances (20 ngspice runs)
      - 54
-     - 27
+     - 54
    * - sizing (two searches, one per core, no ngspice)
      - 104
-     - 75
+     - 109
    * - netlists and layouts
      - 5
-     - 4
+     - 8
    * - n-well check and extraction
      - 5
-     - 4
+     - 11
    * - signoff sky130
      - 396
-     - 127
+     - 1049
    * - signoff sg13g2
      - 589
-     - 167
+     - 612
    * - tests
      - 332
-     - 279
+     - 465
    * - whole script
      - 1540 (25.7 min)
-     - 727 (12.1 min, sum of the steps)
+     - 2361 (39.4 min)
 
 Benches
 -------
 
-Time of one run and the run count of each bench in the two-core run, read from the run folders that signoff leaves (from the deck's writing to the log's last line; two runs share the two cores, so each time is about the time alone).
+Time of one run and the run count of each bench in the array's two-core run, read from the run folders that signoff leaves (from the deck's writing to the log's last line; two runs share the two cores, so each time is about the time alone).
 
 .. list-table::
    :header-rows: 1
@@ -52,43 +52,39 @@ Time of one run and the run count of each bench in the two-core run, read from t
      - Runs
      - Mean per run (s)
      - Total (s)
-   * - sky130 convert, corners and VDDL (rows conversion and the VDDL 0.6 V stretch row)
-     - 20
+   * - sky130 pattern (64 slots on the extracted rf16x16, tt, ss_cold and ff_hot)
+     - 3
+     - 376
+     - 1127
+   * - sky130 convert, corners, VDDL and mismatch samples
+     - 100
      - 4.1
-     - 82
-   * - sky130 convert, mismatch samples
-     - 80
-     - 3.5
-     - 284
+     - 413
    * - sky130 delay
      - 5
-     - 6.5
-     - 33
+     - 7.0
+     - 35
    * - sky130 accuracy (six timing runs and two walks a corner, one at a time)
      - 5
-     - 39
-     - 194
-   * - sky130 faults (the halved replica's conversion walks 77 s, two LVS faults 13 s)
+     - 45
+     - 227
+   * - sky130 faults (the halved replica's conversion walks 81 s, two LVS faults 26 s)
      - 3
      -
-     - 90
-   * - sg13g2 convert, corners and VDDL
-     - 15
-     - 8.2
-     - 123
-   * - sg13g2 convert, mismatch samples
-     - 80
-     - 7.8
-     - 628
+     - 107
+   * - sg13g2 convert, corners, VDDL and mismatch samples
+     - 95
+     - 8.1
+     - 768
    * - sg13g2 delay
      - 5
-     - 11.6
-     - 58
+     - 13.6
+     - 68
    * - sg13g2 accuracy
      - 5
-     - 62
-     - 309
+     - 63
+     - 316
 
-The bench runs add up to about 30 CPU minutes. The extracted decoder costs the SKY130 benches about a quarter more than the schematic did (a convert run 4.1 s against 3.2 s), because ``make pex`` merges the 1,072 finger instances of Magic's extraction into 218, and ngspice spends about 12 ms expanding each kit instance. The extraction itself and the n-well check take 5 s. The accuracy bench grew from 28 to 39 s a corner, as it now times the extracted netlist. The SG13G2 mismatch samples remain the largest single cost, at 10.5 minutes of CPU.
+The bench runs add up to about 51 CPU minutes, of which the pattern bench takes 19. A pattern run simulates 384 ns of the whole extracted array (1,979 kit instances after ``make pex`` merges parallel fingers, and about 7,000 capacitors), and costs 5 to 6 minutes on a core of its own. With three runs on two cores, the SKY130 sign-off grew by about 11 minutes. The extraction of the array and its merge take about 10 s of the n-well and extraction step. The tests grew by about 2 minutes, most of it the pattern bench's 13 runs on stand-in arrays and the margins bench's hand-calculation run.
 
-Not built yet, and so not in the table: the static, energy, pattern and capmodel benches and the extracted 16x16 array. The decoder leaves 34 minutes of the 60 on two cores for them.
+Not built yet, and so not in the table: the static, energy and capmodel benches. The array's run leaves 20 minutes of the 60 on two cores for them. The next largest single cost after the pattern is the SG13G2 mismatch samples, about 10 CPU minutes.
