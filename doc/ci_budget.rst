@@ -85,6 +85,6 @@ Time of one run and the run count of each bench in the array's two-core run, rea
      - 63
      - 316
 
-The bench runs add up to about 51 CPU minutes, of which the pattern bench takes 19. A pattern run simulates 384 ns of the whole extracted array (1,979 kit instances after ``make pex`` merges parallel fingers, and about 7,000 capacitors), and costs 5 to 6 minutes on a core of its own. With three runs on two cores, the SKY130 sign-off grew by about 11 minutes. The extraction of the array and its merge take about 10 s of the n-well and extraction step. The tests grew by about 2 minutes, most of it the pattern bench's 13 runs on stand-in arrays and the margins bench's hand-calculation run.
+The bench runs add up to about 51 CPU minutes, of which the pattern bench takes 19. A pattern run simulates 384 ns of the whole extracted array (1,979 kit instances after ``make pex`` merges parallel fingers, and about 7,000 capacitors), and costs 5 to 6 minutes on a core of its own. With three runs on two cores, the SKY130 sign-off grew by about 11 minutes. The extraction of the array and its merge take about 10 s of the n-well and extraction step. The tests grew by about 2 minutes, most of it the pattern bench's runs on stand-in arrays and the margins bench's hand-calculation run.
 
 Not built yet, and so not in the table: the static, energy and capmodel benches. The array's run leaves 20 minutes of the 60 on two cores for them. The next largest single cost after the pattern is the SG13G2 mismatch samples, about 10 CPU minutes.
