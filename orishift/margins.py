@@ -369,6 +369,13 @@ def worst(points, figure, largest=False):
     return best
 
 
+WORST = (("read_margin_v", False), ("write_margin_v", False), ("write_time_ns", True))  # figure, worst is largest
+
+
+def worst_figures(points):
+    return {figure: worst(points, figure, largest) for figure, largest in WORST}
+
+
 # HAND CALCULATION
 
 def hand_read_peak(fits, sizing, corner, vddh=None):
@@ -476,8 +483,7 @@ def summary(measured):
                      f"{cell(item.read_margin_v):>9}{cell(item.write_gate_trip_v):>8}{cell(item.write_margin_v):>9}"
                      f"{cell(item.write_time_ns):>10}{item.run_s if item.run_s is not None else float('nan'):>7.1f}")
     lines += [f"fails: {item.where}: {text}" for item in points for text in item.failures]
-    for figure, largest in (("read_margin_v", False), ("write_margin_v", False), ("write_time_ns", True)):
-        top = worst(points, figure, largest)
+    for figure, top in worst_figures(points).items():
         lines.append(f"worst {figure}: {cell(getattr(top, figure))} ({top.where})")
     hand = measured["hand"]
     if hand:
@@ -495,10 +501,8 @@ def document(measured):
                   ("read_peak_v", "read_trip_v", "read_margin_v", "write_gate_trip_v", "write_margin_v", "write_time_ns")},
                "read_flipped": item.read_flipped, "failures": item.failures, "run_s": item.run_s}
               for item in measured["points"]]
-    worst_of = {}
-    for figure, largest in (("read_margin_v", False), ("write_margin_v", False), ("write_time_ns", True)):
-        top = worst(measured["points"], figure, largest)
-        worst_of[figure] = {"where": top.where, "value": rounded(getattr(top, figure))}
+    worst_of = {figure: {"where": top.where, "value": rounded(getattr(top, figure))}
+                for figure, top in worst_figures(measured["points"]).items()}
     hand = measured["hand"]
     return {"source": f"orishift margins --kit {measured['kit']} wrote this file", "kit": measured["kit"],
             "wire_ff": round(measured["wire_ff"], 4), "bit_line_um": measured["bit_line_um"],

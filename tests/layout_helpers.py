@@ -8,10 +8,10 @@ from layout.sky130 import tech
 COMMITTED = tech.sizing()  # read before any test patches tech.sizing
 
 
-def draw_with(monkeypatch, change, module):
-    """Draw a cell from the committed sizing after change has edited the cell's own section."""
+def draw_with(monkeypatch, change, module, section=None):
+    """Draw a cell from the committed sizing after change has edited a section (the cell's own by default)."""
     sizing = copy.deepcopy(COMMITTED)
-    change(sizing[module.NAME])
+    change(sizing[section or module.NAME])
     monkeypatch.setattr(tech, "sizing", lambda *args: sizing)
     layout = db.Layout()
     layout.dbu = tech.DBU

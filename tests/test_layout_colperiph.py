@@ -1,4 +1,3 @@
-import copy
 import subprocess
 import sys
 
@@ -8,7 +7,7 @@ import pytest
 from layout.sky130 import colperiph, column, enconv, floorplan, tech
 from layout.sky130.devices import HIGH, LOW, VDDH_RAIL, WIDEST
 from layout.sky130.rowdec import ports as pin_boxes
-from layout_helpers import COMMITTED, labels, ports, region
+from layout_helpers import COMMITTED, draw_with, labels, ports, region
 
 
 @pytest.fixture(scope="module")
@@ -168,10 +167,5 @@ def test_buffer_vddl_rail_is_tied_to_the_inverter_rail(drawn):
     (lambda sizes: sizes["webuf2_p"].update(fingers=24), "runs into the right tap column"),
 ])
 def test_bad_sizing_is_refused(monkeypatch, change, message):
-    sizing = copy.deepcopy(COMMITTED)
-    change(sizing[column.SECTION])
-    monkeypatch.setattr(tech, "sizing", lambda *args: sizing)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
     with pytest.raises(ValueError, match=message):
-        colperiph.draw(layout)
+        draw_with(monkeypatch, change, colperiph, column.SECTION)

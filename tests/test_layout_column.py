@@ -1,4 +1,3 @@
-import copy
 import subprocess
 import sys
 
@@ -7,17 +6,12 @@ import pytest
 
 from layout.sky130 import bitcell, column, tech
 from layout.sky130.devices import WIDEST
+import layout_helpers as helpers
 from layout_helpers import COMMITTED, labels, ports, region
 
 
 def draw_with(monkeypatch, change):
-    """Draw the column after change has edited the periphery's sizing."""
-    sizing = copy.deepcopy(COMMITTED)
-    change(sizing[column.SECTION])
-    monkeypatch.setattr(tech, "sizing", lambda *args: sizing)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout, column.draw(layout)
+    return helpers.draw_with(monkeypatch, change, column, column.SECTION)
 
 
 @pytest.fixture(scope="module")
@@ -118,7 +112,7 @@ def test_wells_pass_the_split_check(drawn, tmp_path):
     (lambda sizes: sizes["rd_n"].update(fingers=2), "single-finger"),
     (lambda sizes: sizes["eq_p"].update(w=0.42), "widths must agree"),
     (lambda sizes: sizes.pop("din_n"), "missing"),
-    (lambda sizes: sizes["wr_n"].update(w="wide"), "not a positive size"),
+    (lambda sizes: sizes["wr_n"].update(w="wide"), "not a size in um"),
 ])
 def test_bad_sizing_is_refused(monkeypatch, change, message):
     with pytest.raises(ValueError, match=message):

@@ -48,14 +48,7 @@ ROWS = [("output_p", False, "VDDL"), ("output_n", True, None), ("read_n", False,
 def sizes_of(sizing):
     """The column's sizes. The write stack's finger runs up the write row, so the row pitch does not bound its width."""
     sizes = read_sizes(sizing, SECTION, [name for name in DEVICES if name != "wr_n"])
-    entry = sizing[SECTION].get("wr_n")
-    if not isinstance(entry, dict):
-        raise ValueError(f"{SECTION}.wr_n: missing from the sizing")
-    for key in ("w", "l", "fingers"):
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise ValueError(f"{SECTION}.wr_n.{key}: {value!r} is not a positive size")
-    sizes["wr_n"] = entry
+    sizes.update(read_sizes(sizing, SECTION, ["wr_n"], widest=None))
     for name, size in sizes.items():
         if size["fingers"] != 1:
             raise ValueError(f"{SECTION}.{name}: the column is drawn with single-finger devices")

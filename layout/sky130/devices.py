@@ -122,8 +122,10 @@ REACH = 14.5  # Magic's LU.2 and LU.3 allow 15 um from a tap contact
 BUS_FIRST, BUS_PITCH, BUS_HALF = 0.25, 0.40, 0.13
 
 
-def read_sizes(sizing, cell, names):
-    """The named entries of one cell's sizing, refused unless every finger fits the row."""
+def read_sizes(sizing, cell, names, widest=WIDEST):
+    """The named entries of one cell's sizing, refused unless every finger is at most widest (the row's by
+    default; None for a finger that runs along the row).
+    """
     section = sizing.get(cell)
     if not isinstance(section, dict):
         raise ValueError(f"{cell}: no sizing section")
@@ -138,8 +140,8 @@ def read_sizes(sizing, cell, names):
         fingers = entry.get("fingers")
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise ValueError(f"{cell}.{name}.fingers: {fingers!r} is not a finger count")
-        if entry["w"] > WIDEST + 1e-9:
-            raise ValueError(f"{cell}.{name}: a {entry['w']} um finger does not fit the row, {WIDEST} um at most")
+        if widest is not None and entry["w"] > widest + 1e-9:
+            raise ValueError(f"{cell}.{name}: a {entry['w']} um finger does not fit the row, {widest} um at most")
     return {name: section[name] for name in names}
 
 
