@@ -44,7 +44,7 @@ The cell ratio is 1.67 and the pull-up ratio 0.83, by W/L. The sizing reader ref
 
 The cell is 2.98 um wide. Rows of the array must be mirrored about every row boundary, because two plainly stacked rows put their n-wells 1.095 um apart, under the 1.27 um well spacing.
 
-A schematic probe (``tests/cases/probes/bitcell_write_read.sp``, ss, -40 C) writes a 0 through BL in under 1 ns and reads it back onto 20 fF bit lines with Q rising to 0.27 V at most. The same deck at tt and 27 C gives 0.29 V. The pattern bench on the extracted array is not built yet.
+A probe of the schematic cell (``tests/cases/probes/bitcell_write_read.sp`` on ``netlist/sky130/bitcell.spice``, ss, -40 C, VDDH 1.8 V, no VDDL) writes a 0 through BL and reads it back onto 20 fF bit lines. With BL already low, Q falls through half VDDH 32 ps after the word line rises through it. During the read Q rises to 0.27 V at most, and BL falls to 5 mV within the 1 ns pulse. These figures are from ``tests/test_probes.py`` at this commit, which runs every probe deck. A copy of the deck with its library section set to tt and ``.temp 27`` puts the read peak at 0.29 V. The array's write and read on its extraction are judged by the pattern bench (``doc/array.rst``).
 
 Row of sixteen cells
 --------------------

@@ -63,7 +63,7 @@ A device of several fingers is one instance of the kit's single-finger device wi
 Why the address is converted first
 ----------------------------------
 
-The plan decoded the address at VDDL (NAND2 and inverter predecoders) and converted it in each row through a two-high stack. A probe of that decoder with hand sizes put the address setup at 6.4 to 7.6 ns at ss_cold with VDDL 0.81 V, against a budget of 3.0 ns and the walk's 3.5 ns before EN. Three VDDL stages near threshold took about 2.4 ns, the stack 2.2 ns as the predecoded line crept up, and INV1 with the keeper's gate on XB 1.4 ns. Wider devices did not help, because each stage then loads the one before it. The wide miss called for a change of topology (DR-20 in ``doc/design_review.rst``). With the address converted at the inputs, the same probe on the hand-sized new decoder settled the predecoded lines in 1.17 ns, and ``tests/cases/probes/address_setup.sp`` on the sized decoder settles them in 1.31 ns (A0 rising) and 0.89 ns (falling). The probe deck of the plan's address path was not kept.
+The plan decoded the address at VDDL (NAND2 and inverter predecoders) and converted it in each row through a two-high stack. A probe of that decoder with hand sizes put the address setup at 6.4 to 7.6 ns at ss_cold with VDDL 0.81 V, against a budget of 3.0 ns and the walk's 3.5 ns before EN. Three VDDL stages near threshold took about 2.4 ns, the stack 2.2 ns as the predecoded line crept up, and INV1 with the keeper's gate on XB 1.4 ns. Wider devices did not help, because each stage then loads the one before it. The wide miss called for a change of topology (DR-20 in ``doc/design_review.rst``). With the address converted at the inputs, the same probe on the hand-sized new decoder settled the predecoded lines in 1.17 ns. ``tests/cases/probes/address_setup.sp`` runs the committed ``netlist/sky130/rowdec.spice`` schematic at ss, -40 C, VDDL 0.81 V and VDDH 1.8 V, with the inputs driven through ``inbuf`` and one ``row16`` schematic on word line 1 but no wiring capacitor. It settles the predecoded lines 1.31 ns after A0 rises and 0.89 ns after it falls, and word line 1 crosses half VDDH 1.35 ns and 0.93 ns after A0. These figures are from ``tests/test_probes.py`` at this commit. The probe deck of the plan's address path was not kept.
 
 Delay model
 -----------
@@ -173,6 +173,39 @@ Finger counts of ``sizing/K.json`` at this commit. Fingers are 0.55 um wide, wit
      - 299,970, 37
 
 Every SKY130 constraint holds. The halved-replica bound sets k = 1.5 and the wide, low-density mirror (MPR 24 fingers for an 8-finger MNR), and the sizing keeps the halved X 0.11 V over INV1's trip at ss_cold with VDDL 0.81 V. The worst judged setup is 1.45 ns, at ss_cold with VDDL 0.9 V and +0.10 V. With VDDL 0.81 V and +0.10 V, a case that is not judged, the model's address converter does not switch. That case was not simulated. The SG13G2 sizing breaks the mismatch bound at ss_cold with VDDL 0.6 V and -0.10 V (80 %), where the search ends on the least violation.
+
+The DC probe ``tests/cases/probes/halved_replica.sp`` checks the halved-replica bound in ngspice on the committed ``netlist/sky130/addrconv.spice`` under ``netlist/sky130/replica.spice`` (k = 1.5, MPR 24 fingers and then 12). The address input rises slowly to VDDL, so X leaves its high state with MPY on, as on a selecting edge. INV1's trip is read from a second converter with MPL off and AH held at half VDDH, and X with MPY held on from a third with AH at VSS. The figures below are from ``tests/test_probes.py`` at this commit, VDDH 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VDDL
+     - INV1 trip (V)
+     - VBIAS, X (V), MPR 24
+     - VBIAS, X (V), MPR 12
+     - AH (V), MPR 12
+   * - ss_cold, 0.81 V
+     - 0.861
+     - 0.589, 0.197
+     - 0.508, 0.995
+     - 0.01
+   * - ss_hot, 0.81 V
+     - 0.985
+     - 0.705, 0.200
+     - 0.560, 1.191
+     - 0.04
+   * - ss_cold, 0.9 V
+     - 0.861
+     - 0.434, 0.123
+     - 0.302, 0.761
+     - 1.78
+   * - ss_hot, 0.9 V
+     - 0.985
+     - 0.562, 0.189
+     - 0.373, 0.949
+     - 1.44
+
+At VDDL 0.81 V the halved X stays 0.13 V (ss_cold) and 0.21 V (ss_hot) over the trip, so the halved replica stops conversion, and the model's halved X is within 2 % of ngspice's. At VDDL 0.9 V the halved converter still switches at both ss corners, as DR-3 expects, so the fault is caught at 0.81 V only. There the model's halved X with MPY held on is 0.94 V (ss_cold) and 1.16 V (ss_hot) against 0.83 V and 1.00 V in ngspice, so the model overstates the halved X at nominal VDDL. This is a listed miss of ``tests/test_probes.py``.
 
 Stage delays
 ------------

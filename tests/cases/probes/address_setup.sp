@@ -1,4 +1,4 @@
-* address path settling at ss and -40 C, VDDL 0.81 V: A0 to the predecoded lines and word line 1 with EN held high
+* address setup probe: A0 to the predecoded lines and word line 1 with EN held high, ss, -40 C, VDDL 0.81 V
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdd=1.8 vddl=0.81
@@ -25,14 +25,27 @@ xrow wl1 vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh v
 set num_threads=1
 tran 10p 24n
 let h = v(vddl)[0]/2
-let hh = 0.9
-meas tran pa1r trig v(a0) val=$&h rise=1 targ v(xdut.pa1) val=1.62 rise=1
-meas tran pa0f trig v(a0) val=$&h rise=1 targ v(xdut.pa0) val=0.18 fall=1
-meas tran wl1r trig v(a0) val=$&h rise=1 targ v(wl1) val=0.9 rise=1
-meas tran pa1f trig v(a0) val=$&h fall=1 targ v(xdut.pa1) val=0.18 fall=1
-meas tran pa0r trig v(a0) val=$&h fall=1 targ v(xdut.pa0) val=1.62 rise=1
-meas tran wl1f trig v(a0) val=$&h fall=1 targ v(wl1) val=0.9 fall=1
-meas tran xf trig v(a0) val=$&h rise=1 targ v(xdut.xaconv0.x) val=0.9 fall=1
-meas tran xr trig v(a0) val=$&h fall=1 targ v(xdut.xaconv0.x) val=0.9 rise=1
+
+* A0 RISING
+meas tran t_pa1r trig v(a0) val=$&h rise=1 targ v(xdut.pa1) val=1.62 rise=1
+meas tran t_pa0f trig v(a0) val=$&h rise=1 targ v(xdut.pa0) val=0.18 fall=1
+meas tran t_wl1r trig v(a0) val=$&h rise=1 targ v(wl1) val=0.9 rise=1
+meas tran t_xf trig v(a0) val=$&h rise=1 targ v(xdut.xaconv0.x) val=0.9 fall=1
+
+* A0 FALLING
+meas tran t_pa1f trig v(a0) val=$&h fall=1 targ v(xdut.pa1) val=0.18 fall=1
+meas tran t_pa0r trig v(a0) val=$&h fall=1 targ v(xdut.pa0) val=1.62 rise=1
+meas tran t_wl1f trig v(a0) val=$&h fall=1 targ v(wl1) val=0.9 fall=1
+meas tran t_xr trig v(a0) val=$&h fall=1 targ v(xdut.xaconv0.x) val=0.9 rise=1
+
+let pa1_rise_ns = t_pa1r * 1e9
+let pa0_fall_ns = t_pa0f * 1e9
+let wl1_rise_ns = t_wl1r * 1e9
+let x_fall_ns = t_xf * 1e9
+let pa1_fall_ns = t_pa1f * 1e9
+let pa0_rise_ns = t_pa0r * 1e9
+let wl1_fall_ns = t_wl1f * 1e9
+let x_rise_ns = t_xr * 1e9
+print pa1_rise_ns pa0_fall_ns wl1_rise_ns x_fall_ns pa1_fall_ns pa0_rise_ns wl1_fall_ns x_rise_ns
 .endc
 .end

@@ -18,11 +18,18 @@ xc bl blb wl vddh 0 bitcell
 .control
 set num_threads=1
 tran 5p 6n uic
-meas tran q_written find v(xc.Q) at=2.5n
-meas tran qb_written find v(xc.QB) at=2.5n
-meas tran q_read_peak max v(xc.Q) from=4n to=5n
-meas tran split find v(blb) at=5n
-let sp = v(blb) - v(bl)
-meas tran bl_split find sp at=5n
+meas tran t_wl_on when v(wl)=0.9 rise=1
+meas tran t_q_flip when v(xc.q)=0.9 fall=1
+meas tran q_end find v(xc.q) at=2.5n
+meas tran qb_end find v(xc.qb) at=2.5n
+meas tran q_max max v(xc.q) from=4n to=5n
+meas tran bl_end find v(bl) at=5n
+meas tran blb_end find v(blb) at=5n
+let write_ns = (t_q_flip - t_wl_on) * 1e9
+let q_written = q_end
+let qb_written = qb_end
+let q_read_peak = q_max
+let bl_split = blb_end - bl_end
+print write_ns q_written qb_written q_read_peak bl_split
 .endc
 .end
