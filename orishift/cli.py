@@ -50,7 +50,8 @@ def main(argv=None):
     margins.add_argument("--corner", action="extend", nargs="+", metavar="NAME",
                          help="corners of the locked limits (default: every one)")
     margins.add_argument("--wire-ff", type=float, help="wire capacitance of each bit line in fF"
-                         " (default: 0.262 fF/um over the sixteen 2 um rows)")
+                         " (default: the most loaded bit line of the array's extraction)")
+    margins.add_argument("--extraction", help="the array's extraction (default build/pex/rf16x16.spice, from make pex)")
     margins.add_argument("--out", help="report file (default build/margins/KIT.json)")
     margins.add_argument("--workers", type=int, help="parallel ngspice runs (default: one per core)")
     merge = commands.add_parser("merge-fingers", help="merge the parallel fingers of an extracted netlist into"
@@ -114,7 +115,7 @@ def main(argv=None):
             from .margins import MarginError, failing, measure, summary, write
 
             try:
-                measured = measure(args.kit, args.corner, args.wire_ff, args.workers)
+                measured = measure(args.kit, args.corner, args.wire_ff, args.workers, extraction=args.extraction)
             except MarginError as error:
                 print(f"orishift: {error}", file=sys.stderr)
                 return 2

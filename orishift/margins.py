@@ -13,17 +13,18 @@ from .kits import KitError, get_kit
 from .pex import PexError, read_statements
 from .sizing import load as load_sizing
 from .spice import Run, run_all
+from .wiring import WiringError, bit_line_wiring, net_capacitance
 
 KIT = "sky130"
 ROWS = 16
 VDDL_FACTORS = (1.0, 0.9)
 HAND_CORNER = "tt"
 
-# Bit-line wiring, fF per um. Magic's extraction of the drawn row16 with the sky130A rules gives 0.524 fF
-# on an inner bit line per 2 um row, once its couplings to the rails, the word line, the neighbouring bit
-# lines and the cell's own nodes are all taken as load. The kit's met2 figures alone (17.5 aF/um2 of area
-# and 37.76 aF/um of fringe per edge) give only 0.08 fF/um for the bare 0.26 um line.
-WIRE_FF_PER_UM = 0.262
+# The bit lines' wiring comes from the merged extraction of the drawn array (make pex). Every coupling of a
+# bit line, to the rails, the word lines, its neighbours and the cells' and column's own nodes, is taken as
+# load to ground, because the bench's column and cells are schematics without wiring.
+EXTRACTION = "build/pex/rf16x16.spice"
+ARRAY = "rf16x16"
 
 COLUMN_PORTS = ("BL", "BLB", "D", "Q", "WE", "PCHB", "VDDH", "VDDL", "VSS")
 BITCELL_PORTS = ("BL", "BLB", "WL", "VDDH", "VSS")
@@ -126,6 +127,37 @@ def read_cells(netlist_dir, sizing):
                 raise MarginError(f"{folder / cell.name}.spice: {instance} is {drawn} (w, l, m) where the sizing asks"
                                   f" {section}.{device} = {asked}; rerun orishift netlist")
     return column, bitcell
+
+
+def extracted_wire(path=EXTRACTION):
+    """The wiring of the array's most loaded bit line in fF, and its net."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MarginError(f"{path}: cannot read the array's extraction ({error.strerror}); run make layout pex,"
+                          " or give the wire with --wire-ff") from None
+    try:
+        totals = net_capacitance(text, ARRAY)
+        if totals is None:
+            raise WiringError(f"{ARRAY} holds no capacitor, so it is not an extraction")
+        net, farads = bit_line_wiring(totals)
+    except WiringError as error:
+        raise MarginError(f"{path}: {error}") from None
+    return farads * 1e15, net
+
+
+def bit_line_wire(wire_ff=None, extraction=None):
+    """The wire of each bit line in fF and where it came from; a given figure overrides the extraction."""
+    if wire_ff is None:
+        path = extraction or EXTRACTION
+        wire_ff, net = extracted_wire(path)
+        source = f"{net} of {path}"
+    else:
+        source = "given with --wire-ff"
+    if not (isinstance(wire_ff, (int, float)) and math.isfinite(wire_ff) and wire_ff >= 0):
+        raise MarginError(f"bit-line wire of {wire_ff!r} fF is not a capacitance")
+    return wire_ff, source
 
 
 # DECK
@@ -424,18 +456,14 @@ def hand_read_peak(fits, sizing, corner, vddh=None):
 # RUNS
 
 def measure(kit_name, corner_names=None, wire_ff=None, workers=None, sizing_path=None, netlist_dir=None,
-            fits_path=None, limits=None, batch=None, factors=VDDL_FACTORS):
+            fits_path=None, limits=None, batch=None, factors=VDDL_FACTORS, extraction=None):
     kit = get_kit(kit_name)
     if kit.name != KIT:
         raise KitError(f"the margins bench covers {KIT} only, not '{kit.name}'")
     sizing = load_sizing(sizing_path or f"sizing/{kit.name}.json", kit.name)
     column, bitcell = read_cells(netlist_dir or f"netlist/{kit.name}", sizing)
     fits = read_fits(fits_path or f"fits/{kit.name}.json", kit.name)
-    bit_line_um = ROWS * kit.row_pitch
-    if wire_ff is None:
-        wire_ff = WIRE_FF_PER_UM * bit_line_um
-    if not (isinstance(wire_ff, (int, float)) and math.isfinite(wire_ff) and wire_ff >= 0):
-        raise MarginError(f"bit-line wire of {wire_ff!r} fF is not a capacitance")
+    wire_ff, wire_source = bit_line_wire(wire_ff, extraction)
 
     known = limit_corners(kit.name, limits)
     if corner_names:
@@ -458,7 +486,7 @@ def measure(kit_name, corner_names=None, wire_ff=None, workers=None, sizing_path
         figure = hand_read_peak(fits, sizing, HAND_CORNER, nominal[0].vddh)
         hand = {"where": nominal[0].where, "hand_read_peak_v": figure, "read_peak_v": nominal[0].read_peak_v,
                 "error_pct": 100 * (figure - nominal[0].read_peak_v) / nominal[0].read_peak_v}
-    return {"kit": kit.name, "wire_ff": wire_ff, "bit_line_um": bit_line_um, "points": points, "hand": hand,
+    return {"kit": kit.name, "wire_ff": wire_ff, "wire_source": wire_source, "points": points, "hand": hand,
             "write_driver": dict(sizing["periphery"]["wr_n"]), "runs": len(runs)}
 
 
@@ -476,7 +504,7 @@ def summary(measured):
     points = measured["points"]
     driver = measured["write_driver"]
     lines = [f"bit-line load: {ROWS} cells, the column periphery and {measured['wire_ff']:.2f} fF of wire each"
-             f" ({measured['bit_line_um']:g} um); write driver {driver['w']}/{driver['l']} um x{driver['fingers']}",
+             f" ({measured['wire_source']}); write driver {driver['w']}/{driver['l']} um x{driver['fingers']}",
              f"{'corner':<9}{'VDDL':>6}{'peak':>8}{'trip':>8}{'read m':>9}{'gate':>8}{'write m':>9}{'write ns':>10}{'run s':>7}"]
     for item in points:
         lines.append(f"{item.corner:<9}{item.vddl:>6.3f}{item.read_peak_v:>8.3f}{item.read_trip_v:>8.3f}"
@@ -505,7 +533,7 @@ def document(measured):
                 for figure, top in worst_figures(measured["points"]).items()}
     hand = measured["hand"]
     return {"source": f"orishift margins --kit {measured['kit']} wrote this file", "kit": measured["kit"],
-            "wire_ff": round(measured["wire_ff"], 4), "bit_line_um": measured["bit_line_um"],
+            "wire_ff": round(measured["wire_ff"], 4), "wire_source": measured["wire_source"],
             "write_driver": measured["write_driver"], "points": points, "worst": worst_of,
             "hand": None if hand is None else {key: rounded(value) if isinstance(value, float) else value
                                                 for key, value in hand.items()},

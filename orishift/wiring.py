@@ -49,3 +49,17 @@ def node_wiring(totals):
             raise WiringError(f"the extraction has no net for the model's node {node} ({pattern})")
         wiring[node] = max(nets)
     return wiring
+
+
+def bit_line_wiring(totals, columns=16):
+    """The array's most loaded bit line in an extraction, as (net, F); BL and BLB of every column must be there."""
+    by_name = {net.lower(): (net, value) for net, value in totals.items()}
+    names = [f"{side}{bit}" for side in ("bl", "blb") for bit in range(columns)]
+    missing = [name for name in names if name not in by_name]
+    if missing:
+        raise WiringError(f"the extraction has no bit line {', '.join(missing)}")
+    worst = by_name[names[0]]
+    for name in names[1:]:
+        if by_name[name][1] > worst[1]:
+            worst = by_name[name]
+    return worst

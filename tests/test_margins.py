@@ -15,6 +15,7 @@ from orishift.sizing import SizingError, load
 from orishift.spice import Result
 
 GARBLED = Path("tests/cases/margins/column.spice")
+EXTRACTION = Path("tests/cases/margins/rf16x16_pex.spice")
 NETLISTS = Path("netlist/sky130")
 VDDH, VDDL = 1.8, 0.9
 TT = Corner("tt", "tt", VDDH, VDDL, 27.0)
@@ -71,6 +72,8 @@ def resized_sizing(path):
     ("renamed data gate", margins.MarginError, "no net DB"),
     ("stale netlist", margins.MarginError, "rerun orishift netlist"),
     ("negative wire", margins.MarginError, "is not a capacitance"),
+    ("missing extraction", margins.MarginError, "cannot read the array's extraction"),
+    ("garbled extraction", margins.MarginError, "not a capacitor between two nets"),
 ])
 def test_bad_inputs_stop_before_any_run(tmp_path, case, error, words):
     options = {}
@@ -85,8 +88,13 @@ def test_bad_inputs_stop_before_any_run(tmp_path, case, error, words):
         options["netlist_dir"] = netlist_copy(tmp_path / "netlist", text)
     elif case == "stale netlist":
         options["sizing_path"] = resized_sizing(tmp_path / "sky130.json")
-    else:
+    elif case == "negative wire":
         options["wire_ff"] = -1.0
+    elif case == "missing extraction":
+        options["extraction"] = tmp_path / "rf16x16.spice"
+    else:
+        options["extraction"] = tmp_path / "rf16x16.spice"
+        options["extraction"].write_text(EXTRACTION.read_text().replace("Cw53 bl1 xperiphery_xcol1_db 6.9986e-16", "Cw53 bl1 6.9986e-16"))
     with pytest.raises(error, match=words):
         margins.measure("sky130", ["tt"], batch="test_margins_refused", **options)
 
@@ -97,6 +105,48 @@ def test_other_kits_are_refused(kit, words, capsys):
         margins.measure(kit)
     assert main(["margins", "--kit", kit]) == 2
     assert words in capsys.readouterr().err
+
+
+# BIT-LINE WIRE
+
+def test_wire_is_the_hand_sum_of_the_most_loaded_bit_line():
+    # bl1 of the case: VSS 5.5, BLB1 1.19, VDDH 1.30915, WL0 0.10833, WL1 0.10329, DB 0.69986,
+    # the cell's Q 0.05165, BL0 and BL2 0.02333 each; every other bit line is 6.09 to 6.71 fF.
+    hand = 5.5 + 1.19 + 1.30915 + 0.10833 + 0.10329 + 0.69986 + 0.05165 + 2 * 0.02333
+    assert margins.extracted_wire(EXTRACTION) == (pytest.approx(hand, abs=1e-9), "bl1")
+    wire, source = margins.bit_line_wire(extraction=EXTRACTION)
+    assert wire == pytest.approx(9.00894, abs=1e-9) and source == f"bl1 of {EXTRACTION}"
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("Cw53 bl1 xperiphery_xcol1_db 6.9986e-16", "Cw53 bl1 6.9986e-16", "not a capacitor between two nets"),
+    ("Cw53 bl1 xperiphery_xcol1_db 6.9986e-16", "Cw53 bl1 xperiphery_xcol1_db 6.9986e-16x", "is not a number"),
+    (".subckt rf16x16 ", "* .subckt rf16x16 ", "no subcircuit rf16x16"),
+    ("blb2 ", "blbx ", "no bit line blb2$"),
+    ("Cw55 VSS blb15\n", "Cw55 VSS blb15\n* cut here\n", "continuation line with nothing to continue"),
+])
+def test_garbled_extraction_is_refused(tmp_path, old, new, words):
+    text = EXTRACTION.read_text()
+    assert old in text
+    garbled = tmp_path / "rf16x16.spice"
+    garbled.write_text(text.replace(old, new))
+    with pytest.raises(margins.MarginError, match=words):
+        margins.extracted_wire(garbled)
+
+
+def test_a_schematic_is_not_an_extraction():
+    with pytest.raises(margins.MarginError, match="not an extraction"):
+        margins.extracted_wire(NETLISTS / "rf16x16.spice")
+
+
+def test_missing_extraction_stops_the_command(tmp_path, capsys):
+    missing = tmp_path / "rf16x16.spice"
+    assert main(["margins", "--kit", "sky130", "--corner", "tt", "--extraction", str(missing)]) == 2
+    assert f"{missing}: cannot read the array's extraction" in capsys.readouterr().err
+
+
+def test_a_given_wire_overrides_the_extraction(tmp_path):
+    assert margins.bit_line_wire(3.5, tmp_path / "rf16x16.spice") == (3.5, "given with --wire-ff")
 
 
 # WORST VALUES

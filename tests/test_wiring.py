@@ -3,7 +3,7 @@ import pytest
 from orishift.accuracy import corner_cases, flat_size, read_fits
 from orishift.delaymodel import BUS_WIRE_UM_PER_WORD, SLICES_PER_LINE, WIRED_NODES, WORD_LINE_UM, Model
 from orishift.sizing import load
-from orishift.wiring import WiringError, net_capacitance, node_wiring
+from orishift.wiring import WiringError, bit_line_wiring, net_capacitance, node_wiring
 
 CELL = """* extracted
 .subckt rowdec EN ENH VSS
@@ -72,6 +72,27 @@ def test_a_node_without_a_net_is_refused():
     totals.pop("enh")
     with pytest.raises(WiringError, match="buf2"):
         node_wiring(totals)
+
+
+# BIT LINES
+def every_bit_line(value=10e-15):
+    return {f"{side}{bit}": value for side in ("bl", "blb") for bit in range(16)}
+
+
+@pytest.mark.parametrize("first, second", [("bl3", "blb12"), ("blb12", "bl3")])
+def test_the_most_loaded_bit_line_is_taken_in_either_order(first, second):
+    totals = every_bit_line()
+    totals[first], totals[second] = 12e-15, 11e-15
+    assert bit_line_wiring(totals) == (first, 12e-15)
+    ordered = {second: totals.pop(second), **totals}
+    assert bit_line_wiring(ordered) == (first, 12e-15)
+
+
+def test_a_missing_bit_line_is_refused():
+    totals = every_bit_line()
+    totals.pop("blb15")
+    with pytest.raises(WiringError, match="no bit line blb15"):
+        bit_line_wiring(totals)
 
 
 def test_unknown_node_is_refused():

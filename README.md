@@ -58,7 +58,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 .venv/bin/orishift netlist --kit sky130 [--sizing FILE] [--out DIR]
 .venv/bin/orishift accuracy --kit sky130 [--corner C ...] [--fits FILE] [--sizing FILE] [--out FILE] [--workers N]
 .venv/bin/orishift accuracy-doc [--out FILE] [--run CONFIG=FOLDER ...]
-.venv/bin/orishift margins --kit sky130 [--corner C ...] [--wire-ff X] [--out FILE] [--workers N]
+.venv/bin/orishift margins --kit sky130 [--corner C ...] [--wire-ff X] [--extraction FILE] [--out FILE] [--workers N]
 .venv/bin/orishift merge-fingers IN OUT
 .venv/bin/python -m layout.sky130.bitcell
 ```
