@@ -92,7 +92,11 @@ Margins
 
 ``orishift margins`` simulates one column: sixteen bit cells and the drawn column's devices on one bit-line pair, with the wire of each bit line as a capacitor. The read disturb is the highest that the cell's 0 node rises with the word line at VDDH on a bit line precharged through the real precharge, against the DC trip of the opposite inverter. The write margin is the VDDL headroom of the write driver: the data gate is ramped from 0 to VDDL over 2 us with WE and the word line high, and the margin is VDDL less the gate voltage at which the cell flips. The write time runs from the word line at VDDH/2 to the flip with the data gate at VDDL.
 
-The table is from ``orishift margins --kit sky130 --wire-ff 12.0``, with the 12.0 fF of wiring that the extraction of the drawn ``rf16x16`` puts on ``bl0`` (the default of the command, 8.38 fF from the drawn ``row16``, moves no margin by more than 2 mV). Voltages in V.
+The bit-line wire is read from the merged extraction of the drawn array (``build/pex/rf16x16.spice``, written by ``make layout pex``), where each bit line is a net of its own (``bl0`` to ``bl15``, ``blb0`` to ``blb15``). The command sums every capacitor on each of these nets, couplings included, and loads both bit lines of the bench with the largest sum, because the bench's cells and column are schematics without wiring. It stops with an error when the extraction is missing, holds no capacitors, lacks a bit line or has a line it cannot read. ``--wire-ff`` gives the wire by hand instead.
+
+In that extraction the BL nets carry 11.74 to 12.05 fF and the BLB nets 10.55 to 11.40 fF. The most loaded is ``bl1`` with 12.05 fF: 3.87 fF to VSS, 1.95 fF to ``blb0`` of the neighbouring column, 1.64 fF to the sixteen word lines, 1.25 fF to VDDH, 1.19 fF to its own ``blb1``, 0.96 fF to the cells' nodes, 0.70 fF to the column's data complement and the rest to other periphery nets.
+
+The table is from ``orishift margins --kit sky130`` at commit 74186c4, on that commit's ``make layout pex``, at every corner of the locked limits (tt, ss_cold, ss_hot, ff_cold, ff_hot) with VDDL at 0.90 V and 10 % low at 0.81 V (ten ngspice runs). The wire was 12.05 fF on each bit line (``bl1``). Voltages in V.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +124,7 @@ The table is from ``orishift margins --kit sky130 --wire-ff 12.0``, with the 12.
      - 0.471
      - 0.691
      - 0.119
-     - 0.057
+     - 0.058
    * - ss_cold
      - 0.90
      - 0.275
@@ -136,7 +140,7 @@ The table is from ``orishift margins --kit sky130 --wire-ff 12.0``, with the 12.
      - 0.504
      - 0.771
      - 0.039
-     - 0.293
+     - 0.294
    * - ss_hot
      - 0.90
      - 0.306
@@ -152,7 +156,7 @@ The table is from ``orishift margins --kit sky130 --wire-ff 12.0``, with the 12.
      - 0.504
      - 0.690
      - 0.120
-     - 0.142
+     - 0.143
    * - ff_cold
      - 0.90
      - 0.284
@@ -186,9 +190,9 @@ The table is from ``orishift margins --kit sky130 --wire-ff 12.0``, with the 12.
      - 0.199
      - 0.046
 
-No read flips a cell, and the read margin is at least 0.43 V. The write is the weak side: at ss_cold with VDDL 0.81 V the driver needs 0.771 V on its gates and keeps 39 mV. The low-threshold devices near threshold at -40 C set that. A weaker pull-up in the cell (a longer L) or a single pull-down per bit line gated by VDDL logic would widen it; neither was tried.
+Every point meets the bench's own bounds: no read flips a cell or lifts its 0 node to the trip, every write flips the cell with the data gate below VDDL, and every flip comes before the word line falls. The read margin is at least 0.43 V (ff_cold). The write is the weak side: at ss_cold with VDDL 0.81 V the driver needs 0.771 V on its gates and keeps 39 mV, and the write takes 0.294 ns there. The low-threshold devices near threshold at -40 C set that. A weaker pull-up in the cell (a longer L) or a single pull-down per bit line gated by VDDL logic would widen it; neither was tried.
 
-The read peak is checked against a hand calculation at tt with VDDL nominal: the 0 node settles where the access device (gate at VDDH, in saturation) and the pull-down (gate at VDDH, in its linear region) carry the same current under the fitted alpha-power law of ``fits/sky130.json``. That gives 0.295 V against 0.287 V in ngspice (+3 %), and ``tests/test_margins.py`` holds it within 25 %, which a doubled current in either device leaves.
+The read peak is checked against a hand calculation at tt with VDDL nominal: the 0 node settles where the access device (gate at VDDH, in saturation) and the pull-down (gate at VDDH, in its linear region) carry the same current under the fitted alpha-power law of ``fits/sky130.json``. In the run above that gives 0.295 V against 0.287 V in ngspice (+3.1 %), and ``tests/test_margins.py`` holds it within 25 %, which a doubled current in either device leaves.
 
 An access
 ---------
