@@ -9,12 +9,9 @@ class WiringError(ValueError):
     pass
 
 
-def net_capacitance(text, cell="rowdec"):
-    """Wiring capacitance of every net of one subcircuit in F, each C line counted on both its nets.
-
-    A netlist without C lines in the cell (a schematic) gives None.
-    """
-    inside, found, totals = False, False, defaultdict(float)
+def capacitors(text, cell="rowdec"):
+    """(net, net, F) of every C line of one subcircuit."""
+    inside, found, lines = False, False, []
     try:
         statements = read_statements(text, "netlist")
         for statement in statements:
@@ -30,14 +27,37 @@ def net_capacitance(text, cell="rowdec"):
             elif inside and keyword.startswith("c"):
                 if len(words) != 4:
                     raise WiringError(f"line {statement.number}: {statement.text!r} is not a capacitor between two nets")
-                value = parse_value(words[3], f"line {statement.number}")
-                for net in words[1:3]:
-                    totals[net] += value
+                lines.append((words[1], words[2], parse_value(words[3], f"line {statement.number}")))
     except PexError as error:
         raise WiringError(str(error)) from None
     if not found:
         raise WiringError(f"no subcircuit {cell} in the netlist")
+    return lines
+
+
+def net_capacitance(text, cell="rowdec"):
+    """Wiring capacitance of every net of one subcircuit in F, each C line counted on both its nets.
+
+    A netlist without C lines in the cell (a schematic) gives None.
+    """
+    totals = defaultdict(float)
+    for first, second, value in capacitors(text, cell):
+        totals[first] += value
+        totals[second] += value
     return dict(totals) or None
+
+
+def coupling(text, net, cell="rowdec"):
+    """Capacitance in F from one net to each net that it couples to, names compared without case."""
+    totals = defaultdict(float)
+    for first, second, value in capacitors(text, cell):
+        ends = [first.lower(), second.lower()]
+        if net.lower() in ends and ends[0] != ends[1]:
+            ends.remove(net.lower())
+            totals[ends[0]] += value
+    if not totals:
+        raise WiringError(f"no capacitor of {cell} touches {net}")
+    return dict(totals)
 
 
 def node_wiring(totals):
