@@ -112,6 +112,108 @@ Both generators read ``sizing/sky130.json`` and follow its finger counts. A stac
 
 We checked a column of four converters, two slices stacked plainly, three slices mirrored and four more converters mirrored in pairs with the kit's DRC decks, and it is clean.
 
+VBIAS coupling
+~~~~~~~~~~~~~~
+
+Unlike the decoder's bias line, the VBIAS stub of each converter has no VSS line on either side. It is the fourth met2 bus, 0.14 um from the A stub, and its met2 strap to mpl's gates runs on the upper track over A's gate strap and over X's upper strap. In the decoder, each A input also runs 0.54 um above its converter's VBIAS jumper across the channel and crosses the VBIAS channel line. The couplings to VBIAS in Magic's extraction of the decoder (``build/extracted/rowdec.spice``, and equal in ``build/pex/rowdec.spice``) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Converter
+     - A (fF)
+     - X (fF)
+     - AH (fF)
+     - AHB (fF)
+   * - aconv0
+     - 0.731
+     - 0.740
+     - 2.364
+     - 0.965
+   * - aconv1
+     - 0.744
+     - 0.761
+     - 2.126
+     - 0.421
+   * - aconv2
+     - 0.731
+     - 0.673
+     - 2.122
+     - 0.294
+   * - aconv3
+     - 0.705
+     - 0.759
+     - 2.119
+     - 0.415
+
+AH couples mostly where its middle-track strap runs 0.14 um below VBIAS's gate strap along mpl. For comparison, VBIAS carries 57.0 fF of wiring to VDDH and 20.7 fF to VSS, besides its decoupling capacitor of 22 fingers of 4/4 um (20 times the four mpl gates).
+
+We checked the A figure by hand with the nominal rules of the kit's Magic tech file (``sky130A.tech``). Magic's sidewall coupling is the rule's figure times the run length over the spacing plus the rule's offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where A meets VBIAS
+     - Geometry (um)
+     - Rule
+     - aF
+   * - met2 stubs side by side
+     - 1.86 long, 0.14 apart
+     - 50 / (0.14 + 0.30) per um
+     - 211
+   * - A input (upper track) beside the VBIAS jumper (lower track)
+     - 4.62 long, 0.54 apart
+     - 44 / (0.54 + 0.25) per um
+     - 257
+   * - VBIAS met2 strap over A's met1 gate strap
+     - 0.26 x 4.285
+     - 133.86 per um2
+     - 149
+   * - A input under the VBIAS channel line
+     - 0.26 x 0.28
+     - 133.86 per um2, edges 67.05 and 48.19 per um
+     - 72
+   * - VBIAS jumper under the A stub
+     - 0.26 x 0.26
+     - as above
+     - 69
+
+The sum, 758 aF, lies 2 to 8 % above the extracted 705 to 744 aF. Magic's extraction of ``addrconv`` alone gives 408 aF against the 360 aF of its own two terms. ``tests/test_vbias_coupling.py`` repeats the comparison on a fresh extraction, with the rules read from the kit, and allows 25 %.
+
+The probe ``tests/cases/probes/vbias_coupling.sp`` switches all four address bits together, through the benches' input inverters, from 0000 to 1111 and back with EN low, then again with EN high, on the merged extraction. It gives VBIAS's peak deviation from its level just before each phase. These figures are from ``make layout pex`` and ``signoff sim tests/cases/probes/vbias_coupling.toml vbias_coupling --at vddl=0.81,0.9,0.99`` at commit 368851e (the layout is that of 04952b2). The two phases differ by 0.03 mV at most, and the table gives the greater.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDL 0.81 V (mV)
+     - VDDL 0.9 V (mV)
+     - VDDL 0.99 V (mV)
+   * - tt
+     - 5.64
+     - 6.97
+     - 8.06
+   * - ss_cold
+     - 4.09
+     - 5.40
+     - 6.75
+   * - ss_hot
+     - 5.48
+     - 6.65
+     - 7.79
+   * - ff_cold
+     - 6.02
+     - 7.32
+     - 8.18
+   * - ff_hot
+     - 7.22
+     - 8.36
+     - 9.22
+
+VBIAS stays within 10 mV at every corner, so the stub is left without shields. The largest deviation is a dip at the rising address edge, when X falls before AH has risen, and it recovers in a few ns. Most of it comes through mpl itself, from its gate-drain overlap and channel charge. Of the wiring, X adds to the dip and A takes away from it, because A rises first, while AH rises only after the dip. The same run at ff_hot with VDDL 0.99 V, on copies of ``build/pex/rowdec.spice`` passed with ``-D merged=``, gives 10.17 mV without the four A to VBIAS capacitors and 8.20 mV without the four X to VBIAS ones. A VSS line between the stubs would therefore raise the dip slightly, by about 0.3 mV for the stubs' 211 aF, and the strap over X is the part worth moving if VBIAS ever needs more margin. As a hand check, the A share of 0.96 mV compares with 4 x 0.728 fF x 0.99 V over about 3.1 pF on VBIAS (the decoupling capacitor's 352 um2 at 8.16 fF/um2 for a 4.23 nm oxide, plus the mirror gates and the wiring), which is 0.93 mV.
+
+``tests/test_vbias_coupling.py`` runs the probe at ss_cold and ff_hot with VDDL 0.9 V on a fresh extraction and holds both phases under 10 mV. With the project's own model library it gives 5.34 and 8.46 mV, in 23 to 32 s on two cores. Run alone, the deck needs ``make pex`` first and simulates tt at 27 C.
+
 Sign-off figures
 ----------------
 
@@ -153,7 +255,7 @@ Decoder
 
 ``layout/sky130/rowdec.py`` stacks the blocks in one column, from the bottom: the row replica with its VBIAS decoupling (22 fingers of 4/4 um in four strips), address converters 0 and 1, predecoder A, converters 2 and 3, predecoder B, the enable converter with its own replica, VBIASE decoupling and ENH buffer, and the sixteen slices. Each block is a cell of its own (``predecoder.py``, ``replica.py``, ``enconv.py``, with ``decap.py``) and passes DRC and LVS alone. The VDDH and VSS met2 buses at x 0.25 and 0.65 um join by abutment, and every row's rails also climb to two met3 straps on the right. ENH leaves the enable converter on the slices' own met2 bus.
 
-Vertical wiring runs in a met2 channel on the left: each predecoder's four input lines run down over its two converters, whose outputs come back in met3, and PA0 to PA3 and PB0 to PB3 run up the slices and enter each one in met1. VBIAS runs between two VSS lines from the replica to the four converters, and VBIASE is shielded the same way inside the enable converter. VDDL enters at a pin at the bottom and feeds both replicas. The decoder holds no VDDL PMOS, so its n-wells form one VDDH region, which ``checks/nwell_split.py`` confirms.
+Vertical wiring runs in a met2 channel on the left: each predecoder's four input lines run down over its two converters, whose outputs come back in met3, and PA0 to PA3 and PB0 to PB3 run up the slices and enter each one in met1. VBIAS runs between two VSS lines from the replica to the four converters, and VBIASE is shielded the same way inside the enable converter. The converters' own VBIAS stubs are not shielded (see VBIAS coupling above). VDDL enters at a pin at the bottom and feeds both replicas. The decoder holds no VDDL PMOS, so its n-wells form one VDDH region, which ``checks/nwell_split.py`` confirms.
 
 The outline is 41.805 um by 92.000 um (3,846 um2), of which the slices take the top 32 um. DRC and LVS pass, with 218 devices after merging parallel fingers. The picture (``doc/rowdec.png``) is rendered from the GDS by ``scripts/render_layout.py``.
 
