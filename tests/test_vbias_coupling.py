@@ -14,7 +14,7 @@ from orishift.vbias import LIMIT_MV, corner_deck, judge
 from orishift.wiring import WiringError, coupling
 
 KIT = get_kit("sky130")
-DECK = Path("tests/cases/probes/vbias_coupling.sp")
+DECK = Path("tests/cases/vbias/vbias_coupling.sp")
 INBUF = Path("netlist/sky130/inbuf.spice")
 CORNERS = {"ss_cold": ("ss", -40), "ff_hot": ("ff", 125)}
 VDDL = 0.9
