@@ -374,14 +374,20 @@ def markdown(runs):
         points, walks = [], []
         for corner in sorted(corners, key=lambda name: order.index(name) if name in order else len(order)):
             data = corners[corner]
+            for point in data["points"]:
+                where = f"{corner}: the {point.get('edge', '?')} point at shift {point.get('shift', '?')}"
+                if "path" not in point:
+                    raise AccuracyError(f"{where} has no path field, so its path is not known")
+                if point["path"] not in PATHS:
+                    raise AccuracyError(f"{where} has the unknown path '{point['path']}' (known: {', '.join(PATHS)})")
             failures = {walk["shift"]: walk["failures"] for walk in data["walks"]}
             walks += data["walks"]
             for shift in sorted({point["shift"] for point in data["points"]}):
-                for path in ("enable", "address"):
+                for path in PATHS:
                     cells = []
                     for edge in EDGES:
                         point = next((item for item in data["points"]
-                                      if item["shift"] == shift and item["edge"] == edge and item.get("path", "enable") == path), None)
+                                      if item["shift"] == shift and item["edge"] == edge and item["path"] == path), None)
                         if point is None:
                             # A run that stopped leaves its reason in the corner's failed lines; a point
                             # missing without one is a file this version did not write.
@@ -398,6 +404,6 @@ def markdown(runs):
             lines += [f"| {corner} | | | failed: {text} | | |" for text in data["failed"]]
         top = max(points, key=lambda item: item[0])
         lines += ["", f"Worst error: {top[2]['error_pct']:+.1f} % at {top[1]}, shift {top[2]['shift']:+.2f} V,"
-                  f" {top[2].get('path', 'enable')} {top[2]['edge']}. Misses are in bold. Walk failures under the two shifts:"
+                  f" {top[2]['path']} {top[2]['edge']}. Misses are in bold. Walk failures under the two shifts:"
                   f" {sum(walk['failures'] for walk in walks)}.", ""]
     return "\n".join(lines)

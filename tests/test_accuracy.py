@@ -404,6 +404,21 @@ def test_report_with_a_path_missing_fails(tmp_path):
         accuracy.markdown({"signoff/rowdec_sky130.toml": folder})
 
 
+@pytest.mark.parametrize("change, message", [
+    (lambda point: point.pop("path"), "no path field"),
+    (lambda point: point.update(path="enabel"), "unknown path 'enabel'"),
+], ids=["missing", "unknown"])
+def test_report_with_a_point_of_no_known_path_fails(tmp_path, change, message):
+    """A point is never read as the enable path by default."""
+    folder = signoff_run(tmp_path / "run", {"tt": {"enable": 10.0, "address": 10.0}})
+    path = folder / "spec" / "accuracy" / "tt" / "accuracy.json"
+    data = json.loads(path.read_text())
+    change(data["points"][0])
+    path.write_text(json.dumps(data))
+    with pytest.raises(AccuracyError, match=message):
+        accuracy.markdown({"signoff/rowdec_sky130.toml": folder})
+
+
 def test_report_without_report_json_fails(tmp_path):
     folder = signoff_run(tmp_path / "run", {"tt": {"enable": 10.0, "address": 10.0}})
     (folder / "report.json").unlink()
