@@ -26,12 +26,12 @@ Each row is a fault of the plan that was found before design work began, with th
      - With the halved replica the selected slice copies the replica, and a narrow MPR puts VBIAS below INV1's trip at SS, so the faulted decoder still converts and the fault is missed.
      - major
      - MPR is an even number of MPL's own fingers, and the sizing requires X of the halved case 0.1 V above INV1's trip at ss_cold and ss_hot, with a low trip point and a wide, low-density mirror. The model finds this bound out of reach at VDDL nominal and +10 %, where the replica's larger current pulls VBIAS down, so the tool holds it at VDDL 0.81 V, where the fault must show.
-     - ``tests/test_replica_fault.py`` simulates the convert bench on the clean and the patched sizing at ss, 125 C and VDDL 0.81 V. The ``replica_bias_halved`` fault entry of ``signoff/rowdec_sky130.toml``.
+     - ``tests/test_replica_fault.py`` simulates the convert bench on the clean and the patched sizing at ss, 125 C and VDDL 0.81 V. The ``replica_bias_halved`` fault entry of ``signoff/rowdec_sky130.toml``. The DC probe ``tests/cases/probes/halved_replica.sp`` (``tests/test_probes.py``) shows the halved converter holding X over the trip at ss_cold and ss_hot with VDDL 0.81 V, and switching with VDDL 0.9 V.
    * - R2-1
      - With k of 2.5 at ss, halving MPR raises the load only to 0.8 of the stack current, so X still falls below INV1's trip and the halved replica converts.
      - major
      - The sizing evaluates the halved MPR at the chosen k, with MPY included, and requires X to stay above INV1's trip at SS.
-     - ``tests/cases/probes/halved_replica.sp`` (DC, schematic slice of the first hand sizing with a two-chain replica, ss, -40 C, VDDL 0.81 V) leaves X at 0.25 V with the mirror halved at k = 2.5 and at 0.15 V at k = 3, so both convert, and only k = 2 fails (X at 1.61 V). That probe ran on the first topology's slice, which the tree no longer holds, so it no longer runs. The sizing tool evaluates the halved mirror with MPY on at the chosen k (``orishift/delaymodel.py``, ``x_halved``), and ``tests/test_size.py`` flags it just past 0.1 V.
+     - ``tests/cases/probes/halved_replica.sp``, a DC probe of the committed ``netlist/sky130/addrconv.spice`` under ``netlist/sky130/replica.spice`` at the sized k = 1.5 (MPR of 24 fingers, halved to 12), run by ``tests/test_probes.py``. With VDDL 0.81 V the halved X stays 0.13 V over INV1's trip at ss, -40 C (0.995 V against 0.861 V) and 0.21 V over it at ss, 125 C (1.191 V against 0.985 V), so the halved replica stops conversion, while the full mirror leaves X at 0.20 V at both corners. With VDDL 0.9 V the halved converter still switches at both ss corners (X at 0.761 V and 0.949 V). The first probe, of the first topology's slice with a two-chain replica, was replaced by this one. The sizing tool evaluates the halved mirror with MPY on at the chosen k (``orishift/delaymodel.py``, ``x_halved``), ``tests/test_size.py`` flags it just past 0.1 V, and ``tests/test_probes.py`` holds the model to the probe at VDDL 0.81 V.
    * - DR-4
      - The accuracy code compared predicted rise with simulated fall, so the error was bounded by the mismatch row and a swapped edge passed.
      - major
@@ -41,7 +41,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - An alpha-power fit over the full sweep of sg13_lv_nmos at ss, -40 C is 84 % low at 0.50 V and zero at 0.44 V, exactly where worst-case sizing looks.
      - major
      - Each device is fitted over the gate window it sees, with the overdrive continued smoothly below threshold.
-     - ``tests/test_fit.py::test_near_threshold_on_sg13g2`` compares the fit with ngspice for sg13_lv_nmos at ss and -40 C, and lists a miss beyond 30 %. The errors at this commit are -2.1 % at 0.44 V and +0.1 % at 0.50 V.
+     - ``tests/test_fit.py::test_near_threshold_on_sg13g2`` compares the fit with ngspice for sg13_lv_nmos at ss and -40 C, and lists a miss beyond 30 %. The errors at this commit are -2.5 % at 0.44 V and +0.0 % at 0.50 V.
    * - DR-6
      - About 150 ngspice runs and the extracted array take 38 to 45 min on two cores before SG13G2, over the CI limit.
      - major
@@ -115,7 +115,7 @@ Each row is a fault of the plan that was found before design work began, with th
    * - DR-20
      - The plan's address path (NAND2 and inverter predecoders at VDDL, then a two-high stack in each row) took 6.4 to 7.6 ns from an address change to XB settled at ss_cold with VDDL 0.81 V, against the 3.0 ns setup budget, so the walk's 3.5 ns before EN would fail the conversion rows at 0.81 V. Three VDDL stages near threshold cost about 2.4 ns, the stack 2.2 ns and INV1 with the keeper's gate 1.4 ns.
      - critical
-     - Each address bit is converted to VDDH at the input by a single-device replica-biased converter (``addrconv``), and the predecoders and slices are VDDH logic. A probe of the hand-sized decoder put the predecoded lines settled at 1.17 ns at ss_cold with VDDL 0.81 V, and ``tests/cases/probes/address_setup.sp`` on the sized decoder puts them at 1.31 ns. The probe of the plan's address path was not kept. The row replica now biases the four address converters, and the keeper MPY sits in each of them.
+     - Each address bit is converted to VDDH at the input by a single-device replica-biased converter (``addrconv``), and the predecoders and slices are VDDH logic. A probe of the hand-sized decoder put the predecoded lines settled at 1.17 ns at ss_cold with VDDL 0.81 V, and ``tests/cases/probes/address_setup.sp`` on the committed ``netlist/sky130/rowdec.spice`` schematic (ss, -40 C, VDDL 0.81 V, one ``row16`` on word line 1) settles them 1.31 ns after A0 rises and 0.89 ns after it falls. The probe of the plan's address path was not kept. The row replica now biases the four address converters, and the keeper MPY sits in each of them.
      - The setup constraint of ``orishift size`` and the address path of the ``accuracy`` bench, and the ``convert`` row at VDDL 0.81 V with the 40 mismatch samples.
    * - DR-21
      - At ss with VDDL 0.81 V the halved-replica catch and the mismatch row exclude each other with a small replica. With MNR of 2 fingers the catch needs k near 1.5, and then 2 of 40 samples at ss_cold leave an address converter that never switches. At k = 2 the halved row settles at VBIAS (0.45 V) under INV1's trip (0.84 V), so the fault converts. With only the row MPR halved, every address bit reads 0 and word line 0 rises in every slot, so the catch is a conversion failure, not a decoder that holds every word line low.

@@ -61,6 +61,79 @@ Runs
 
 Each corner is one ngspice run holding every fitted device, the threshold probe, the transfer sweeps at each shift and the output curves, so a kit takes five runs. ``orishift fit`` refuses a batch of more runs than one per corner. The runs go to ``build/runs/fit_K/``, one folder each, with one thread and a fixed seed. On eight cores the two kits take about 17 s and 9 s.
 
+Written precision
+-----------------
+
+The fit file must come out byte-identical on every host of the project's kind, because signoff's ``rebuilt`` check compares it with the committed one. It once did not. ``least_squares`` stopped at its default tolerances, so where it stopped depended on its path, and the path depended on the OpenBLAS kernel that the host's CPU selected. The fifth digit written then moved. Running ``orishift fit`` with ``OPENBLAS_CORETYPE=Sandybridge`` on this code reproduces exactly the two values that differed between two CI hosts (m of the SKY130 stack at ff_cold, 1.61909 against 1.6191, and m of the SG13G2 cell_pu at ss_cold, 1.93192 against 1.93193). The ngspice data did not change, because every wrdata file came out bit-identical with glibc's FMA and AVX2 routines turned off (``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA``), although that setting changes libm's results.
+
+We now do three things.
+
+- Every ``least_squares`` run goes to ftol, xtol and gtol of 1e-12 with a count of 2,000 evaluations, and the fit stops if a run ends on its count. The answer then depends on the data, not on where the solver gave up.
+- Each value is written to a step that its own error supports (table below). The fit's own worst error is several percent, and each step moves the modelled current by a small fraction of a percent.
+- The saturation constants are rounded in turn (V_TH, then alpha, then m, then k_sat), and the constants after each one are fitted again with the rounded ones held. V_TH and alpha trade against each other, so the rounding of one is taken up by the others and the written set fits as well as the unrounded one. eta and then p_v are rounded in the same way. The worst errors moved from 7.53 to 7.5 % on SKY130 and from 12.93 to 13.0 % on SG13G2 (now written to 0.1 %). Rounding m last to 0.01 instead would have cost 0.9 % on the SG13G2 vddh_n at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Written step
+   * - vth, alpha, m, p_v
+     - 0.001
+   * - eta
+     - 0.0001
+   * - k_sat
+     - four significant digits
+   * - vth_cc, the shift check's probe and moves
+     - 0.1 mV
+   * - error_pct, linear_error_pct
+     - 0.1 %
+   * - gate and drain capacitance
+     - three significant digits
+
+The sizing reads nothing but the written fit. Its finger counts are integers and its predicted figures are written to 1 ps, 1 mV and 0.001 of a percent or a margin. ``orishift size`` run on a copy of each fit file with ``OPENBLAS_CORETYPE=Sandybridge``, ``NPY_DISABLE_CPU_FEATURES=X86_V3`` and glibc's FMA and AVX2 routines turned off wrote both sizing files byte-identical to the committed ones. The new precision left every finger count as it was, so the netlists did not change.
+
+``tests/test_fit_reproducible.py`` takes the recorded data of one corner per kit (``tests/cases/fit/sky130_ff_cold.json`` and ``sg13g2_ss_cold.json``, the corners that moved, written by ``scripts/record_fit_case.py``). Each must give exactly the committed part of its fit file, and again with every current nudged by a relative 1e-7 of random sign under seeds 1 to 4. A nudge of 1e-3 must change the bytes.
+
+The chance that a nudge changes the bytes is estimated from how far each value moves before its rounding, in its own steps: twice that move over the step, summed over every value. A value is left out of a seed in which a value rounded before it in the same device already changed. ``scripts/fit_noise.py K --relative R --seeds 5`` on the runs of ``make views`` at this commit gives the following for all five corners (93 values a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Nudge
+     - Sum over the corners
+     - Worst corner
+     - Largest move (steps)
+     - Seeds that changed the bytes
+   * - sky130
+     - 1e-7
+     - 0.22
+     - 0.060 (ff_hot)
+     - 0.016 (vddl_p m, ff_cold)
+     - none of 25
+   * - sky130
+     - 1e-6
+     - 2.2
+     - 0.60 (ff_hot)
+     - 0.16 (vddl_p m, ff_cold)
+     - 1 of 25
+   * - sg13g2
+     - 1e-7
+     - 0.22
+     - 0.097 (ff_hot)
+     - 0.029 (vddl_p vth, ff_hot)
+     - none of 25
+   * - sg13g2
+     - 1e-6
+     - 2.2
+     - 0.97 (ff_hot)
+     - 0.29 (vddl_p vth, ff_hot)
+     - 2 of 25
+
+At 1e-6 the sum is above 1, so it counts the values expected to differ rather than a chance, and about two values a kit would differ on such a host. The largest moves are always the VDDL PMOS (vddl_p), whose window lies 0.3 to 0.5 V above its threshold, so its V_TH, alpha and m are poorly separated. A host whose currents differ by 1e-6 would likely fail the ``rebuilt`` check. Two significant digits would hold the bytes there, but DR-30 puts the cost at about 10 % of the SKY130 input current at ss_cold with +0.10 V. The data did not move at all under the libm change above, and wrdata writes nine digits, so we keep the steps of the table.
+
+The capacitances come from ``meas`` results printed to six digits. Changing ngspice's reltol by 1 % moved them by up to 3e-6 of their value, and at three significant digits the same sum gives 0.06 for each kit over all corners.
+
 Results
 -------
 
@@ -77,12 +150,12 @@ alpha and V_TH (V) of the main devices, from ``make views`` at this commit (``fi
      - ff_hot
    * - sky130 stack (nfet_01v8_lvt 0.55/0.15)
      - 1.15 / 0.658
-     - 1.24 / 0.743
+     - 1.24 / 0.742
      - 1.11 / 0.709
      - 1.15 / 0.622
      - 1.10 / 0.567
    * - sky130 vddh_n (nfet_01v8 0.55/0.15)
-     - 1.08 / 0.808
+     - 1.07 / 0.808
      - 1.12 / 0.870
      - 1.10 / 0.798
      - 0.95 / 0.803
@@ -91,12 +164,12 @@ alpha and V_TH (V) of the main devices, from ``make views`` at this commit (``fi
      - 1.49 / 0.704
      - 1.54 / 0.883
      - 1.40 / 0.657
-     - 1.59 / 0.695
+     - 1.60 / 0.695
      - 1.43 / 0.484
    * - sg13g2 stack (sg13_lv_nmos 0.55/0.13)
      - 2.67 / 0.334
      - 2.34 / 0.468
-     - 2.32 / 0.360
+     - 2.31 / 0.360
      - 2.71 / 0.322
      - 1.89 / 0.342
    * - sg13g2 vddh_p (sg13_lv_pmos 0.55/0.13)
@@ -106,9 +179,9 @@ alpha and V_TH (V) of the main devices, from ``make views`` at this commit (``fi
      - 1.70 / 0.451
      - 1.44 / 0.450
 
-The worst error of the saturation current in its window is 7.53 % on SKY130 (keeper, ss_cold) and 12.93 % on SG13G2 (vddh_n, ss_cold). The worst error on the output curves, above 5 % of the drain supply, is 15.95 % on SKY130 (stack, ss_cold) and 38.21 % on SG13G2 (vddl_n, ss_cold). ``orishift fit`` prints the first figure for every device and corner, and both are stored in the fit file.
+The worst error of the saturation current in its window is 7.5 % on SKY130 (keeper, ss_cold) and 13.0 % on SG13G2 (vddh_n, ss_cold). The worst error on the output curves, above 5 % of the drain supply, is 15.9 % on SKY130 (stack, ss_cold) and 38.3 % on SG13G2 (vddl_n, ss_cold). ``orishift fit`` prints the first figure for every device and corner, and both are stored in the fit file.
 
-The SG13G2 input devices sit close to threshold over their whole window (V_TH near 0.47 V at ss_cold against gates of 0.44 to 0.76 V, shift included), so their fitted alpha is 1.9 to 2.7 and their m runs to its lower bound of 1.0. Within the window the fit holds (2.5 % at ss_cold). Below the window it falls faster than the device, because m = 1 is steeper than the device's own subthreshold slope.
+The SG13G2 input devices sit close to threshold over their whole window (V_TH near 0.47 V at ss_cold against gates of 0.44 to 0.76 V, shift included), so their fitted alpha is 1.9 to 2.7 and their m runs to its lower bound of 1.0. Within the window the fit holds (2.6 % at ss_cold). Below the window it falls faster than the device, because m = 1 is steeper than the device's own subthreshold slope.
 
 The SKY130 keeper is 2 um long since the address converters took it over. Its gate loads AH, which an 8 um keeper made the slowest node of the address path. Its full-on current at ss_cold is 5.3 uA, a fifth of MPL's at VDDL 0.81 V and a sixteenth at 0.9 V, and the sizing carries it in the margin. SG13G2 keeps 8 um, because its input devices near threshold cannot hold the conversion margin against a shorter one.
 
@@ -155,15 +228,17 @@ Tests
    * - Test
      - What it holds
    * - ``tests/test_fit.py::test_hand_calculation_matches_ngspice``
-     - I_D of the stack device at tt and V_GS = VDDL, worked by hand from the fitted constants, within 10 % of ngspice on both kits and within the reported error figure. At V_DS = VDDH SKY130 gives 49.57 against 49.66 uA and SG13G2 11.99 against 11.96 uA. At V_DS = VDDH/2 they give 39.19 against 39.25 uA and 8.72 against 9.08 uA
+     - I_D of the stack device at tt and V_GS = VDDL, worked by hand from the fitted constants, within 10 % of ngspice on both kits and within the reported error figure. At V_DS = VDDH SKY130 gives 49.56 against 49.66 uA and SG13G2 11.99 against 11.96 uA. At V_DS = VDDH/2 they give 39.18 against 39.25 uA and 8.72 against 9.08 uA
    * - ``tests/test_fit.py::test_measured_shift_matches_a_second_simulation``
      - V_TH of the SG13G2 probe at tt and its move under the +0.10 V multiplier, read by ngspice's own ``meas``, within 1 mV of the fit file
    * - ``tests/test_fit.py::test_near_threshold_on_sg13g2``
-     - sg13_lv_nmos at ss and -40 C, unshifted, at V_GS 0.44 and 0.50 V (DR-5). It prints its error and lists a miss beyond 30 %. The errors are -2.1 % and +0.1 %
+     - sg13_lv_nmos at ss and -40 C, unshifted, at V_GS 0.44 and 0.50 V (DR-5). It prints its error and lists a miss beyond 30 %. The errors are -2.5 % and +0.0 %
    * - ``tests/test_fit.py::test_fit_recovers_known_constants``
      - V_TH, alpha, k_sat and m of synthetic curves made with known values
    * - ``tests/test_fit.py::test_wrong_shift_is_refused_and_leaves_no_fit_file``
      - a multiplier scaled for twice the flat-band voltage is caught by the V_TH probe in ngspice
+   * - ``tests/test_fit_reproducible.py``
+     - the recorded run of one corner per kit gives the committed bytes, also with every current nudged by 1e-7 under four seeds, and a nudge of 1e-3 changes them; a missing file, a current that is not a number and a missing corner stop the fit; the nudge, the rounding and the flip chance against hand figures
    * - ``tests/test_shift.py``
      - shift size and sense just past both limits, instances found by model name, ``delvto`` added to the kit's own value in ngspice
    * - ``tests/test_spice.py``

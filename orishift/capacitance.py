@@ -8,7 +8,7 @@ DELAY = 0.1e-9  # s, before the first ramp
 RAMP = 1e-9  # s, each ramp
 HOLD = 1e-9  # s, between the two ramps
 STEP = 2e-12  # s, transient step and its ceiling
-DIGITS = 4
+DIGITS = 3  # significant digits, see doc/fits.rst
 RESOLUTION = 4  # decimal places of fF
 RUNS_PER_CORNER = 1
 

@@ -10,7 +10,7 @@ from . import capacitance
 from . import shift as vshift
 from .corners import FitError, corners
 from .kits import get_kit
-from .spice import Run, run_all
+from .spice import Result, Run, read_wrdata, run_all
 
 BOLTZMANN_Q = 8.617333e-5  # k/q, V/K
 SHIFTS = (0.0, 0.10, -0.10)  # V_TH,LOW shifts, V
@@ -25,7 +25,13 @@ PROBE_W = 1.0  # um, the threshold probe of the shift check
 PROBE_VDS = 0.05  # V
 PROBE_CURRENT = 1e-7  # A per square, constant-current V_TH
 RUNS_PER_CORNER = 1
-DIGITS = 5
+# WRITTEN PRECISION
+STEPS = {"vth": 1e-3, "alpha": 1e-3, "m": 1e-3, "eta": 1e-4, "p_v": 1e-3}
+K_DIGITS = 4  # significant digits of k_sat
+SHIFT_STEP = 1e-4  # V, the measured shift and V_TH probes
+ERROR_STEP = 0.1  # %, the fit's own error figures
+TOLERANCE = 1e-12  # least_squares ftol, xtol and gtol
+MAX_NFEV = 2000  # least_squares evaluations of one run
 M_RANGE = (1.0, 3.0)  # bounds of the subthreshold factor
 SWEEP_START = -0.3  # V, gate sweeps start below zero, because some low-threshold devices conduct at zero
 LINEAR_FLOOR = 0.05  # output-curve error is taken above this fraction of the drain supply
@@ -62,13 +68,68 @@ def drain_current(vgs, vds, params, ratio, temp):
     return saturation_current(vgs, lowered, ratio, temp) * (2.0 - v) * v
 
 
-def fit_saturation(sweeps, ratio, temp, vth_guess=None):
+def _solve(residual, start, low, high, scale):
+    """least_squares run to tolerances far below the written steps, so that its answer depends on the
+    data alone and not on where the solver gave up. A run that ends on its count is refused.
+    """
+    solution = least_squares(residual, start, bounds=(low, high), x_scale=scale,
+                             ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE, max_nfev=MAX_NFEV)
+    if solution.status <= 0:
+        raise FitError(f"the fit did not converge in {MAX_NFEV} evaluations ({solution.message})")
+    return solution
+
+
+def snap(value, step):
+    """value on the nearest multiple of a decimal step, with no binary residue in its digits."""
+    return round(round(value / step) * step, max(0, -math.floor(math.log10(step) + 1e-9)))
+
+
+def significant_step(value, digits):
+    """The step of a value written to a count of significant digits."""
+    return 10.0 ** (math.floor(math.log10(abs(value))) - digits + 1)
+
+
+def quantised(residual, x, steps, low, high, scale, raw=None):
+    """Round the constants of x to their steps in turn, refitting the rest with the rounded ones held.
+
+    steps holds (index, step) in the order of rounding. A constant left out of steps is fitted again
+    once the others are held, and returned unrounded. raw, if given, gets each rounded constant as it
+    stood just before its rounding.
+    """
+    x = np.array(x, dtype=float)
+    low, high, scale = (np.array(values, dtype=float) for values in (low, high, scale))
+    held = []
+
+    def refit():
+        free = [position for position in range(len(x)) if position not in held]
+        if not free:
+            return
+
+        def partial(values):
+            full = x.copy()
+            full[free] = values
+            return residual(full)
+
+        x[free] = _solve(partial, np.clip(x[free], low[free], high[free]), low[free], high[free], scale[free]).x
+
+    for index, step in steps:
+        refit()
+        if raw is not None:
+            raw.append(float(x[index]))
+        x[index] = min(max(snap(x[index], step), low[index]), high[index])
+        held.append(index)
+    refit()
+    return x
+
+
+def fit_saturation(sweeps, ratio, temp, vth_guess=None, raw=None):
     """Fit V_TH, alpha, k and m to transfer curves; returns the constants and the worst error.
 
     sweeps is a list of (vgs, current, dvth): gate voltages and drain currents inside the device's
     window, and the threshold shift applied during that sweep. Errors are taken in log current, so
     every point weighs alike whatever its current. The search starts from a few thresholds around
     vth_guess, or across the window without one, because alpha and V_TH trade against each other.
+    The constants come back rounded to their written steps (see quantised).
     """
     vgs = np.concatenate([np.asarray(sweep[0], dtype=float) for sweep in sweeps])
     current = np.concatenate([np.asarray(sweep[1], dtype=float) for sweep in sweeps])
@@ -83,6 +144,7 @@ def fit_saturation(sweeps, ratio, temp, vth_guess=None):
         vth, alpha, log_k, m = x
         return log_k + math.log(ratio) + alpha * np.log(overdrive(vgs - dvth, vth, alpha, m, temp)) - target
 
+    low, high, scale = [-0.5, 0.5, -80.0, M_RANGE[0]], [2.0, 3.5, 10.0, M_RANGE[1]], [0.1, 0.2, 1.0, 0.2]
     if vth_guess is None:
         starts = np.linspace(0.0, float(vgs.max()), 7)
     else:
@@ -92,26 +154,26 @@ def fit_saturation(sweeps, ratio, temp, vth_guess=None):
         for alpha0 in (1.2, 2.0):
             vov0 = float(overdrive(vgs.max() - vth0, 0.0, alpha0, 1.5, temp))
             log_k0 = float(target.max() - math.log(ratio) - alpha0 * math.log(vov0))
-            solution = least_squares(
-                residual,
-                [vth0, alpha0, log_k0, 1.5],
-                bounds=([-0.5, 0.5, -80.0, M_RANGE[0]], [2.0, 3.5, 10.0, M_RANGE[1]]),
-                x_scale=[0.1, 0.2, 1.0, 0.2],
-                max_nfev=400,
-            )
+            solution = _solve(residual, [vth0, alpha0, log_k0, 1.5], low, high, scale)
             if best is None or solution.cost < best.cost:
                 best = solution
-    vth, alpha, log_k, m = (float(value) for value in best.x)
-    params = {"vth": vth, "alpha": alpha, "k_sat": math.exp(log_k) * 1e6, "m": m}
+
+    # k_sat is rounded last, on its own significant digits rather than a step of log k.
+    x = quantised(residual, best.x, [(0, STEPS["vth"]), (1, STEPS["alpha"]), (3, STEPS["m"])], low, high, scale, raw)
+    k_sat = math.exp(x[2]) * 1e6
+    if raw is not None:
+        raw.append(k_sat)
+    params = {"vth": float(x[0]), "alpha": float(x[1]), "k_sat": snap(k_sat, significant_step(k_sat, K_DIGITS)), "m": float(x[3])}
     model = saturation_current(vgs - dvth, params, ratio, temp)
     error = float(np.max(np.abs(model / current - 1.0)))
     return params, error
 
 
-def fit_linear(curves, params, ratio, temp, vds_ref, floor):
+def fit_linear(curves, params, ratio, temp, vds_ref, floor, raw=None):
     """Fit P_v and eta to output curves, a list of (vgs, vds, current), with the transfer constants held.
 
-    The error is taken where Vds is at least floor, because both currents vanish at Vds = 0.
+    The error is taken where Vds is at least floor, because both currents vanish at Vds = 0. Both
+    constants come back rounded to their written steps, eta first.
     """
     points = []
     for vgs, vds, current in curves:
@@ -124,16 +186,21 @@ def fit_linear(curves, params, ratio, temp, vds_ref, floor):
     target = np.log(current)
 
     def model(x):
-        return drain_current(vgs, vds, {**params, "p_v": math.exp(x[0]), "eta": x[1], "vds_ref": vds_ref}, ratio, temp)
+        return drain_current(vgs, vds, {**params, "p_v": x[0], "eta": x[1], "vds_ref": vds_ref}, ratio, temp)
 
+    def residual(x):
+        return np.log(model(x)) - target
+
+    low, high, scale = [math.exp(-6.0), 0.0], [math.exp(4.0), 0.5], [0.1, 0.01]
     best = None
     for guess in (-1.0, 0.0, 1.0):
         for eta in (0.0, 0.05):
-            solution = least_squares(lambda x: np.log(model(x)) - target, [guess, eta], bounds=([-6.0, 0.0], [4.0, 0.5]))
+            solution = _solve(residual, [math.exp(guess), eta], low, high, scale)
             if best is None or solution.cost < best.cost:
                 best = solution
-    p_v, eta = math.exp(float(best.x[0])), float(best.x[1])
-    return p_v, eta, float(np.max(np.abs(model(best.x) / current - 1.0)))
+    x = quantised(residual, best.x, [(1, STEPS["eta"]), (0, STEPS["p_v"])], low, high, scale, raw)
+    p_v, eta = float(x[0]), float(x[1])
+    return p_v, eta, float(np.max(np.abs(model([p_v, eta]) / current - 1.0)))
 
 
 # DECK
@@ -221,9 +288,12 @@ def output_file(polarity, gate, drain, level):
 
 def current_column(data, file, name):
     try:
-        return np.abs(np.array(data[file][f"i(vi_{name})"], dtype=float))
+        values = np.abs(np.array(data[file][f"i(vi_{name})"], dtype=float))
     except KeyError:
         raise FitError(f"{file}: no current of {name}") from None
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{file}: a current of {name} is not a number")
+    return values
 
 
 def sweep_scale(data, file):
@@ -237,8 +307,14 @@ def sweep_scale(data, file):
     raise FitError(f"{file}: no sweep column")
 
 
-def fit_corner(kit, corner, result):
+def fit_corner(kit, corner, result, raw=None):
+    """The shift check and the fitted constants of one corner's run, rounded as written.
+
+    raw, if given, gets every written value as it stood before its rounding, with its step, keyed by
+    the value's path in the fit file.
+    """
     data = result.data
+    unrounded = {} if raw is None else raw
     temp = corner.temp
     level = PROBE_CURRENT * PROBE_W / kit.device("stack").min_l
 
@@ -254,7 +330,10 @@ def fit_corner(kit, corner, result):
             moved[amount] = vshift.check(amount, before, probe_vth(amount))
     except vshift.ShiftError as error:
         raise FitError(f"{kit.name} {corner.name}: threshold shift refused: {error}") from None
-    shift = {"vth_probe": round(before, DIGITS), "plus": round(moved[0.10], DIGITS), "minus": round(moved[-0.10], DIGITS)}
+    shift = {}
+    for key, value in (("vth_probe", before), ("plus", moved[0.10]), ("minus", moved[-0.10])):
+        unrounded[f"shift/{corner.name}/{key}"] = (value, SHIFT_STEP)
+        shift[key] = snap(value, SHIFT_STEP)
 
     fits = {}
     for device in kit.fit_devices:
@@ -273,28 +352,105 @@ def fit_corner(kit, corner, result):
                 dvth = moved[amount] if amount else 0.0
                 inside = (vgs >= low - 1e-9) & (vgs <= high + 1e-9)
                 sweeps.append((vgs[inside], current[inside], dvth))
-            params, error = fit_saturation(sweeps, ratio, temp, vth_cc)
+            saturation_raw = []
+            params, error = fit_saturation(sweeps, ratio, temp, vth_cc, saturation_raw)
             curves = []
             for gate, drain, members, level_v in output_sets(corner, [device]):
                 file = output_file(polarity, gate, drain, level_v)
                 curves.append((level_v, sweep_scale(data, file), current_column(data, file, device.name)))
             supply = corner.supply(device.drain)
-            p_v, eta, linear_error = fit_linear(curves, params, ratio, temp, supply, LINEAR_FLOOR * supply)
+            linear_raw = []
+            p_v, eta, linear_error = fit_linear(curves, params, ratio, temp, supply, LINEAR_FLOOR * supply, linear_raw)
         except (FitError, vshift.ShiftError) as error:
             raise FitError(f"{kit.name} {corner.name} {device.name}: {error}") from None
+        path = f"devices/{device.name}/corners/{corner.name}"
+        before_rounding = dict(zip(("vth", "alpha", "m", "k_sat", "eta", "p_v"), saturation_raw + linear_raw))
+        before_rounding.update(vth_cc=vth_cc, error_pct=100 * error, linear_error_pct=100 * linear_error)
+        steps = {**STEPS, "k_sat": significant_step(params["k_sat"], K_DIGITS), "vth_cc": SHIFT_STEP,
+                 "error_pct": ERROR_STEP, "linear_error_pct": ERROR_STEP}
+        for key, value in before_rounding.items():
+            unrounded[f"{path}/{key}"] = (value, steps[key])
         fits[device.name] = {
-            "vth": round(params["vth"], DIGITS),
-            "alpha": round(params["alpha"], DIGITS),
-            "k_sat": float(f"{params['k_sat']:.{DIGITS}g}"),
-            "m": round(params["m"], DIGITS),
-            "p_v": float(f"{p_v:.{DIGITS}g}"),
-            "eta": round(eta, DIGITS),
+            **params,
+            "p_v": p_v,
+            "eta": eta,
             "vds_ref": supply,
-            "vth_cc": round(vth_cc, DIGITS),
-            "error_pct": round(100 * error, 2),
-            "linear_error_pct": round(100 * linear_error, 2),
+            "vth_cc": snap(vth_cc, SHIFT_STEP),
+            "error_pct": snap(100 * error, ERROR_STEP),
+            "linear_error_pct": snap(100 * linear_error, ERROR_STEP),
         }
     return shift, fits
+
+
+# REPRODUCIBILITY
+# Another host's ngspice and BLAS round the last bits differently, so the written fit is checked
+# against the same run's currents nudged by a small relative amount.
+
+
+def read_run(kit, corner, folder):
+    """The data of one corner's fit run from its run folder."""
+    return {name: read_wrdata(Path(folder) / name) for name in deck(kit, corner).data}
+
+
+def perturbed(data, relative, seed):
+    """A copy of a run's data with every current scaled by 1 + relative or 1 - relative, the sign drawn
+    from a fixed seed. Swept voltages are left alone.
+    """
+    generator = np.random.default_rng(seed)
+    copy = {}
+    for file, columns in data.items():
+        copy[file] = {}
+        for name, values in columns.items():
+            values = np.asarray(values, dtype=float)
+            if name.startswith("i("):
+                values = values * (1.0 + relative * generator.choice((-1.0, 1.0), size=values.shape))
+            copy[file][name] = values
+    return copy
+
+
+def section(shift, fits):
+    """One corner's part of the fit file as text, the shift check and every device's constants."""
+    return json.dumps({"shift": shift, "devices": fits}, indent=1)
+
+
+def written_section(document, corner_name):
+    """The same part of a written fit file."""
+    try:
+        return section(document["shift"][corner_name],
+                       {name: device["corners"][corner_name] for name, device in document["devices"].items()})
+    except (KeyError, TypeError):
+        raise FitError(f"the fit file has no corner '{corner_name}' in its shift or device tables") from None
+
+
+def moves(kit, corner, data, relative, seeds):
+    """How far each written value moves, in its own steps, when the currents are nudged by relative.
+
+    Returns the largest move of each value over the seeds before its rounding, and the seeds whose
+    written section changed. A value is left out of a seed where a value rounded before it in the same
+    device came out different, because its move there follows from that change and is no chance of its own.
+    """
+    base_raw = {}
+    base = section(*fit_corner(kit, corner, Result(corner.name, Path("."), {}, data), base_raw))
+    largest = {key: 0.0 for key in base_raw}
+    changed = []
+    for seed in seeds:
+        raw = {}
+        if section(*fit_corner(kit, corner, Result(corner.name, Path("."), {}, perturbed(data, relative, seed)), raw)) != base:
+            changed.append(seed)
+        flipped = set()
+        for key, (value, step) in raw.items():
+            device = key.rsplit("/", 1)[0]
+            if device in flipped:
+                continue
+            largest[key] = max(largest[key], abs(value - base_raw[key][0]) / step)
+            if snap(value, step) != snap(base_raw[key][0], step):
+                flipped.add(device)
+    return largest, changed
+
+
+def flip_chance(largest):
+    """The chance that two hosts write different bytes: twice each value's move over its step, summed."""
+    return sum(2.0 * move for move in largest.values())
 
 
 # COMMAND

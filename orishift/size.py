@@ -86,6 +86,10 @@ PLACES = {
 }
 OVERALL_WEIGHT = 0.1  # of the worst delay over every VDDL and shift
 AREA_WEIGHT = 1e-4  # ns per finger, so that equal delays prefer the smaller sizing
+# The model reads fitted constants of three to four digits and is tens of percent from ngspice, so its
+# figures are written to 1 ps, 1 mV and a thousandth of a percent or a margin, no finer.
+FIGURE_DECIMALS = 3
+SCORE_DECIMALS = 4
 INFEASIBLE = 1e3  # ns, added to the objective of a sizing that breaks a constraint
 VIOLATION_WEIGHT = 1e3  # ns per unit past a limit, so that the search walks to the feasible side first
 
@@ -357,7 +361,7 @@ def written(sizing, size):
 
 
 def stage_table(result, index, stages=STAGES, key="stages"):
-    return {edge: {stage: round(float(result[key][edge][stage][index]) * 1e9, 4) for stage in stages}
+    return {edge: {stage: round(float(result[key][edge][stage][index]) * 1e9, FIGURE_DECIMALS) for stage in stages}
             for edge in ("rise", "fall")}
 
 
@@ -368,7 +372,7 @@ def summary(model, size, result):
 
     def figure(values, greatest=True, mask=None):
         index = pick(values, mask=mask, greatest=greatest)
-        return {"value": round(float(values[index]), 4), "case": cases[index].label}
+        return {"value": round(float(values[index]), FIGURE_DECIMALS), "case": cases[index].label}
 
     worst_index = pick(np.maximum(result["rise"], result["fall"]))
     halved = np.array([float(result["x_halved"][index] - result["trip"][index]) if halved_case(model, case)
@@ -419,12 +423,12 @@ def size_kit(kit_name, fits_path=None, out=None, max_evaluations=MAX_EVALUATIONS
     document["source"] = f"orishift size --kit {kit.name} wrote this file from fits/{kit.name}.json; rerun it rather than editing"
     document["predicted"] = summary(model, best, result)
     document["predicted"]["budget_case"], document["predicted"]["budget_stages_ns"] = budget_case(model, result)
-    document["search"] = {"model_evaluations": descent_evaluations, "steps": steps, "score": round(score, 5),
+    document["search"] = {"model_evaluations": descent_evaluations, "steps": steps, "score": round(score, SCORE_DECIMALS),
                           "broken": [f"{name} {label}: {value:.4g} against {limit}" for name, label, _, limit, value in broken]}
     if second:
         other, other_score = second_search(Model(kit.name, fits, fits["capacitance"]), flat_size(start_file))
         document["search"]["second"] = {"method": "differential evolution", "seed": SECOND_SEED,
-                                        "model_evaluations": SECOND_EVALUATIONS, "score": round(other_score, 5),
+                                        "model_evaluations": SECOND_EVALUATIONS, "score": round(other_score, SCORE_DECIMALS),
                                         "better_by_pct": round(100 * (score - other_score) / score, 3)}
     path = Path(out or f"sizing/{kit.name}.json")
     path.parent.mkdir(parents=True, exist_ok=True)
