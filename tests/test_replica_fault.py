@@ -1,6 +1,8 @@
 import json
+import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,7 +13,7 @@ from orishift.delaymodel import Model, flat_size, read_fits
 from orishift.kits import get_kit
 from orishift.netlist import render
 from orishift.size import HALVED_CORNERS, HALVED_VDDL, VARIABLES, violations
-from orishift.sizing import SizingError, check_replica, load, ratio_k
+from orishift.sizing import SizingError, check_replica, load
 from orishift.spice import Run, run_all
 
 PATCH = Path("tests/faults/replica_bias_halved.patch")
@@ -19,20 +21,150 @@ WORDS = " ".join(f"wl{word}" for word in range(16))
 STEP_NS = 1.0  # every address bit rises here, from word 0 to word 15
 STOP_NS = 20.0
 
+# COPIES OF THE TREE
+SOURCES = ("orishift", "layout", "sizing")
+KITS = ("sky130", "sg13g2")
+GENERATE = """
+import json
+from pathlib import Path
+import orishift
+from layout.sky130 import tech
+from orishift.netlist import write_all
+from orishift.sizing import load
+for kit in ("sky130", "sg13g2"):
+    write_all(kit, out_dir=f"generated/{kit}")
+read = {"package": orishift.__file__, "layout": tech.sizing(),
+        "sizing": {kit: load(f"sizing/{kit}.json", kit) for kit in ("sky130", "sg13g2")}}
+Path("generated/read.json").write_text(json.dumps(read))
+"""
+
 
 @pytest.fixture(scope="module")
-def patched(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("fault")
-    (folder / "sizing").mkdir()
-    shutil.copy("sizing/sky130.json", folder / "sizing" / "sky130.json")
-    subprocess.run(["git", "apply", str(PATCH.resolve())], cwd=folder, check=True)
-    return folder / "sizing" / "sky130.json"
+def generated(tmp_path_factory):
+    """What a copy of the tree generates and reads, clean or patched, with MPR as committed or resized."""
+    made = {}
+
+    def generate(patched, mpr=None):
+        if (patched, mpr) in made:
+            return made[patched, mpr]
+        root = tmp_path_factory.mktemp("patched" if patched else "clean")
+        for name in SOURCES:
+            shutil.copytree(name, root / name, ignore=shutil.ignore_patterns("__pycache__"))
+        if mpr is not None:
+            path = root / "sizing" / "sky130.json"
+            sizing = json.loads(path.read_text())
+            sizing["replica"]["mpr"]["fingers"] = mpr
+            path.write_text(json.dumps(sizing, indent=1) + "\n")
+        if patched:
+            applied = subprocess.run(["patch", "-p1", "--fuzz=0", "--batch", "-i", str(PATCH.resolve())],
+                                     cwd=root, capture_output=True, text=True)
+            assert applied.returncode == 0, applied.stdout + applied.stderr
+        run = subprocess.run([sys.executable, "-c", GENERATE], cwd=root, capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+        views = json.loads((root / "generated" / "read.json").read_text())
+        views["root"] = root
+        views["netlists"] = {kit: {path.stem: path.read_text() for path in sorted((root / "generated" / kit).glob("*.spice"))}
+                             for kit in KITS}
+        made[patched, mpr] = views
+        return views
+
+    return generate
+
+
+def lines(text):
+    """The netlist as logical lines, continuations joined, each with the subcircuit it lies in."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip():
+            joined.append(line.strip())
+    found, cell = [], None
+    for line in joined:
+        words = line.split()
+        if words[0].upper() == ".SUBCKT":
+            cell = words[1]
+        found.append((cell, line))
+        if words[0].upper() == ".ENDS":
+            cell = None
+    return found
+
+
+def halve_mpr(text):
+    """The netlist with exactly the replica's MPR at half of its multiplier."""
+    halved, changed = [], 0
+    for cell, line in lines(text):
+        if cell == "replica" and line.split()[0] == "xmpr":
+            line, count = re.subn(r"\b(mult|m)='(\d+)'", lambda found: f"{found[1]}='{int(found[2]) // 2}'", line)
+            changed += count
+        halved.append((cell, line))
+    return halved, changed
+
+
+def without_mpr(sizing):
+    rest = json.loads(json.dumps(sizing))
+    del rest["replica"]["mpr"]["fingers"]
+    return rest
+
+
+def resized_counts():
+    """Two other multiples of 4 in the search's range, one of them halving to an odd multiple of 2."""
+    greatest = VARIABLES["mpr"][1]
+    committed = load("sizing/sky130.json", "sky130")["replica"]["mpr"]["fingers"]
+    return [committed + step if committed + step <= greatest else committed - step for step in (4, 8)]
+
+
+def assert_only_mpr_halved(clean, patched):
+    sky130, halved = clean["sizing"]["sky130"], patched["sizing"]["sky130"]
+    assert halved["replica"]["mpr"]["fingers"] * 2 == sky130["replica"]["mpr"]["fingers"]
+    assert without_mpr(halved) == without_mpr(sky130)
+    assert patched["layout"] == halved
+    assert patched["sizing"]["sg13g2"] == clean["sizing"]["sg13g2"]
+
+    assert patched["netlists"]["sg13g2"] == clean["netlists"]["sg13g2"]
+    assert patched["netlists"]["sky130"].keys() == clean["netlists"]["sky130"].keys()
+    touched = []
+    for cell, text in clean["netlists"]["sky130"].items():
+        expected, changed = halve_mpr(text)
+        assert lines(patched["netlists"]["sky130"][cell]) == expected, cell
+        if changed:
+            touched.append(cell)
+    assert sorted(touched) == ["replica", "rf16x16", "rowdec"]
+
+
+def test_patch_says_it_is_a_test_bug():
+    assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+def test_copies_run_their_own_code(generated):
+    for patched in (False, True):
+        views = generated(patched)
+        assert Path(views["package"]).resolve().is_relative_to(views["root"].resolve())
+
+
+def test_patch_halves_only_the_replica_diode(generated):
+    assert_only_mpr_halved(generated(False), generated(True))
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_patch_halves_a_resized_replica_diode(generated, index):
+    count = resized_counts()[index]
+    clean, patched = generated(False, count), generated(True, count)
+    assert clean["sizing"]["sky130"]["replica"]["mpr"]["fingers"] == count
+    assert_only_mpr_halved(clean, patched)
+
+
+def test_resized_counts_differ_from_the_committed_one():
+    committed = load("sizing/sky130.json", "sky130")["replica"]["mpr"]["fingers"]
+    counts = resized_counts()
+    assert committed not in counts and len(set(counts)) == 2
+    assert all(count % 4 == 0 for count in counts)
+    assert {count // 2 % 4 for count in counts} == {0, 2}
 
 
 @pytest.fixture(scope="module")
-def sizings(patched):
-    # The halved file is read as it stands, so that the simulations below still run where the loader refuses it.
-    return load("sizing/sky130.json", "sky130"), json.loads(patched.read_text())
+def sizings(generated):
+    return generated(False)["sizing"]["sky130"], generated(True)["sizing"]["sky130"]
 
 
 @pytest.fixture(scope="module")
@@ -41,19 +173,6 @@ def corners():
     fits = read_fits("fits/sky130.json", "sky130")["corners"]
     return {name: (fits[name]["process"], fits[name]["temp"], round(HALVED_VDDL * fits[name]["vddl"], 4))
             for name in HALVED_CORNERS}
-
-
-def test_patch_halves_mpr(sizings):
-    clean, halved = sizings
-    assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
-    assert halved["replica"]["mpr"]["fingers"] * 2 == clean["replica"]["mpr"]["fingers"]
-    assert ratio_k(halved) == pytest.approx(ratio_k(clean) / 2)
-    assert json.dumps({**clean, "replica": None}) == json.dumps({**halved, "replica": None})
-
-
-def test_halved_sizing_is_accepted(patched):
-    """Signoff builds the faulted copy from the patched sizing, so the loader must take it."""
-    assert load(patched, "sky130")["replica"]["mpr"]["fingers"] * 2 == load("sizing/sky130.json", "sky130")["replica"]["mpr"]["fingers"]
 
 
 def test_every_diode_that_the_search_takes_halves_into_one_the_loader_takes():
