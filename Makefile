@@ -1,5 +1,8 @@
 PYTHON := .venv/bin/python
-ORISHIFT := .venv/bin/orishift
+# The tool runs as a module from the working folder, not through the venv's script. The editable
+# install points that script at the tree it was installed from, so a copy of the project (signoff's
+# faults) would otherwise build with the original code.
+ORISHIFT := $(PYTHON) -m orishift
 KITS := sky130 sg13g2
 CELLS_SKY130 := bitcell lcdrv row16 addrconv predecoder replica enconv rowdec column colperiph rf16x16
 PYTHON_FOR_VENV ?=  # interpreter for the venv (default: the first of python3.12, python3.11, python3 that fits)

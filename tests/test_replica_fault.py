@@ -22,20 +22,16 @@ STEP_NS = 1.0  # every address bit rises here, from word 0 to word 15
 STOP_NS = 20.0
 
 # COPIES OF THE TREE
-SOURCES = ("orishift", "layout", "sizing")
+SOURCES = ("orishift", "layout", "sizing", "Makefile")
 KITS = ("sky130", "sg13g2")
-GENERATE = """
+READ = """
 import json
-from pathlib import Path
 import orishift
 from layout.sky130 import tech
-from orishift.netlist import write_all
 from orishift.sizing import load
-for kit in ("sky130", "sg13g2"):
-    write_all(kit, out_dir=f"generated/{kit}")
 read = {"package": orishift.__file__, "layout": tech.sizing(),
         "sizing": {kit: load(f"sizing/{kit}.json", kit) for kit in ("sky130", "sg13g2")}}
-Path("generated/read.json").write_text(json.dumps(read))
+print(json.dumps(read))
 """
 
 
@@ -49,7 +45,11 @@ def generated(tmp_path_factory):
             return made[patched, mpr]
         root = tmp_path_factory.mktemp("patched" if patched else "clean")
         for name in SOURCES:
-            shutil.copytree(name, root / name, ignore=shutil.ignore_patterns("__pycache__"))
+            if Path(name).is_dir():
+                shutil.copytree(name, root / name, ignore=shutil.ignore_patterns("__pycache__"))
+            else:
+                shutil.copy2(name, root / name)
+        (root / ".venv").symlink_to(Path(sys.prefix))
         if mpr is not None:
             path = root / "sizing" / "sky130.json"
             sizing = json.loads(path.read_text())
@@ -59,11 +59,16 @@ def generated(tmp_path_factory):
             applied = subprocess.run(["patch", "-p1", "--fuzz=0", "--batch", "-i", str(PATCH.resolve())],
                                      cwd=root, capture_output=True, text=True)
             assert applied.returncode == 0, applied.stdout + applied.stderr
-        run = subprocess.run([sys.executable, "-c", GENERATE], cwd=root, capture_output=True, text=True)
-        assert run.returncode == 0, run.stderr
-        views = json.loads((root / "generated" / "read.json").read_text())
+
+        # The netlists come from signoff's own build step. The venv is taken as built, so make must
+        # never reinstall it from the copy.
+        built = subprocess.run(["make", "-o", ".venv/.installed", "schematics"], cwd=root, capture_output=True, text=True)
+        assert built.returncode == 0, built.stdout + built.stderr
+        read = subprocess.run([sys.executable, "-c", READ], cwd=root, capture_output=True, text=True)
+        assert read.returncode == 0, read.stderr
+        views = json.loads(read.stdout)
         views["root"] = root
-        views["netlists"] = {kit: {path.stem: path.read_text() for path in sorted((root / "generated" / kit).glob("*.spice"))}
+        views["netlists"] = {kit: {path.stem: path.read_text() for path in sorted((root / "netlist" / kit).glob("*.spice"))}
                              for kit in KITS}
         made[patched, mpr] = views
         return views
@@ -121,6 +126,8 @@ def assert_only_mpr_halved(clean, patched):
     assert patched["layout"] == halved
     assert patched["sizing"]["sg13g2"] == clean["sizing"]["sg13g2"]
 
+    for kit in KITS:
+        assert clean["netlists"][kit].keys() == {path.stem for path in Path("netlist", kit).glob("*.spice")}
     assert patched["netlists"]["sg13g2"] == clean["netlists"]["sg13g2"]
     assert patched["netlists"]["sky130"].keys() == clean["netlists"]["sky130"].keys()
     touched = []
