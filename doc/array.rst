@@ -96,7 +96,7 @@ The bit-line wire is read from the merged extraction of the drawn array (``build
 
 In that extraction the BL nets carry 11.74 to 12.05 fF and the BLB nets 10.55 to 11.40 fF. The most loaded is ``bl1`` with 12.05 fF: 3.87 fF to VSS, 1.95 fF to ``blb0`` of the neighbouring column, 1.64 fF to the sixteen word lines, 1.25 fF to VDDH, 1.19 fF to its own ``blb1``, 0.96 fF to the cells' nodes, 0.70 fF to the column's data complement and the rest to other periphery nets.
 
-The table is from ``orishift margins --kit sky130`` at commit 74186c4, on that commit's ``make layout pex``, at every corner of the locked limits (tt, ss_cold, ss_hot, ff_cold, ff_hot) with VDDL at 0.90 V and 10 % low at 0.81 V (ten ngspice runs). The wire was 12.05 fF on each bit line (``bl1``). Voltages in V.
+The table is from ``orishift margins --kit sky130`` at commit 58bfc1a, on that commit's ``make layout pex``, at every corner of the locked limits (tt, ss_cold, ss_hot, ff_cold, ff_hot) with VDDL at 0.90 V and 10 % low at 0.81 V (ten ngspice runs). The wire was 12.05 fF on each bit line (``bl1``). Voltages in V.
 
 .. list-table::
    :header-rows: 1

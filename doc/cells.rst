@@ -180,7 +180,7 @@ We checked the A figure by hand with the nominal rules of the kit's Magic tech f
 
 The sum, 758 aF, lies 2 to 8 % above the extracted 705 to 744 aF. Magic's extraction of ``addrconv`` alone gives 408 aF against the 360 aF of its own two terms. ``tests/test_vbias_coupling.py`` repeats the comparison on a fresh extraction, with the rules read from the kit, and allows 25 %.
 
-The probe ``tests/cases/vbias/vbias_coupling.sp`` switches all four address bits together, through the benches' input inverters, from 0000 to 1111 and back with EN low, then again with EN high, on the merged extraction. It gives VBIAS's peak deviation from its level just before each phase. These figures are from ``make layout pex`` and ``signoff sim tests/cases/vbias/vbias_coupling.toml vbias_coupling --at vddl=0.81,0.9,0.99`` at commit 368851e (the layout is that of 04952b2). The two phases differ by 0.03 mV at most, and the table gives the greater.
+The probe ``tests/cases/vbias/vbias_coupling.sp`` switches all four address bits together, through the benches' input inverters, from 0000 to 1111 and back with EN low, then again with EN high, on the merged extraction. It gives VBIAS's peak deviation from its level just before each phase. These figures are from ``make layout pex`` and ``signoff sim tests/cases/vbias/vbias_coupling.toml vbias_coupling --at vddl=0.81,0.9,0.99`` at commit 1af1d1e (the layout is that of 04952b2). The two phases differ by 0.03 mV at most, and the table gives the greater.
 
 .. list-table::
    :header-rows: 1

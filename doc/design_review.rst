@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault of the plan that was found before design work began, with the case that shows it. The plan has been corrected for every one. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. The last column names the test or run that covers each case, or the part that will cover it once it is built.
+Each row is a fault of the plan that was found before design work began, with the case that shows it. The plan has been corrected for every one. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. DR-26 to DR-28 come from the array. DR-30 is a finding of a later review of the plan, whose other findings belong to parts not built yet, and DR-34 to DR-36 were found while DR-30 was mended. The last column names the test or run that covers each case, or the part that will cover it once it is built.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,23 @@ Each row is a fault of the plan that was found before design work began, with th
      - critical
      - The PRE inverter is 4 and 8 fingers, and PRE falls 2.5 ns before EN in the pattern bench, 0.5 ns before WE rises.
      - The ``array_pattern`` row on the extracted array at ss_cold.
+   * - DR-30
+     - The fit's ``least_squares`` stopped at its default tolerances and the fit file carried five digits, so the OpenBLAS kernel that a host selects moved a fifth digit (m of the SKY130 stack at ff_cold, 1.61909 against 1.6191, and of the SG13G2 cell_pu at ss_cold, 1.93192 against 1.93193), and ``.ci/run`` failed signoff's ``rebuilt`` check on one host of two. A byte test with the currents nudged by 1e-6 would pass or fail by luck, because some values of every refit sit within their move of a rounding edge.
+     - major
+     - Every solver run goes to tolerances of 1e-12 with a count of evaluations, each constant is written to a step that its error supports and the constants after it are fitted again around the rounded value, capacitances carry three digits and the sizing's figures 1 ps and 1 mV. The byte test nudges by 1e-7 only. At 1e-6 the move of every value against its step is measured, and the chance of a byte change is reported (``doc/fits.rst``). The sizing is compared once, outside the tests.
+     - ``tests/test_fit_reproducible.py`` on the recorded runs of ``tests/cases/fit/`` (the committed bytes, and the same bytes under a 1e-7 nudge with four seeds). ``orishift fit`` with ``OPENBLAS_CORETYPE`` set to Prescott, Nehalem, Sandybridge, Haswell and Zen wrote both fit files byte-identical, where the code before this change reproduced both differences with Sandybridge. ``scripts/fit_noise.py`` for the 1e-6 figures, and the ``rebuilt`` entries of ``signoff/rowdec_sky130.toml``.
+   * - DR-34
+     - The ``replica_bias_halved`` patch changed ``"fingers": 24`` in ``sizing/sky130.json``. Any resize of MPR stopped it from applying, and ``patch`` with its default fuzz could land it on another device of 24 fingers. In signoff's copy ``make schematics`` ran the venv's script, whose editable install imports the original tree, so a fault planted in the code would have left the copy's netlists unchanged.
+     - major
+     - The patch halves the replica's MPR in ``orishift.sizing.load``, through which both the netlist writer and the layout generators read the sizing, before the loader's mirror checks, and applies with no fuzz. The Makefile and the ``accuracy`` benches run ``python -m orishift``, so a copy builds and measures with its own code.
+     - ``tests/test_replica_fault.py`` applies the patch to copies with ``patch -p1 --fuzz=0`` and holds every netlist line but the replica's ``xmpr`` and every read size but MPR's equal to a clean copy, at 24 fingers and at 28 and 32, checks that each copy runs its own code, and simulates the halved replica at ss. The ``replica_bias_halved`` fault entry, caught by ``spec:conversion`` (32 events at ss_hot with VDDL 0.9 V in a run of ``signoff run --only faults``).
+   * - DR-35
+     - Each address converter's VBIAS stub runs 0.14 um beside the A stub in met2 with no VSS shield, and its strap to the MPL gates crosses A's and X's met1 straps. The extraction gives 0.71 to 0.74 fF from A to VBIAS per converter (0.76 fF by hand from the kit's Magic rules), 0.67 to 0.76 fF from X and 2.1 to 2.4 fF from AH. With all four address bits switching together, VBIAS moves 5.40 mV at ss_cold and 8.36 mV at ff_hot with VDDL 0.9 V, and 9.22 mV at ff_hot with VDDL 0.99 V, with EN low or high.
+     - minor
+     - None. VBIAS stays under 10 mV at every corner and VDDL. Most of the kick comes through MPL itself and the strap over X, and A's coupling works against it (10.17 mV without the four A couplings, 8.20 mV without the X couplings), so a VSS shield beside the stub would add about 0.3 mV. Moving the strap off X is the change to make if VBIAS needs more room.
+     - ``tests/test_vbias_coupling.py`` runs ``tests/cases/vbias/vbias_coupling.sp`` on a fresh extraction at ss_cold and ff_hot with VDDL 0.9 V and holds VBIAS's move under 10 mV, and compares the A coupling with the hand figure. ``signoff sim tests/cases/vbias/vbias_coupling.toml`` at every corner with VDDL 0.81, 0.9 and 0.99 V (``doc/cells.rst``). The 0.78 mV left at ff_hot with VDDL 0.99 V is not held by a test.
+   * - DR-36
+     - ``orishift margins`` loaded each bit line with 8.38 fF of wire, scaled from the drawn ``row16``, while the extracted array puts 12.05 fF on ``bl1``, 44 % more, mostly from its 1.95 fF coupling to the next column's ``blb0``.
+     - minor
+     - The margins take the most loaded of the 32 bit lines from the array's merged extraction (``make pex``) and stop when it is missing or garbled. ``--wire-ff`` still overrides it.
+     - ``tests/test_margins.py`` (hand sum of ``tests/cases/margins/rf16x16_pex.spice``, a missing and a garbled extraction) and ``tests/test_wiring.py``. The rerun at every corner with VDDL nominal and 10 % low in ``doc/array.rst`` (write margin 39 mV at ss_cold with VDDL 0.81 V, unchanged).

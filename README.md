@@ -61,6 +61,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 .venv/bin/orishift margins --kit sky130 [--corner C ...] [--wire-ff X] [--extraction FILE] [--out FILE] [--workers N]
 .venv/bin/orishift merge-fingers IN OUT
 .venv/bin/python -m layout.sky130.bitcell
+.venv/bin/python scripts/record_fit_case.py sky130 ff_cold
+.venv/bin/python scripts/fit_noise.py sky130 [--relative 1e-6] [--seeds 5]
 ```
 
 Every package named in the plan is served by PyPI at the pinned version, so no stand-in is used. matplotlib draws the fit plots.
