@@ -90,7 +90,7 @@ We now do three things.
    * - gate and drain capacitance
      - three significant digits
 
-The sizing reads nothing but the written fit. Its finger counts are integers and its predicted figures are written to 1 ps, 1 mV and 0.001 of a percent or a margin. ``orishift size`` run on a copy of each fit file with ``OPENBLAS_CORETYPE=Sandybridge``, ``NPY_DISABLE_CPU_FEATURES=X86_V3`` and glibc's FMA and AVX2 routines turned off wrote both sizing files byte-identical to the committed ones. The new precision left every finger count as it was, so the netlists did not change.
+The sizing reads nothing but the written fit. Its finger counts are integers and its predicted figures are written to 1 ps, 1 mV and 0.001 of a percent or a margin. ``orishift size`` run on a copy of each fit file with ``OPENBLAS_CORETYPE=Sandybridge``, ``NPY_DISABLE_CPU_FEATURES=X86_V3`` and glibc's FMA and AVX2 routines turned off wrote both sizing files byte-identical to the committed ones. The new precision left every finger count as it was, so the netlists did not change. The prediction figures did not suffer either. Against the ``accuracy`` runs of the sign-off before the change (``doc/accuracy.md`` at 04952b2), a two-core ``.ci/run`` of 5d881ed left SKY130's worst error at 18.8 % (ss_cold, +0.10 V, enable fall) and moved SG13G2's worst at tt from 42.7 to 42.8 % (+0.10 V, address fall) and its ss_cold enable fall with +0.10 V from 171.5 to 171.3 %. No figure moved by more than 0.3 of a point.
 
 ``tests/test_fit_reproducible.py`` takes the recorded data of one corner per kit (``tests/cases/fit/sky130_ff_cold.json`` and ``sg13g2_ss_cold.json``, the corners that moved, written by ``scripts/record_fit_case.py``). Each must give exactly the committed part of its fit file, and again with every current nudged by a relative 1e-7 of random sign under seeds 1 to 4. A nudge of 1e-3 must change the bytes.
 
