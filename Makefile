@@ -7,7 +7,7 @@ KITS := sky130 sg13g2
 CELLS_SKY130 := bitcell lcdrv row16 addrconv predecoder replica enconv rowdec column colperiph rf16x16
 PYTHON_FOR_VENV ?=  # interpreter for the venv (default: the first of python3.12, python3.11, python3 that fits)
 
-.PHONY: all venv fit size netlist schematics views accuracy-doc layout nwell pex signoff signoff-sg13g2 test clean
+.PHONY: all venv fit size netlist schematics views accuracy-doc layout nwell pex signoff signoff-sg13g2 yield test clean
 
 all: fit size netlist layout nwell pex signoff
 
@@ -76,6 +76,25 @@ signoff:
 
 signoff-sg13g2:
 	signoff run signoff/rowdec_sg13g2.toml
+
+# MISMATCH YIELD
+# Outside CI: the convert walk at ss_cold and ss_hot with VDDL 10 % low, 1,000 samples each on the
+# extracted decoder (about 2.5 CPU hours), and the three draws that failed the decoder sized with a fixed
+# setup factor. Every failing sample is listed; the target fails if there is one.
+YIELD := build/yield
+YIELD_SEED := 1
+YIELD_SAMPLES := 1000
+YIELD_CORES ?= 2
+
+yield: venv
+	rm -rf $(YIELD) && mkdir -p $(YIELD)
+	-signoff sim signoff/rowdec_sky130.toml convert --corner ss_cold,ss_hot --at vddl=0.81 --samples $(YIELD_SAMPLES) \
+		--seed $(YIELD_SEED) -j $(YIELD_CORES) --out $(YIELD)/walk > $(YIELD)/walk.txt
+	-signoff sim tests/cases/mismatch/pinned.toml convert_pinned -j $(YIELD_CORES) --out $(YIELD)/pinned > $(YIELD)/pinned.txt
+	status=0; \
+	sh scripts/mismatch_failures.sh $(YIELD)/walk/spec/values.csv conversion_mismatch $$((2 * $(YIELD_SAMPLES))) || status=1; \
+	sh scripts/mismatch_failures.sh $(YIELD)/pinned/spec/values.csv convert_pinned_seeds 3 || status=1; \
+	exit $$status
 
 test: venv
 	$(PYTHON) -m pytest -q

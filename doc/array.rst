@@ -204,8 +204,8 @@ Layout
 
 .. image:: rf16x16.png
 
-The outline is 94.085 um by 92.000 um (8,656 um2). The decoder takes x from -8.15 to 33.655 um and the array starts 1 um to its right, where the word lines jog from the slices' track to the bit cells' and the supplies join. The array is 51.28 um wide: sixteen 2.98 um columns and three 1.2 um tap columns (left, between bits 7 and 8, right). Each tap column carries an n-tap and a p-tap per row, the rows' rails and word line, and met2 VDDH and VSS straps tied to every row. Odd rows are mirrored, so facing rails of the same net merge.
+The outline is 120.255 um by 122.000 um (14,671 um2). The decoder takes x from -8.15 to 59.825 um and the array starts 1 um to its right, where the word lines jog from the slices' track to the bit cells' and the supplies join. The array is 51.28 um wide: sixteen 2.98 um columns and three 1.2 um tap columns (left, between bits 7 and 8, right). Each tap column carries an n-tap and a p-tap per row, the rows' rails and word line, and met2 VDDH and VSS straps tied to every row. Odd rows are mirrored, so facing rails of the same net merge.
 
-The column periphery (``colperiph``, 50.56 um by 30.175 um) sits under the array with its columns on the array's column pitch. Each column is 2.98 um by 16.175 um with six rows, bottom to top: the VDDL PMOS (output and data complement), their NMOS, the read NMOS, the read PMOS and the precharge row in one VDDH well, and the write row. The VDDL and VDDH wells of a column are 4 um apart. Under the columns a 2 um channel carries D and Q down to met3, PCHB from the converter to the columns, and PREB to the converter, which sits below the channel with the PRE inverter to its right and the WE buffer two rows under that. WEI climbs to the columns' WE line just right of the last column. VDDL reaches the periphery from the decoder's pin in met4 along the bottom edge. The space under the periphery (about 51 um by 30 um) holds only the D, Q, PRE and WE lines down to the bottom edge, because the decoder's 92 um sets the outline.
+The column periphery (``colperiph``, 50.56 um by 30.175 um) sits under the array with its columns on the array's column pitch. Each column is 2.98 um by 16.175 um with six rows, bottom to top: the VDDL PMOS (output and data complement), their NMOS, the read NMOS, the read PMOS and the precharge row in one VDDH well, and the write row. The VDDL and VDDH wells of a column are 4 um apart. Under the columns a 2 um channel carries D and Q down to met3, PCHB from the converter to the columns, and PREB to the converter, which sits below the channel with the PRE inverter to its right and the WE buffer two rows under that. WEI climbs to the columns' WE line just right of the last column. VDDL reaches the periphery from the decoder's pin in met4 along the bottom edge. The space under the periphery (about 51 um by 30 um) holds only the D, Q, PRE and WE lines down to the bottom edge, because the decoder's 122 um sets the outline.
 
 ``checks/nwell_split.py`` passes on ``rf16x16`` with 14 n-well regions, the three VDDL wells of the periphery each tapped to VDDL and the rest to VDDH.

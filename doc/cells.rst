@@ -54,7 +54,7 @@ Row of sixteen cells
 Row slice
 ---------
 
-``lcdrv`` is one word-line slice, and all of it runs at VDDH. A NAND3 of PA, PB and ENH gives WLB, and one inverter (drvn, drvp) drives WL. With the current sizing it is 27.7 um long and 2.0 um high. All devices sit side by side along the row with vertical poly, so a wider device costs length, not height. Fingers are at most 0.55 um wide, and the generator refuses a wider one.
+``lcdrv`` is one word-line slice, and all of it runs at VDDH. A NAND3 of PA, PB and ENH gives WLB, and one inverter (drvn, drvp) drives WL. With the current sizing it is 26.4 um long and 2.0 um high. All devices sit side by side along the row with vertical poly, so a wider device costs length, not height. Fingers are at most 0.55 um wide, and the generator refuses a wider one.
 
 From left to right the slice holds:
 
@@ -86,9 +86,9 @@ The VDDH and VSS rails also run in met1 along the top and bottom of the slice.
 Address converter
 -----------------
 
-``addrconv`` brings one address bit to VDDH. The input device mna (nfet_01v8_lvt, gate A) pulls X low against mpl (gate VBIAS) and the long-channel keeper mpy (gate AH), and two inverters give AH and AHB. It is drawn in the same single-row style and to the same 2.0 um pitch as the slice, 30.6 um long with the current sizing.
+``addrconv`` brings one address bit to VDDH. The input device mna (nfet_01v8_lvt, gate A) pulls X low against mpl (gate VBIAS) and the long-channel keeper mpy (gate AH), and two inverters give AH and AHB. It is drawn in the same single-row style and to the same 2.0 um pitch as the slice, 56.7 um long with the current sizing.
 
-From left to right the converter holds a substrate tap, mna under lvtn, inv1n, the n-well with inv1p, mpl, mpy and inv2p between two well taps, then inv2n and a last substrate tap. X runs on met1 from mna past mpl to the keeper and rises once to the gates of inv1n and inv1p.
+From left to right the converter holds a substrate tap, mna under lvtn, inv1n, the n-well with inv1p, mpl, mpy and inv2p between two well taps, then inv2n and a last substrate tap. A PMOS run longer than two reaches of a tap (14.5 um, against the 15 um of LU.2 and LU.3) is split into parts with a well tap between them, so mpl's 32 fingers are drawn as two parts of 16 and the replica's 40 diode fingers as two of 20 (``well_device`` in ``layout/sky130/devices.py``). X runs on met1 from mna past mpl to the keeper and rises once to the gates of inv1n and inv1p.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ Unlike the decoder's bias line, the VBIAS stub of each converter has no VSS line
      - 2.119
      - 0.415
 
-AH couples mostly where its middle-track strap runs 0.14 um below VBIAS's gate strap along mpl. For comparison, VBIAS carries 57.0 fF of wiring to VDDH and 20.7 fF to VSS, besides its decoupling capacitor of 22 fingers of 4/4 um (20 times the four mpl gates).
+AH couples mostly where its middle-track strap runs 0.14 um below VBIAS's gate strap along mpl. For comparison, VBIAS carried 57.0 fF of wiring to VDDH and 20.7 fF to VSS, besides its decoupling capacitor of 22 fingers of 4/4 um (20 times the four mpl gates). With the converters of the mismatch margin it carries 132.6 and 39.3 fF, and 55 fingers (25 times).
 
 We checked the A figure by hand with the nominal rules of the kit's Magic tech file (``sky130A.tech``). Magic's sidewall coupling is the rule's figure times the run length over the spacing plus the rule's offset.
 
@@ -212,12 +212,44 @@ The probe ``tests/cases/vbias/vbias_coupling.sp`` switches all four address bits
 
 VBIAS stays within 10 mV at every corner, so the stub is left without shields. The largest deviation is a dip at the rising address edge, when X falls before AH has risen, and it recovers in a few ns. Most of it comes through mpl itself, from its gate-drain overlap and channel charge. Of the wiring, X adds to the dip and A takes away from it, because A rises first, while AH rises only after the dip. The same run at ff_hot with VDDL 0.99 V, on copies of ``build/pex/rowdec.spice`` passed with ``-D merged=``, gives 10.17 mV without the four A to VBIAS capacitors and 8.20 mV without the four X to VBIAS ones. A VSS line between the stubs would therefore raise the dip slightly, by about 0.3 mV for the stubs' 211 aF, and the strap over X is the part worth moving if VBIAS ever needs more margin. As a hand check, the A share of 0.96 mV compares with 4 x 0.728 fF x 0.99 V over about 3.1 pF on VBIAS (the decoupling capacitor's 352 um2 at 8.16 fF/um2 for a 4.23 nm oxide, plus the mirror gates and the wiring), which is 0.93 mV.
 
+The mismatch margin (DR-37) doubled mpl and lengthened the converter, and its A, X and AH straps now run longer beside VBIAS. Magic's extraction puts 1.12 to 1.16 fF from A, 1.25 to 1.44 fF from X and 4.36 to 4.58 fF from AH on VBIAS in each converter, and the hand sum for A becomes 1,118 aF with the strap over A's gate strap 14.6 um long. With the decoupling at 20 times the mpl gates the probe read 10.11 mV at ff_hot with VDDL 0.9 V in ``tests/test_vbias_coupling.py``, so the decoupling is now 25 times (55 fingers, DR-39). ``signoff sim tests/cases/vbias/vbias_coupling.toml vbias_coupling --at vddl=0.81,0.9,0.99`` on that layout gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDL 0.81 V (mV)
+     - VDDL 0.9 V (mV)
+     - VDDL 0.99 V (mV)
+   * - tt
+     - 5.79
+     - 6.96
+     - 7.51
+   * - ss_cold
+     - 3.85
+     - 5.45
+     - 6.44
+   * - ss_hot
+     - 5.56
+     - 6.97
+     - 7.83
+   * - ff_cold
+     - 6.13
+     - 6.80
+     - 7.22
+   * - ff_hot
+     - 7.52
+     - 8.22
+     - 8.67
+
+The probe no longer uses KLU. With it, the run at ss_hot and VDDL 0.9 V began its transient from an operating point with VBIAS at -0.61 V, which no circuit of these devices can hold, and read the recovery as a 453 mV move. The default solver finds VBIAS at 0.325 V there.
+
 ``tests/test_vbias_coupling.py`` runs the probe at ss_cold and ff_hot with VDDL 0.9 V on a fresh extraction and holds both phases under 10 mV. With the project's own model library it gives 5.34 and 8.46 mV, in 23 to 32 s on two cores. Run alone, the deck needs ``make pex`` first and simulates tt at 27 C.
 
 Sign-off figures
 ----------------
 
-From the ``signoff run signoff/rowdec_sky130.toml`` of a two-core ``.ci/run`` on a fresh clone at this commit, with the committed ``sizing/sky130.json``:
+From ``signoff run signoff/rowdec_sky130.toml`` with the committed ``sizing/sky130.json``. The rows of lcdrv and the address converter are from the run of the mismatch margin (DR-37), and the others from a two-core ``.ci/run`` before it, whose cells did not change:
 
 .. list-table::
    :header-rows: 1
@@ -238,14 +270,14 @@ From the ``signoff run signoff/rowdec_sky130.toml`` of a two-core ``.ci/run`` on
      - 52.13
      - pass
    * - lcdrv
-     - 27.715 x 2.00
-     - 55.43
-     - 28.27
+     - 26.425 x 2.00
+     - 52.85
+     - 26.43
      - pass
    * - addrconv
-     - 30.565 x 2.00
-     - 61.13
-     - 28.51
+     - 56.735 x 2.00
+     - 113.47
+     - 54.44
      - pass
 
 Of the 52.13 fF of wiring capacitance in the extracted ``row16``, 19.95 fF touches the word line, summed from the extracted netlist. That is more than the 4 to 8 fF the plan expected, because the word line is a full-width met1 rail beside both supply rails and under the bit lines. The driver pitch goal passes with a margin of 0 um, since both cells use the full pitch.
@@ -253,11 +285,11 @@ Of the 52.13 fF of wiring capacitance in the extracted ``row16``, 19.95 fF touch
 Decoder
 -------
 
-``layout/sky130/rowdec.py`` stacks the blocks in one column, from the bottom: the row replica with its VBIAS decoupling (22 fingers of 4/4 um in four strips), address converters 0 and 1, predecoder A, converters 2 and 3, predecoder B, the enable converter with its own replica, VBIASE decoupling and ENH buffer, and the sixteen slices. Each block is a cell of its own (``predecoder.py``, ``replica.py``, ``enconv.py``, with ``decap.py``) and passes DRC and LVS alone. The VDDH and VSS met2 buses at x 0.25 and 0.65 um join by abutment, and every row's rails also climb to two met3 straps on the right. ENH leaves the enable converter on the slices' own met2 bus.
+``layout/sky130/rowdec.py`` stacks the blocks in one column, from the bottom: the row replica with its VBIAS decoupling (55 fingers of 4/4 um in strips of at most 31 um), address converters 0 and 1, predecoder A, converters 2 and 3, predecoder B, the enable converter with its own replica, VBIASE decoupling and ENH buffer, and the sixteen slices. Each block is a cell of its own (``predecoder.py``, ``replica.py``, ``enconv.py``, with ``decap.py``) and passes DRC and LVS alone. The VDDH and VSS met2 buses at x 0.25 and 0.65 um join by abutment, and every row's rails also climb to two met3 straps on the right. ENH leaves the enable converter on the slices' own met2 bus.
 
 Vertical wiring runs in a met2 channel on the left: each predecoder's four input lines run down over its two converters, whose outputs come back in met3, and PA0 to PA3 and PB0 to PB3 run up the slices and enter each one in met1. VBIAS runs between two VSS lines from the replica to the four converters, and VBIASE is shielded the same way inside the enable converter. The converters' own VBIAS stubs are not shielded (see VBIAS coupling above). VDDL enters at a pin at the bottom and feeds both replicas. The decoder holds no VDDL PMOS, so its n-wells form one VDDH region, which ``checks/nwell_split.py`` confirms.
 
-The outline is 41.805 um by 92.000 um (3,846 um2), of which the slices take the top 32 um. DRC and LVS pass, with 218 devices after merging parallel fingers. The picture (``doc/rowdec.png``) is rendered from the GDS by ``scripts/render_layout.py``.
+The outline is 67.975 um by 122.000 um (8,293 um2), of which the slices take the top 32 um. It was 41.805 um by 92.000 um before the mismatch margin (DR-37) grew the address converters to 32-finger MNA and MPL and the replica to 32 and 40 fingers, and with them the decoupling, 55 fingers at 25 times the MPL gates (DR-39), which takes 30 um more of the column's height. The decoupling strips are at most 31 um wide, about half the column's width, because a wider strip would need well taps inside it. DRC and LVS pass, with 218 devices after merging parallel fingers. The picture (``doc/rowdec.png``) is rendered from the GDS by ``scripts/render_layout.py``.
 
 .. image:: rowdec.png
 

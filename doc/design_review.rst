@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault of the plan that was found before design work began, with the case that shows it. The plan has been corrected for every one. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. DR-26 to DR-28 come from the array. DR-30 is a finding of a later review of the plan, whose other findings belong to parts not built yet, and DR-34 to DR-36 were found while DR-30 was mended. The last column names the test or run that covers each case, or the part that will cover it once it is built.
+Each row is a fault of the plan that was found before design work began, with the case that shows it. The plan has been corrected for every one. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. DR-26 to DR-28 come from the array. DR-30 is a finding of a later review of the plan, whose other findings belong to parts not built yet, and DR-34 to DR-36 were found while DR-30 was mended. DR-37 came from a run of 200 further mismatch samples, and DR-38 to DR-40 from the sizings and layouts that mended it. The last column names the test or run that covers each case, or the part that will cover it once it is built.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,8 @@ Each row is a fault of the plan that was found before design work began, with th
    * - DR-18
      - The setup constraint was held at VDDL 0.81 V with the +0.10 V shift, where the row converter alone took 5.5 ns.
      - major
-     - The setup is held at 3.0 ns in the cases that a walk judges, with a factor of 1.3 for mismatch at ss with VDDL 10 % low, and the combined case is printed as not judged.
-     - ``tests/test_size.py::test_case_limits`` (a setup just past 3.0 ns), ``test_setup_limit_is_tighter_at_ss_with_low_vddl`` and ``test_judged_cases``, and ``test_setup_against_ngspice``.
+     - The setup is held at 3.0 ns in the cases that a walk judges, and the combined case is printed as not judged. A factor of 1.3 for mismatch at ss with VDDL 10 % low proved too little and gave way to a setup held at 4.5 sigma (DR-37).
+     - ``tests/test_size.py::test_case_limits`` (a setup just past 3.0 ns, with and without mismatch), ``test_sigma_limits_hold_only_at_mismatch_cases`` and ``test_judged_cases``, and ``test_setup_against_ngspice``.
    * - DR-19
      - A two-high stack in the enable converter added 0.15 to 0.35 ns to the rising edge at ss_cold.
      - major
@@ -177,3 +177,23 @@ Each row is a fault of the plan that was found before design work began, with th
      - minor
      - The margins take the most loaded of the 32 bit lines from the array's merged extraction (``make pex``) and stop when it is missing or garbled. ``--wire-ff`` still overrides it.
      - ``tests/test_margins.py`` (hand sum of ``tests/cases/margins/rf16x16_pex.spice``, a missing and a garbled extraction) and ``tests/test_wiring.py``. The rerun at every corner with VDDL nominal and 10 % low in ``doc/array.rst`` (write margin 39 mV at ss_cold with VDDL 0.81 V, unchanged).
+   * - DR-37
+     - The ``conversion_mismatch`` row passed its 40 fixed seeds at ss with VDDL 0.81 V, but 200 further samples of the convert walk on the extracted decoder at ss_cold (seeds 7001 to 7200) failed 3: 7062 (4 events), 7131 (6) and 7194 (12). In each, one address converter's X fell only to 0.67 to 0.73 V in its first selected slot, its AH hung between the rails, and the previous word line stayed high. The converters had no margin for their own mismatch beyond a fixed factor of 1.3 on the setup, and the 8-finger MNA and MNR gave a ratio spread of 0.148 at ss_cold, about 2.7 sigma to a failure.
+     - critical
+     - The fit measures the spread of one input finger and one load finger from the kit's mismatch library at ss_cold and ss_hot with VDDL 10 % low, and the sizing holds each converter's margin, settled X and setup at 4.5 sigma of its composed spread in place of the factor. The halved-replica bound then needed k under the old floor of 1.5. The floor is 1.2, and the search sets k = 1.25 with MNA and MNR of 32 fingers (ratio spread 0.079). SG13G2 is sized to the same margin. The layout splits the longer PMOS runs with a well tap.
+     - ``make yield`` (the convert walk at ss_cold and ss_hot with VDDL 0.81 V, 1,000 samples each, ``doc/sizing.rst``) and the three draws in ``tests/cases/mismatch/pinned.toml``, run by ``tests/test_mismatch_yield.py``, which also lists the three failures on signoff's table of the old decoder. The ``mismatch_ss_cold`` row of ``signoff/rowdec_sky130.toml`` (200 samples at ss_cold). ``tests/test_mismatch.py`` for the spreads against Pelgrom's law and a Monte Carlo of the sized converter, and ``tests/test_size.py`` for the limits at 4.5 sigma.
+   * - DR-38
+     - The first sizing with the margin of DR-37 held the converters' DC levels and the setup at 4.5 sigma but not the enable path's timing. In sample 125 of the ``mismatch_ss_cold`` row (ss_cold, VDDL 0.81 V) every selected word line stood at 1.57 to 1.61 V when EN fell, under 90 % of VDDH, so the walk counted 14 events. The enable replica's 4-finger MNRE gave a ratio spread of 0.177, and the model put the rise at 4.5 sigma at 1.878 ns against the walk's 2.0 ns of EN. Holding that rise to 1.33 ns (2.0 ns over the SG13G2 walk's 1.5) was too little: on the next extraction sample 67 failed one slot (word 7 at 1.612 V), and a rerun of its deck put every word line's half swing 1.9 ns after EN while the predecoded lines settled 3.0 ns after the address, 0.5 ns before EN.
+     - critical
+     - The sizing holds the word line's rise from EN at 4.5 sigma to the specification's 1.0 ns delay row, which leaves half of the EN window for the edge's last 40 % and the model's error. The enable converter's input device and its replica's are 20 fingers each (spread 0.101, rise 0.962 ns at 4.5 sigma). MNE is bounded at 25 fingers, because the array's precharge converter is the same cell and 26 fingers push the PRE inverter past its VDDL riser. The SG13G2 walk takes its EN window from the rise at 4.5 sigma.
+     - The ``mismatch_ss_cold`` row of ``signoff/rowdec_sky130.toml``, where the cases showed (samples 125 and 67 on two earlier extractions, whose draws fall on the devices in another order), and ``make yield``. ``tests/test_size.py::test_case_limits`` for the rise limit and ``test_sky130_rise_under_mismatch_is_held_to_the_delay_row``.
+   * - DR-39
+     - With the 32-finger mpl of DR-37 and the VBIAS decoupling at 20 times the four mpl gates, VBIAS moved 10.11 mV at ff_hot with VDDL 0.9 V when all four address bits switched, over the 10 mV of the plan. The converter's A, X and AH straps beside VBIAS grew with it (1.12 to 1.16, 1.25 to 1.44 and 4.36 to 4.58 fF per converter).
+     - major
+     - The decoupling of both bias lines is 25 times the gate area of their loads (55 fingers of 4/4 um on VBIAS). VBIAS now moves 8.67 mV at most, at ff_hot with VDDL 0.99 V. The decoupling strips stay within 31 um, so the decoder grew by 10 um more.
+     - ``tests/test_vbias_coupling.py`` (ss_cold and ff_hot with VDDL 0.9 V on a fresh extraction, and the A coupling against the hand sum of 1,118 aF), and ``signoff sim tests/cases/vbias/vbias_coupling.toml`` at every corner and VDDL (``doc/cells.rst``).
+   * - DR-40
+     - On the extraction of DR-39, KLU starts some transients from an operating point with VBIAS below VSS (-0.61 V in the convert walk at ss_hot with VDDL 0.9 V, -0.68 V in its ss_hot mismatch sample 4, and 12 of the 1,000 ss_hot samples of the yield run, down to -0.66 V), which no circuit of these devices can hold. The default solver finds the right point. The walks recover within their first slot and count no event, but their first slot then starts from a state that the circuit never reaches.
+     - minor
+     - The VBIAS probe no longer uses KLU. The benches keep it, because SG13G2's decks are about ten times slower without it. Not mended in the benches.
+     - Open. The probe's table in ``doc/cells.rst``. The convert walks that start from such a point are listed by their logs (``xdut.vbias`` in the initial transient solution).

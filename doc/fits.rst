@@ -219,6 +219,28 @@ The same command measures the gate and drain capacitance of one finger of every 
 
 ``tests/test_capacitance.py`` checks the gate figure of the SKY130 stack device at tt against the time constant of the same gate driven through 100 kOhm (0.499 against 0.551 fF) and against the charge through that resistor (within 2 %), and the drain figure of vddh_p against a 1 MOhm time constant within 20 %, both devices with the netlists' diffusion.
 
+Mismatch
+--------
+
+The fit also measures, from each kit's own mismatch library (SKY130 ``ss_mm``, SG13G2 ``mos_ss_mismatch``), the spread of ln I_D of one finger of the converter's input device and of its load, at ss_cold and ss_hot with VDDL 10 % low, where the specification judges mismatch. Each run holds 400 single-finger instances of each device, every one its own draw, with ``.option seed=21``. The draws follow ``.option seed`` and not the ``rndseed`` of the run folder, which left two runs of the same deck with different spreads before the seed went into the deck. The input device is held at V_GS = 0.9 VDDL and V_DS = VDDH/2, about INV1's trip. The load is swept over |V_GS| from 0.30 to 1.00 VDDH at |V_DS| = VDDH/2, because its bias follows the replica that the sizing chooses. A spread from 400 samples is known to about 3.5 %, so it is written to two significant digits. The fit file keeps them under ``mismatch``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finger
+     - sky130 ss_cold / ss_hot
+     - sg13g2 ss_cold / ss_hot
+   * - input, V_GS = 0.9 VDDL
+     - 0.31 / 0.17
+     - 0.36 / 0.17
+   * - load, |V_GS| = 0.7 VDDH
+     - 0.08 / 0.039
+     - 0.032 / 0.024
+
+A finger's spread falls as one over the square root of the finger count. The replica's diode passes its input device's current and its own spread to every load of the line, so a converter's load spreads with MNR, MPR and MPL, and the ratio of input to load current with all four (``orishift.mismatch.converter_sigmas``). The sizing uses these spreads (``doc/sizing.rst``).
+
+For a check by hand, Pelgrom's law gives the SKY130 input finger at ss_cold a V_TH spread of 19.0 mV from the kit's 5.456 mV um over its 0.55 by 0.15 um, and the fitted law gives gm/I = 16.3 /V at V_DS = 0.9 V, so 0.31 against 0.31 measured. A Monte Carlo of the sized converter and its replica, 200 samples at ss_cold, gives a ratio spread of 0.0685 against 0.0791 composed and a load spread of 0.0526 against 0.0571, so the composition errs on the safe side by about 13 % (``tests/test_mismatch.py``).
+
 Tests
 -----
 
@@ -237,6 +259,8 @@ Tests
      - V_TH, alpha, k_sat and m of synthetic curves made with known values
    * - ``tests/test_fit.py::test_wrong_shift_is_refused_and_leaves_no_fit_file``
      - a multiplier scaled for twice the flat-band voltage is caught by the V_TH probe in ngspice
+   * - ``tests/test_mismatch.py``
+     - the composed spreads against a hand calculation in both orders of the finger counts, the SKY130 input finger at ss_cold against Pelgrom's law (0.31 against 0.31), a 200-sample Monte Carlo of the sized converter and its replica at ss_cold against the composed ratio and load spreads within 20 %, and refusal of short, zero, equal or garbled samples and of a section without a corner
    * - ``tests/test_fit_reproducible.py``
      - the recorded run of one corner per kit gives the committed bytes, also with every current nudged by 1e-7 under four seeds, and a nudge of 1e-3 changes them; a missing file, a current that is not a number and a missing corner stop the fit; the nudge, the rounding and the flip chance against hand figures
    * - ``tests/test_shift.py``

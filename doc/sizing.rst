@@ -22,7 +22,7 @@ Cells
      - one address bit: the nfet_01v8_lvt pull-down MNA gated by A, the load MPL on VBIAS, the long keeper MPY gated by AH, INV1 from X to AH and INV2 from AH to AHB
    * - ``replica``
      - ``replica.py``
-     - MNR with its gate at VDDL under the diode MPR, which forms VBIAS, and a PMOS decoupling capacitor of at least 20 times the gate area of the four MPL
+     - MNR with its gate at VDDL under the diode MPR, which forms VBIAS, and a PMOS decoupling capacitor of at least 25 times the gate area of the four MPL
    * - ``enconv``
      - ``enconv.py``
      - the enable converter: MNE gated by EN, MPLE on VBIASE, its own replica MNRE and MPRE with decoupling, INV1 and a two-inverter buffer that drives ENH
@@ -63,7 +63,7 @@ A device of several fingers is one instance of the kit's single-finger device wi
 Why the address is converted first
 ----------------------------------
 
-The plan decoded the address at VDDL (NAND2 and inverter predecoders) and converted it in each row through a two-high stack. A probe of that decoder with hand sizes put the address setup at 6.4 to 7.6 ns at ss_cold with VDDL 0.81 V, against a budget of 3.0 ns and the walk's 3.5 ns before EN. Three VDDL stages near threshold took about 2.4 ns, the stack 2.2 ns as the predecoded line crept up, and INV1 with the keeper's gate on XB 1.4 ns. Wider devices did not help, because each stage then loads the one before it. The wide miss called for a change of topology (DR-20 in ``doc/design_review.rst``). With the address converted at the inputs, the same probe on the hand-sized new decoder settled the predecoded lines in 1.17 ns. ``tests/cases/probes/address_setup.sp`` runs the committed ``netlist/sky130/rowdec.spice`` schematic at ss, -40 C, VDDL 0.81 V and VDDH 1.8 V, with the inputs driven through ``inbuf`` and one ``row16`` schematic on word line 1 but no wiring capacitor. It settles the predecoded lines 1.31 ns after A0 rises and 0.89 ns after it falls, and word line 1 crosses half VDDH 1.35 ns and 0.93 ns after A0. These figures are from ``tests/test_probes.py`` at this commit. The probe deck of the plan's address path was not kept.
+The plan decoded the address at VDDL (NAND2 and inverter predecoders) and converted it in each row through a two-high stack. A probe of that decoder with hand sizes put the address setup at 6.4 to 7.6 ns at ss_cold with VDDL 0.81 V, against a budget of 3.0 ns and the walk's 3.5 ns before EN. Three VDDL stages near threshold took about 2.4 ns, the stack 2.2 ns as the predecoded line crept up, and INV1 with the keeper's gate on XB 1.4 ns. Wider devices did not help, because each stage then loads the one before it. The wide miss called for a change of topology (DR-20 in ``doc/design_review.rst``). With the address converted at the inputs, the same probe on the hand-sized new decoder settled the predecoded lines in 1.17 ns. ``tests/cases/probes/address_setup.sp`` runs the committed ``netlist/sky130/rowdec.spice`` schematic at ss, -40 C, VDDL 0.81 V and VDDH 1.8 V, with the inputs driven through ``inbuf`` and one ``row16`` schematic on word line 1 but no wiring capacitor. It settles the predecoded lines 1.45 ns after A0 rises and 0.34 ns after it falls, and word line 1 crosses half VDDH 1.49 ns and 0.39 ns after A0. These figures are from ``tests/test_probes.py`` at this commit. The probe deck of the plan's address path was not kept.
 
 Delay model
 -----------
@@ -81,7 +81,7 @@ Delay model
 Search
 ------
 
-The search walks finger counts only, because every finger uses a fitted geometry (``GEOMETRY`` in ``orishift/size.py``). It first evaluates a grid of address-converter cores (MNA, MPL, k of 1.5, 2 and 2.5, INV1's NMOS), then runs a steepest descent from the three best cores over every variable, with steps of 1, 2 and 4 fingers, relative steps of 0.5 to 2, and each load scaled with its diode. It stops at a count of 300,000 model evaluations (one sizing at one case), never at a time.
+The search walks finger counts only, because every finger uses a fitted geometry (``GEOMETRY`` in ``orishift/size.py``). It first evaluates a grid of address-converter cores (MNA of 8, 16 and 32, MNR of 8 or as large as MNA, MPL, k of 1.25, 1.5, 2 and 2.5, INV1's NMOS), then runs a steepest descent from the three best cores over every variable, with steps of 1, 2 and 4 fingers, relative steps of 0.5 to 2, and each load and each replica's input device scaled with its diode. It stops at a count of 300,000 model evaluations (one sizing at one case), never at a time.
 
 The objective is the slowest word-line edge from EN over the corners at nominal VDDL and no shift, where the specification binds the delay, plus a tenth of the slowest edge over all 45 cases and a twentieth of the slowest judged setup. A broken constraint adds 1000 ns and 1000 ns per unit past its limit, so the search reaches the feasible side before it trades delay.
 
@@ -103,13 +103,25 @@ The judged cases are every corner at VDDL nominal and +-10 % without a shift, an
      - 25 % at most
      - judged
    * - address setup (SKY130)
-     - 3.0 ns at most, 2.31 ns at ss with VDDL 10 % low for mismatch
+     - 3.0 ns at most
      - judged
+   * - conversion margin of both converters at 4.5 sigma
+     - 1.0 at least
+     - ss_cold and ss_hot, VDDL 0.9 times nominal, no shift
+   * - settled X below INV1's trip at 4.5 sigma, both converters
+     - 0.1 V at least
+     - the same
+   * - address setup at 4.5 sigma (SKY130)
+     - 3.0 ns at most
+     - the same
+   * - word-line rise from EN at 4.5 sigma (SKY130)
+     - 1.0 ns at most, the delay row
+     - the same
    * - halved-replica X above INV1's trip (SKY130)
      - 0.1 V at least
      - ss_cold and ss_hot, VDDL 0.9 times nominal, no shift
    * - k of both converters
-     - 1.5 to 4
+     - 1.2 to 4
      -
    * - MPR fingers
      - a multiple of 4, so that the halved replica is still even
@@ -123,9 +135,45 @@ The judged cases are every corner at VDDL nominal and +-10 % without a shift, an
 
 Near threshold a 20 mV mismatch moves the input current by about 2 times at ss and -40 C, and one replica sets every load on its line, so the replica's input device has a floor of fingers. Two of 80 mismatch samples failed with a two-finger MNR, and none fail with eight.
 
+Mismatch margin
+~~~~~~~~~~~~~~~
+
+Each converter is held at 4.5 standard deviations of its own mismatch where the specification judges mismatch, at ss_cold and ss_hot with VDDL 10 % low. The spreads of one input finger and one load finger come from the fit file (``doc/fits.rst``), and ``orishift.mismatch.converter_sigmas`` composes them for the sizing's finger counts and the load's bias. The selecting edge takes the whole spread of the input-to-load ratio on its input current, which leaves it less net current than the same ratio taken on the load. The releasing edge takes the load's own spread. At 4.5 sigma the margin must stay at 1.0, X must settle 0.1 V under INV1's trip (as far as the halved replica's X must sit over it), and on SKY130 the setup must stay within 3.0 ns and the word line must rise from EN within the specification's 1.0 ns delay row, which leaves half of the walk's 2.0 ns of EN for the edge's last 40 % and the model's error. This replaces the fixed factor of 1.3 on the setup at the same cases. The SG13G2 walk takes its slots from the worst of the judged figures and those at 4.5 sigma.
+
+Five converters take part in every sample, the four address converters and the enable converter, so 1,000 samples draw 5,000 converters. A converter held at n sigma fails with a chance of at most Q(n) if ln of its current ratio is normal, so a run fails with a chance of at most 5,000 Q(n). With n = 4.5, Q = 3.4e-6, so one run of 1,000 samples fails with a chance of 1.7 % and the yield run's two corners with 3.4 %. With n = 4 the chance for 1,000 samples would be 16 %. The decoder sized with the fixed factor failed 1.5 % of its samples at ss_cold, about 0.4 % for each address converter, which is 2.7 sigma.
+
+The halved-replica bound and the mismatch margin pull k in opposite directions, because the halved replica runs each converter at k/2 and must not convert, while a converter at 4.5 sigma runs at k times exp(-4.5 sigma) and must. With the 8-finger MNA and MNR of the decoder before, the ratio spread at ss_cold was 0.148 and its margin at 4.5 sigma 0.82. With k held to 1.5 or more, the search ended with the halved X 0.19 V under the trip, and a grid of cores with MNA and MNR of 16 to 32 fingers met every bound but the halved one, which it missed by 0.058 V or more. The floor of k is now 1.2, so the conversion bounds set the lowest k, and the search holds every bound with MNA and MNR of 32 fingers each, which halves the spread to 0.079, and k = 1.25.
+
+Yield run
+~~~~~~~~~
+
+``make yield`` runs ``signoff sim`` of the convert walk on the extracted decoder at ss_cold and ss_hot with VDDL 0.81 V, 1,000 mismatch samples at each with ``--seed 1`` (seeds 10001 to 11000), and the three draws that failed the decoder sized with the fixed factor, pinned in ``tests/cases/mismatch/pinned.toml``. ``scripts/mismatch_failures.sh`` lists every failing sample from signoff's ``spec/values.csv`` and fails the target if there is one. On five cores it takes about 30 minutes. The runs on the committed decoder gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Failing samples
+     - Lowest selected word line (V)
+     - Highest unselected word line (mV)
+   * - ss_cold, 1,000 samples
+     - 0
+     - 1.788
+     - 1.0
+   * - ss_hot, 1,000 samples
+     - 0
+     - 1.799
+     - 1.5
+   * - seeds 7062, 7131 and 7194 at ss_cold
+     - 0
+     -
+     -
+
+On the decoder with the fixed factor the same pinned draws failed with 4, 6 and 12 events, as the case that found them had (``tests/fixtures/mismatch/pinned_fixed_factor.csv``). Along the way the margin took three attempts. The first held the converters' levels and setup but not the enable path's rise, and sample 125 of the ``mismatch_ss_cold`` row failed every slot. The second held that rise to 1.33 ns at 4.5 sigma: its yield run had no failure in 2,000 samples, but on the next extraction sample 67 of the same row failed one slot. The third holds the rise to 1.0 ns (DR-38).
+
 SG13G2 holds neither the setup nor the halved-replica bound. Its walk takes slots of its own from the sized decoder's predictions (``orishift.size.walk_timing``), and its layout, where the fault would be planted, is for the next release.
 
-A second search method, SciPy's differential evolution over the same variables with seed 13 and 60,000 model evaluations, runs in ``tests/test_size.py`` on both kits, and its best score must not beat the committed sizing's by more than 2 % (DR-14). ``orishift size --second`` records the same comparison in the sizing file. On SKY130 it finds no sizing that holds every bound (score 1861 against 0.851). On SG13G2 it beats the descent, which is a listed miss: it finds a sizing that holds every bound at 3.7 ns (score 48.1), while the descent ends on one that breaks the mismatch bound (score 11,012). A grid of enable-converter cores and 300 seeded random starts were tried in the descent and did not reach the feasible region either.
+A second search method, SciPy's differential evolution over the same variables with seed 13 and 60,000 model evaluations, runs in ``tests/test_size.py`` on both kits, and its best score must not beat the committed sizing's by more than 2 % (DR-14). ``orishift size --second`` records the same comparison in the sizing file. On SKY130 it finds no sizing that holds every bound (score 3000 against 0.837). On SG13G2 it beats the descent, which is a listed miss. Neither holds every bound there: differential evolution scores 4182 and the descent, which ends on the least violation of the rise and fall mismatch bound, 11,012. Before the mismatch margin the second method held every SG13G2 bound at 3.7 ns (score 48.1). A grid of enable-converter cores and 300 seeded random starts were tried in the descent then and did not reach the feasible region either.
 
 Sized decoder
 -------------
@@ -139,73 +187,73 @@ Finger counts of ``sizing/K.json`` at this commit. Fingers are 0.55 um wide, wit
      - sky130
      - sg13g2
    * - address converter MNA / MPL / MPY
-     - 8 / 16 / 1
-     - 22 / 4 / 1
+     - 32 / 32 / 1
+     - 39 / 3 / 1
    * - address INV1 n / p, INV2 n / p
-     - 1 / 4 / 2 / 1
-     - 1 / 2 / 3 / 2
+     - 3 / 6 / 2 / 1
+     - 1 / 3 / 3 / 1
    * - row replica MNR / MPR / decoupling
-     - 8 / 24 / 22
-     - 8 / 4 / 6
+     - 32 / 40 / 55
+     - 16 / 4 / 6
    * - enable converter MNE / MPLE
-     - 16 / 8
+     - 20 / 6
      - 16 / 11
    * - enable replica MNRE / MPRE / decoupling
-     - 4 / 4 / 3
-     - 4 / 8 / 4
+     - 20 / 12 / 3
+     - 8 / 16 / 5
    * - enable INV1 n / p
      - 1 / 2
      - 2 / 2
    * - ENH buffer n / p, first and second
-     - 2 / 4 / 8 / 26
+     - 2 / 4 / 8 / 23
      - 5 / 4 / 8 / 17
    * - predecoder NAND2 n / p, inverter n / p
      - 2 / 2 / 3 / 6
      - 2 / 2 / 4 / 5
    * - slice NAND3 n / p, driver n / p
-     - 5 / 3 / 6 / 12
+     - 4 / 3 / 6 / 12
      - 6 / 3 / 6 / 11
    * - k, address and enable
-     - 1.5, 2.0
-     - 2.75, 2.91
+     - 1.25, 2.0
+     - 3.25, 2.91
    * - model evaluations, descent steps
-     - 276,255, 33
-     - 299,970, 37
+     - 300,015, 33
+     - 300,015, 33
 
-Every SKY130 constraint holds. The halved-replica bound sets k = 1.5 and the wide, low-density mirror (MPR 24 fingers for an 8-finger MNR), and the sizing keeps the halved X 0.11 V over INV1's trip at ss_cold with VDDL 0.81 V. The worst judged setup is 1.45 ns, at ss_cold with VDDL 0.9 V and +0.10 V. With VDDL 0.81 V and +0.10 V, a case that is not judged, the model's address converter does not switch. That case was not simulated. The SG13G2 sizing breaks the mismatch bound at ss_cold with VDDL 0.6 V and -0.10 V (80 %), where the search ends on the least violation.
+Every SKY130 constraint holds. The halved-replica bound and the mismatch margin together set k = 1.25, MNA and MNR of 32 fingers, and a low-density mirror (MPR 40 fingers for MPL's 32). The sizing keeps the halved X 0.145 V over INV1's trip at ss_cold with VDDL 0.81 V. At 4.5 sigma the ratio spread is 0.079 and the margin 1.129, the settled X sits 0.201 V under the trip and the setup is 2.69 ns, all at ss_cold with VDDL 0.81 V. The worst judged setup without mismatch is 1.25 ns at the same case. The enable converter's input device and its replica's grew to 20 fingers each (MNRE was 4), which brings its ratio spread to 0.101 and its margin at 4.5 sigma to 1.872, and the word line rises 0.962 ns after EN at 4.5 sigma (0.735 ns without mismatch). With VDDL 0.81 V and +0.10 V, a case that is not judged, the model's setup is 8.71 ns. That case was not simulated. The SG13G2 sizing breaks the rise and fall mismatch bound at ss_cold with VDDL 0.6 V and -0.10 V (80 %), where the search ends on the least violation. Its converters hold 4.5 sigma of their own mismatch (ratio spreads 0.112 and 0.160, margins 1.905 and 1.230, the enable converter's X 0.153 V under its trip), after its enable replica grew to 8 fingers with MPRE 16.
 
-The DC probe ``tests/cases/probes/halved_replica.sp`` checks the halved-replica bound in ngspice on the committed ``netlist/sky130/addrconv.spice`` under ``netlist/sky130/replica.spice`` (k = 1.5, MPR 24 fingers and then 12). The address input rises slowly to VDDL, so X leaves its high state with MPY on, as on a selecting edge. INV1's trip is read from a second converter with MPL off and AH held at half VDDH, and X with MPY held on from a third with AH at VSS. The figures below are from ``tests/test_probes.py`` at this commit, VDDH 1.8 V.
+The DC probe ``tests/cases/probes/halved_replica.sp`` checks the halved-replica bound in ngspice on the committed ``netlist/sky130/addrconv.spice`` under ``netlist/sky130/replica.spice`` (k = 1.25, MPR 40 fingers and then 20). The address input rises slowly to VDDL, so X leaves its high state with MPY on, as on a selecting edge. INV1's trip is read from a second converter with MPL off and AH held at half VDDH, and X with MPY held on from a third with AH at VSS. The figures below are from ``tests/test_probes.py`` at this commit, VDDH 1.8 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, VDDL
      - INV1 trip (V)
-     - VBIAS, X (V), MPR 24
-     - VBIAS, X (V), MPR 12
-     - AH (V), MPR 12
+     - VBIAS, X (V), MPR 40
+     - VBIAS, X (V), MPR 20
+     - AH (V), MPR 20
    * - ss_cold, 0.81 V
-     - 0.861
-     - 0.589, 0.197
-     - 0.508, 0.995
+     - 0.837
+     - 0.483, 0.262
+     - 0.370, 0.969
      - 0.01
    * - ss_hot, 0.81 V
-     - 0.985
-     - 0.705, 0.200
-     - 0.560, 1.191
+     - 0.923
+     - 0.515, 0.245
+     - 0.318, 1.123
      - 0.04
    * - ss_cold, 0.9 V
-     - 0.861
-     - 0.434, 0.123
-     - 0.302, 0.761
-     - 1.78
+     - 0.837
+     - 0.263, 0.135
+     - 0.124, 0.547
+     - 1.80
    * - ss_hot, 0.9 V
-     - 0.985
-     - 0.562, 0.189
-     - 0.373, 0.949
-     - 1.44
+     - 0.923
+     - 0.320, 0.195
+     - 0.159, 0.478
+     - 1.80
 
-At VDDL 0.81 V the halved X stays 0.13 V (ss_cold) and 0.21 V (ss_hot) over the trip, so the halved replica stops conversion, and the model's halved X is within 2 % of ngspice's. At VDDL 0.9 V the halved converter still switches at both ss corners, as DR-3 expects, so the fault is caught at 0.81 V only. There the model's halved X with MPY held on is 0.94 V (ss_cold) and 1.16 V (ss_hot) against 0.83 V and 1.00 V in ngspice, so the model overstates the halved X at nominal VDDL. This is a listed miss of ``tests/test_probes.py``.
+At VDDL 0.81 V the halved X stays 0.13 V (ss_cold) and 0.20 V (ss_hot) over the trip, so the halved replica stops conversion. The model's halved X is 0.986 V and 1.198 V against 0.969 V and 1.124 V in ngspice, within 7 %. At VDDL 0.9 V the halved converter still switches at both ss corners, as DR-3 expects, so the fault is caught at 0.81 V only. There the model's halved X with MPY held on agrees with ngspice within 10 % at ss_cold, and at ss_hot it is 0.412 V against 0.491 V, a listed miss of ``tests/test_probes.py``.
 
 Stage delays
 ------------
@@ -303,7 +351,7 @@ A fifth change, handing INV1 the slope of X halfway from the trip to where X set
 Sign-off on the schematic
 -------------------------
 
-From ``signoff run`` of both configurations at this commit, on the schematic. The delay bench loads word line 0 with one ``row16`` schematic, and the convert bench loads every word line with 45 fF (32 access gates and the extracted wiring). SKY130 walks 6 ns slots with EN high from 3.5 to 5.5 ns, and SG13G2 29.4 ns slots with EN high from 10.3 to 24.6 ns (``signoff/rowdec_sg13g2.toml``).
+From ``signoff run`` of both configurations on the schematic, with the sizing before the mismatch margin (DR-37). The delay bench loads word line 0 with one ``row16`` schematic, and the convert bench loads every word line with 45 fF (32 access gates and the extracted wiring). SKY130 walks 6 ns slots with EN high from 3.5 to 5.5 ns, and SG13G2 29.4 ns slots with EN high from 10.3 to 24.6 ns (``signoff/rowdec_sg13g2.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -346,7 +394,7 @@ On SG13G2 the decoder converts in every walk and every mismatch sample at its ow
 Sign-off on the extracted decoder
 ---------------------------------
 
-From the ``.ci/run`` of the decoder layout (d397cc3) under ``taskset -c 0,1``, on the extraction of the drawn ``rowdec`` with its parallel fingers merged (``make pex``). The delay bench loads word line 0 with the extracted ``row16``.
+From the ``.ci/run`` of the decoder layout (d397cc3) under ``taskset -c 0,1``, before the mismatch margin, on the extraction of the drawn ``rowdec`` with its parallel fingers merged (``make pex``). The delay bench loads word line 0 with the extracted ``row16``.
 
 .. list-table::
    :header-rows: 1
@@ -383,3 +431,46 @@ From the ``.ci/run`` of the decoder layout (d397cc3) under ``taskset -c 0,1``, o
      - 0
 
 Every binding row holds on the extracted decoder: no conversion event at VDDL 0.81, 0.9 and 0.99 V, none in the 80 mismatch samples, none in the shifted walks. Extraction adds 0.25 ns to the rise at ss_cold, most of it on ENH (100.5 fF of wiring against the 13.4 fF estimate) and on the predecoded lines (up to 47 fF). The rise keeps 0.107 ns under the 1.0 ns row. The model reads each node's wiring from the C lines of the netlist that signoff hands to the accuracy bench, so its error stays at 18.8 % (``doc/accuracy.md``), where the estimates alone gave 53 %. ``orishift size`` still searches with the estimates, so a new sizing does not yet see the extracted ENH load.
+
+Sign-off with the mismatch margin
+---------------------------------
+
+From ``signoff run signoff/rowdec_sky130.toml`` of the tree of the commit that brought the mismatch margin, on three cores, with the decoder extracted and merged as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rise / fall (ns)
+     - mismatch
+     - prediction error
+     - events at VDDL 0.6 V (stretch)
+   * - tt
+     - 0.585 / 0.640
+     - 9.3 %
+     - 14.2 %
+     - 41
+   * - ss_cold
+     - 0.908 / 0.788
+     - 15.2 %
+     - 28.9 %
+     - 27
+   * - ss_hot
+     - 0.756 / 0.756
+     - 0.1 %
+     - 13.1 %
+     - 41
+   * - ff_cold
+     - 0.444 / 0.518
+     - 16.8 %
+     - 15.2 %
+     - 0
+   * - ff_hot
+     - 0.442 / 0.523
+     - 18.3 %
+     - 15.6 %
+     - 0
+
+Every binding row holds, and so does the project's ``mismatch_ss_cold`` row: no event in 200 samples at ss_cold with VDDL 0.81 V, whose lowest selected word line stood at 1.796 V when EN fell, against 1.62 V for 90 % of VDDH. The three planted faults are caught. The margin cost delay and accuracy at ss_cold. The rise there grew from 0.893 to 0.908 ns, 0.092 ns under the 1.0 ns row, and the prediction error from 18.8 to 28.9 %, 1.1 points under the 30 % row (``doc/accuracy.md``, address fall with +0.10 V). The sizing still searches with the wiring estimates and not the extracted ENH load, which is the next thing to change if either row needs room.
+
+On SG13G2 the schematic converted in every walk and in the 80 mismatch samples at the slots of the sizing before the enable rise was held, and the enable path did not change, so the rise and fall mismatch at ss_cold stayed at 44.6 %. The new address converter (k = 3.25, MPL of 3 fingers) is modelled poorly on its releasing edge, so the prediction errors on the address fall grew to 94 to 159 % with +0.10 V and at ss_cold (``signoff/pending``).

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import mismatch
 from .fit import drain_current
 from .kits import get_kit
 from .sizing import WORDS, SizingError
@@ -34,6 +35,9 @@ OVERLAP_SHARE = 0.3  # of a finger's gate capacitance that lies between gate and
 RAMP_STEPS = 12  # time steps of a converter's input ramp
 RAMP_WINDOW = 3.0  # driver transitions that the time steps cover
 SLICES_PER_LINE = {"enh": 16, "pa": 4}
+# Each converter is held at this many standard deviations of its own mismatch at the cases that the
+# fit's mismatch section measures (ss, VDDL 10 % low, no shift); doc/sizing.rst gives the arithmetic.
+SIGMAS = 4.5
 
 # Nodes of the model and the extracted nets that load them (the worst of the nets matching each pattern).
 # The word line's row16 wiring stays in wire_ff, and the decoder's own share of WL is added to it.
@@ -121,6 +125,10 @@ def read_fits(path, kit_name):
         entry = shifts.get(corner)
         if not isinstance(entry, dict) or not all(number(entry.get(key)) for key in ("plus", "minus")):
             raise ModelError(f"{path}: the measured shift at corner '{corner}' is missing")
+    try:
+        mismatch.read_section(data, kit_name)
+    except mismatch.MismatchError as error:
+        raise ModelError(f"{path}: {error}") from None
     return data
 
 
@@ -160,6 +168,12 @@ class Model:
                                               ratio, self.temp.reshape(self.temp.shape + tail))
         self._blocks = {}
         self._caps = {(role, kind): self._role_caps(role, kind) for role in FIT_OF for kind in ("cg", "cd")}
+
+        # MISMATCH CASES
+        measured = fits.get("mismatch", {}).get("corners", {})
+        self.sigma_cases = np.array([case.corner in measured and case.shift == 0
+                                     and abs(case.vddl - measured[case.corner]["vddl_v"]) < 1e-6 for case in self.cases])
+        self._mismatch = [measured.get(case.corner) if held else None for case, held in zip(self.cases, self.sigma_cases)]
 
     # DEVICES
 
@@ -228,6 +242,18 @@ class Model:
     def settle(self, down, up):
         """The X voltage where the pull-down current down(x) meets the pull-up current up(x)."""
         return self.solve(lambda v: up(v) - down(v))
+
+    def sigmas(self, bias, input_fingers, replica_fingers, load_fingers, diode_fingers):
+        """Spreads of ln I of a converter's input, load and their ratio at each mismatch case, 0 elsewhere."""
+        found = {key: np.zeros(len(self.cases)) for key in ("input", "load", "ratio")}
+        for index, entry in enumerate(self._mismatch):
+            if entry is None:
+                continue
+            vgs = float(self.vddh[index] - bias[index])
+            for key, value in mismatch.converter_sigmas(entry, vgs, input_fingers, replica_fingers, load_fingers,
+                                                        diode_fingers).items():
+                found[key][index] = float(value)
+        return found
 
     # TRANSITIONS
 
@@ -327,11 +353,13 @@ class Model:
         }
         return {node: load + wire[node] for node, load in loads.items()}
 
-    def converter(self, load, input_fingers, load_fingers, bias, keeper_fingers, trip, driver, edges=("select", "release")):
+    def converter(self, load, input_fingers, load_fingers, bias, keeper_fingers, trip, driver, edges=("select", "release"),
+                  input_scale=1.0, load_scale=1.0):
         """Both edges of a single-device converter node X, from its input's half swing to INV1's trip.
 
         Selecting, the input device pulls X down against the load and the keeper, which stays on until
-        INV1 has tripped. Releasing, the load alone lifts X from its low level.
+        INV1 has tripped. Releasing, the load alone lifts X from its low level. The scales multiply the
+        input's and the load's currents, for a converter under mismatch.
         """
         vddh, vddl = self.vddh, self.vddl
 
@@ -340,10 +368,10 @@ class Model:
             return value.reshape(value.shape + (1,) * (np.ndim(like) - value.ndim))
 
         def down(x):
-            return self.current("stack", column(vddl, x), x, input_fingers)
+            return column(input_scale, x) * self.current("stack", column(vddl, x), x, input_fingers)
 
         def up(x):
-            return self.current("load", column(vddh - bias, x), column(vddh, x) - x, load_fingers)
+            return column(load_scale, x) * self.current("load", column(vddh - bias, x), column(vddh, x) - x, load_fingers)
 
         def keeper(x):
             if not keeper_fingers:
@@ -370,7 +398,7 @@ class Model:
             rate = np.zeros(len(self.cases))
             for _ in range(RAMP_STEPS):
                 level = gate if sign < 0 else vddl - gate
-                pull = self.current("stack", level, x, input_fingers)
+                pull = input_scale * self.current("stack", level, x, input_fingers)
                 rate = (up(x) + (keeper(x) if sign < 0 else 0.0) - pull) / load
                 moved = x + rate * step
                 with np.errstate(divide="ignore", invalid="ignore"):
@@ -422,20 +450,20 @@ class Model:
         if key not in self._blocks:
             vbiase = self.bias(size["mnre"], size["mpre"])
             trip_e = self.trip(size["einv1n"], size["einv1p"])
+            spread = self.sigmas(vbiase, size["mne"], size["mnre"], size["mple"], size["mpre"])
             self._blocks[key] = (vbiase, trip_e, self.converter(loads["enconv"], size["mne"], size["mple"], vbiase, 0, trip_e,
                                                                 drive_rise(loads["en"]), ("select",)),
                                  self.converter(loads["enconv_up"], size["mne"], size["mple"], vbiase, 0, trip_e,
-                                               drive_fall(loads["en"]), ("release",)))
-        vbiase, trip_e, enable, enable_fall = self._blocks[key]
-        result.update(vbiase=vbiase, trip_e=trip_e, margin_e=enable["margin"], x_low_e=enable["x_low"])
+                                               drive_fall(loads["en"]), ("release",)),
+                                 spread,
+                                 self.converter(loads["enconv"], size["mne"], size["mple"], vbiase, 0, trip_e,
+                                                drive_rise(loads["en"]), ("select",), input_scale=np.exp(-SIGMAS * spread["ratio"])))
+        vbiase, trip_e, enable, enable_fall, spread_e, enable_sigma = self._blocks[key]
+        result.update(vbiase=vbiase, trip_e=trip_e, margin_e=enable["margin"], x_low_e=enable["x_low"],
+                      sigma_ratio_e=spread_e["ratio"], margin_e_sigma=enable_sigma["margin"], x_low_e_sigma=enable_sigma["x_low"])
 
         # TIMED PATH
-        rise, fall = {"enconv": enable["select"]}, {"enconv": enable_fall["release"]}
-        rise["inv1"], slope = self.gate(loads["inv1"], "rise", "vddh_p", size["einv1p"], vddh, enable["select_slope"])
-        rise["buf1"], slope = self.gate(loads["buf1"], "fall", "vddh_n", size["buf1n"], vddh, slope)
-        rise["buf2"], slope = self.gate(loads["buf2"], "rise", "vddh_p", size["buf2p"], vddh, slope)
-        rise["nand"], slope = self.gate(loads["nand"], "fall", "vddh_n", size["nandn"], vddh, slope, series=3)
-        rise["drv"], _ = self.gate(loads["drv"], "rise", "vddh_p", size["drvp"], vddh, slope)
+        rise, fall = self.enable_rise(size, loads, enable), {"enconv": enable_fall["release"]}
         fall["inv1"], slope = self.gate(loads["inv1"], "fall", "vddh_n", size["einv1n"], vddh, enable_fall["release_slope"])
         fall["buf1"], slope = self.gate(loads["buf1"], "rise", "vddh_p", size["buf1p"], vddh, slope)
         fall["buf2"], slope = self.gate(loads["buf2"], "fall", "vddh_n", size["buf2n"], vddh, slope)
@@ -444,6 +472,7 @@ class Model:
         result["stages"] = {"rise": rise, "fall": fall}
         result["rise"] = sum(rise.values())
         result["fall"] = sum(fall.values())
+        result["rise_sigma"] = sum(self.enable_rise(size, loads, enable_sigma).values())
         shorter = np.minimum(result["rise"], result["fall"])
         with np.errstate(invalid="ignore"):
             result["mismatch_pct"] = np.where(np.isfinite(shorter), 100 * np.abs(result["rise"] - result["fall"]) / shorter, np.inf)
@@ -455,21 +484,50 @@ class Model:
             vbias = self.bias(size["mnr"], size["mpr"])
             halved = self.bias(size["mnr"], size["mpr"] // 2)
             trip = self.trip(size["inv1n"], size["inv1p"])
-            select = self.converter(loads["aconv"], size["mna"], size["mpl"], vbias, size["mpy"], trip,
-                                    drive_rise(loads["a"]), ("select",))
-            release = self.converter(loads["aconv_up"], size["mna"], size["mpl"], vbias, size["mpy"], trip,
-                                     drive_fall(loads["a"]), ("release",))
-            self._blocks[key] = (vbias, halved, trip, select, release, select["halved_low"](halved))
-        vbias, halved, trip, select, release, x_halved = self._blocks[key]
+            spread = self.sigmas(vbias, size["mna"], size["mnr"], size["mpl"], size["mpr"])
+            block = {}
+            # Under mismatch the selecting edge takes the whole spread of the ratio on its input, which
+            # leaves it a smaller net current than the same ratio taken on the load, and the releasing
+            # edge takes the load's own spread.
+            for tag, input_scale, load_scale in (("", 1.0, 1.0),
+                                                 ("_sigma", np.exp(-SIGMAS * spread["ratio"]), np.exp(-SIGMAS * spread["load"]))):
+                block["select" + tag] = self.converter(loads["aconv"], size["mna"], size["mpl"], vbias, size["mpy"], trip,
+                                                       drive_rise(loads["a"]), ("select",), input_scale=input_scale)
+                block["release" + tag] = self.converter(loads["aconv_up"], size["mna"], size["mpl"], vbias, size["mpy"], trip,
+                                                        drive_fall(loads["a"]), ("release",), load_scale=load_scale)
+            self._blocks[key] = (vbias, halved, trip, block, spread, block["select"]["halved_low"](halved))
+        vbias, halved, trip, block, spread, x_halved = self._blocks[key]
+        select, release = block["select"], block["release"]
         if len(self._blocks) > BLOCK_CACHE:
             self._blocks.clear()
         result.update(vbias=vbias, trip=trip, vbias_halved=halved, margin=select["margin"], x_low=select["x_low"],
-                      x_halved=x_halved)
+                      x_halved=x_halved, sigma_ratio=spread["ratio"], sigma_load=spread["load"],
+                      margin_sigma=block["select_sigma"]["margin"], x_low_sigma=block["select_sigma"]["x_low"])
 
         # ADDRESS PATH
         # Word 1 follows A0 through AH0: selected as A0 rises, released as it falls, with EN held high.
         # The complement lines take one stage more, through INV2, so the setup also follows AHB to its
         # predecoded line. Each line has settled at its half swing plus 0.4 of its transition.
+        address, result["setup"] = self.address_path(size, loads, select, release)
+        result["address_stages"] = address
+        result["address_rise"] = sum(address["rise"].values())
+        result["address_fall"] = sum(address["fall"].values())
+        _, result["setup_sigma"] = self.address_path(size, loads, block["select_sigma"], block["release_sigma"])
+        return result
+
+    def enable_rise(self, size, loads, enable):
+        """Stage delays of the rising word line from EN, after the enable converter's selecting edge."""
+        vddh = self.vddh
+        rise = {"enconv": enable["select"]}
+        rise["inv1"], slope = self.gate(loads["inv1"], "rise", "vddh_p", size["einv1p"], vddh, enable["select_slope"])
+        rise["buf1"], slope = self.gate(loads["buf1"], "fall", "vddh_n", size["buf1n"], vddh, slope)
+        rise["buf2"], slope = self.gate(loads["buf2"], "rise", "vddh_p", size["buf2p"], vddh, slope)
+        rise["nand"], slope = self.gate(loads["nand"], "fall", "vddh_n", size["nandn"], vddh, slope, series=3)
+        rise["drv"], _ = self.gate(loads["drv"], "rise", "vddh_p", size["drvp"], vddh, slope)
+        return rise
+
+    def address_path(self, size, loads, select, release):
+        """Stage delays of both address edges to a word line, and the setup to every predecoded line settled."""
         late = []
         address = {}
         for edge, other, converter in (("rise", "fall", select), ("fall", "rise", release)):
@@ -490,11 +548,7 @@ class Model:
                                               series=2, load_up=loads["pnand_up"])
             inv_delay, pa = self.vddh_gate(loads["pinv"], other, size["pinv_n"], size["pinv_p"], line)
             late.append(stages["aconv"] + stages["ainv1"] + ahb_delay + nand_delay + inv_delay + SETTLE_SHARE * pa)
-        result["address_stages"] = address
-        result["address_rise"] = sum(address["rise"].values())
-        result["address_fall"] = sum(address["fall"].values())
-        result["setup"] = np.max(np.stack(late), axis=0)
-        return result
+        return address, np.max(np.stack(late), axis=0)
 
 
 def edge_name(edge):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import capacitance
+from . import capacitance, mismatch
 from . import shift as vshift
 from .corners import FitError, corners
 from .kits import get_kit
@@ -480,8 +480,9 @@ def fit_kit(kit_name, out=None, limits=None, workers=None, plots=None):
         for name, values in fits.items():
             table["devices"][name]["corners"][corner.name] = values
 
-    # CAPACITANCE
+    # CAPACITANCE AND MISMATCH
     table["capacitance"] = capacitance.measure(kit.name, limits, workers)
+    table["mismatch"] = mismatch.measure(kit.name, limits, workers)
 
     document = {
         "generated": f"orishift fit --kit {kit.name} wrote this file; rerun it rather than editing",
@@ -492,7 +493,7 @@ def fit_kit(kit_name, out=None, limits=None, workers=None, plots=None):
             " V_TH = vth + eta (vds_ref - Vds); error_pct is the worst error in the window at Vds = vds_ref"
         ),
         "corners": {corner.name: {"process": corner.process, "vddh": corner.vddh, "vddl": corner.vddl, "temp": corner.temp} for corner in corner_list},
-        "ngspice_runs": len(runs) + capacitance.RUNS_PER_CORNER * len(corner_list),
+        "ngspice_runs": len(runs) + capacitance.RUNS_PER_CORNER * len(corner_list) + mismatch.RUNS_PER_CORNER * len(mismatch.CORNERS),
         **table,
     }
     path = Path(out or f"fits/{kit.name}.json")

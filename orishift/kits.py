@@ -41,6 +41,7 @@ class Kit:
     pdk_dir: str
     library: str  # model library, relative to the kit's folder
     section: str  # library section of a process corner
+    mismatch_section: str  # the same with the kit's mismatch draws
     hdl21_module: str
     params_class: str
     finger_key: str
@@ -77,6 +78,11 @@ class Kit:
         if process not in self.processes:
             raise KitError(f"kit {self.name} has no process corner '{process}'")
         return [f".lib {self.library_path()} {self.section.format(process=process)}"]
+
+    def mismatch_lines(self, process):
+        if process not in self.processes:
+            raise KitError(f"kit {self.name} has no process corner '{process}'")
+        return [f".lib {self.library_path()} {self.mismatch_section.format(process=process)}"]
 
     def spice_init(self):
         return [line.format(kit_dir=self.pdk_root() / self.pdk_dir) for line in self.init]
@@ -142,6 +148,7 @@ KITS = {
         pdk_dir="sky130A",
         library="libs.tech/combined/sky130.lib.spice",
         section="{process}",
+        mismatch_section="{process}_mm",
         hdl21_module="sky130_hdl21",
         params_class="Sky130MosParams",
         finger_key="nf",
@@ -180,6 +187,7 @@ KITS = {
         pdk_dir="ihp-sg13g2",
         library="libs.tech/ngspice/models/cornerMOSlv.lib",
         section="mos_{process}",
+        mismatch_section="mos_{process}_mismatch",
         hdl21_module="ihp_hdl21",
         params_class="IhpMosParams",
         finger_key="ng",

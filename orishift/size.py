@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from .delaymodel import ADDRESS_STAGES, BUDGET_NS, STAGE_BLOCK, STAGES, Model, ModelError, flat_size, read_fits
+from .delaymodel import ADDRESS_STAGES, BUDGET_NS, SIGMAS, STAGE_BLOCK, STAGES, Model, ModelError, flat_size, read_fits
 from .kits import get_kit
 from .sizing import BITS, DECAP_RATIO, SizingError, gate_area, load, mirror_ratio
 
@@ -21,8 +21,15 @@ SETUP_MAX = 3.0e-9  # s, address change to every predecoded line settled
 # neither bound is held there; both are printed.
 HELD_ON = {"setup": ("sky130",), "x_halved": ("sky130",)}
 SETUP_WEIGHT = 0.05  # of the worst judged setup, so that equal enable delays prefer the faster address path
-MISMATCH_SETUP_MARGIN = 1.3  # the setup at ss with VDDL 10 % low must hold this factor for mismatch
-K_RANGE = (1.5, 4.0)
+# At the mismatch cases each converter is also held at the model's SIGMAS of its own spread: the margin,
+# X's settled level and, on SKY130, the setup.
+MARGIN_SIGMA_MIN = 1.0
+SETTLE_BELOW_SIGMA = 0.1  # V, selected X under INV1's trip, as far as the halved replica's X must sit over it
+# The word line's rise from EN at the mismatch cases is held to the specification's delay row, which
+# leaves half of SKY130's 2.0 ns of EN in the walk for the edge's last 40 % and the model's error. SG13G2
+# sets its walk from the sizing instead.
+RISE_SIGMA_MAX_NS = {"sky130": 1.0}
+K_RANGE = (1.2, 4.0)
 HALVED_CORNERS = ("ss_cold", "ss_hot")
 HALVED_VDDL = 0.9  # times nominal VDDL, where the halved-replica bound is held
 
@@ -33,16 +40,20 @@ SECOND_SEED = 13
 MOVES = (-4, -2, -1, 1, 2, 4)
 MIRROR_FACTORS = (0.5, 0.75, 1.25, 1.5, 2.0)
 SCALES = (0.5, 0.7, 1.4, 2.0)  # relative moves of one variable
+# The array's precharge converter is a copy of enconv, and its row must end left of the tap column
+# between bits 7 and 8, where the PRE inverter's VDDL riser climbs. Each MNE finger adds 0.43 um, and
+# 26 fingers put the inverter past the riser.
 VARIABLES = {  # name: (least, greatest, step)
-    "mne": (4, 64, 1), "mple": (2, 96, 1), "mnre": (4, 16, 1), "mpre": (2, 96, 2),
+    "mne": (4, 25, 1), "mple": (2, 96, 1), "mnre": (4, 32, 1), "mpre": (2, 96, 2),
     "einv1n": (1, 32, 1), "einv1p": (1, 32, 1), "buf1n": (1, 32, 1), "buf1p": (1, 48, 1),
     "buf2n": (1, 64, 1), "buf2p": (1, 96, 1),
     "nandn": (1, 32, 1), "nandp": (1, 32, 1), "drvn": (1, 48, 1), "drvp": (1, 64, 1),
-    "mna": (8, 32, 1), "mpl": (1, 64, 1), "mnr": (8, 32, 1), "mpr": (4, 96, 4),
+    "mna": (8, 48, 1), "mpl": (1, 64, 1), "mnr": (8, 48, 1), "mpr": (4, 96, 4),
     "inv1n": (1, 32, 1), "inv1p": (1, 32, 1), "inv2n": (1, 16, 1), "inv2p": (1, 16, 1),
     "pnand_n": (1, 16, 1), "pnand_p": (1, 16, 1), "pinv_n": (1, 16, 1), "pinv_p": (1, 32, 1),
 }
-MIRRORS = (("mple", "mpre"), ("mpl", "mpr"))  # load and diode, scaled together so that k stays
+# Pairs scaled together so that k stays: load and diode, and each replica's input device and diode
+MIRRORS = (("mple", "mpre"), ("mpl", "mpr"), ("mnre", "mpre"), ("mnr", "mpr"))
 # Near threshold a 20 mV mismatch moves the current by about 2 times at ss and -40 C, and one replica
 # sets every load of its line, so each replica's input device holds at least this many fingers (at
 # least as many as the device it copies). Two of 80 mismatch samples failed with two fingers.
@@ -123,21 +134,13 @@ def halved_case(model, case):
     return case.corner in HALVED_CORNERS and case.shift == 0 and abs(case.vddl - HALVED_VDDL * nominal) < 1e-6
 
 
-def setup_limit(model, case):
-    """The setup limit of a case; ss at VDDL 10 % low keeps a margin for mismatch."""
-    low = case.vddl < model.fits["corners"][case.corner]["vddl"] - 1e-6
-    if case.process == "ss" and case.shift == 0 and low:
-        return SETUP_MAX / MISMATCH_SETUP_MARGIN
-    return SETUP_MAX
-
-
 def violations(model, size, result):
     """Every broken constraint as (name, case label or '', amount past the limit, limit, value)."""
     found = []
     held = judged(model)
 
-    def each(name, values, limit, above):
-        for case, keep, value in zip(model.cases, held, values):
+    def each(name, values, limit, above, mask=held):
+        for case, keep, value in zip(model.cases, mask, values):
             if not keep:
                 continue
             value = float(value)
@@ -149,12 +152,16 @@ def violations(model, size, result):
         trip = result["trip" + suffix]
         each("margin" + suffix, result["margin" + suffix], MARGIN_MIN, above=False)
         each("x_low" + suffix, result["x_low" + suffix] - (trip - SETTLE_BELOW * model.vddh), 0.0, above=True)
+        each("margin" + suffix + "_sigma", result["margin" + suffix + "_sigma"], MARGIN_SIGMA_MIN, above=False,
+             mask=model.sigma_cases)
+        each("x_low" + suffix + "_sigma", result["x_low" + suffix + "_sigma"] - (trip - SETTLE_BELOW_SIGMA), 0.0,
+             above=True, mask=model.sigma_cases)
     each("mismatch_pct", result["mismatch_pct"], MISMATCH_MAX, above=True)
-    for case, keep, value in zip(model.cases, held, result["setup"]):
-        limit = setup_limit(model, case)
-        if keep and model.kit.name in HELD_ON["setup"] and not float(value) <= limit:
-            past = float(value) - limit
-            found.append(("setup", case.label, past * 1e9 if math.isfinite(past) else math.inf, limit, float(value)))
+    if model.kit.name in HELD_ON["setup"]:
+        each("setup", result["setup"] * 1e9, SETUP_MAX * 1e9, above=True)
+        each("setup_sigma", result["setup_sigma"] * 1e9, SETUP_MAX * 1e9, above=True, mask=model.sigma_cases)
+    if model.kit.name in RISE_SIGMA_MAX_NS:
+        each("rise_sigma", result["rise_sigma"] * 1e9, RISE_SIGMA_MAX_NS[model.kit.name], above=True, mask=model.sigma_cases)
     for edge in ("rise", "fall"):
         for case, value in zip(model.cases, result[edge]):
             if not math.isfinite(float(value)):
@@ -219,20 +226,22 @@ def objective(model, size):
 # The halved-replica bound couples k, the mirror's current density and INV1's trip, which one finger
 # at a time cannot reach, so the search first walks a grid of converter cores and descends from the
 # best few.
-CORE_GRID = {"mna": (8, 12, 16), "mpl": (8, 16, 32), "k": (1.5, 2.0, 2.5), "inv1n": (2, 4, 8, 16)}
+# The replica's input device is the smallest allowed or as large as the input device, because its
+# mismatch moves every load of the line.
+CORE_GRID = {"mna": (8, 16, 32), "mpl": (8, 16, 32), "k": (1.25, 1.5, 2.0, 2.5), "inv1n": (2, 4, 8, 16)}
 CORE_STARTS = 3
 
 
 def cores(start):
     for mna in CORE_GRID["mna"]:
-        for mpl in CORE_GRID["mpl"]:
-            for k in CORE_GRID["k"]:
-                for inv1n in CORE_GRID["inv1n"]:
-                    mnr = REPLICA_FINGERS_MIN["mnr"]
-                    mpr = max(4, 4 * round(k * mpl * mnr / mna / 4))
-                    size = dict(start)
-                    size.update(mna=mna, mpl=mpl, mnr=mnr, mpr=mpr, inv1n=inv1n)
-                    yield size
+        for mnr in sorted({REPLICA_FINGERS_MIN["mnr"], mna}):
+            for mpl in CORE_GRID["mpl"]:
+                for k in CORE_GRID["k"]:
+                    for inv1n in CORE_GRID["inv1n"]:
+                        mpr = max(4, 4 * round(k * mpl * mnr / mna / 4))
+                        size = dict(start)
+                        size.update(mna=mna, mpl=mpl, mnr=mnr, mpr=mpr, inv1n=inv1n)
+                        yield size
 
 
 def search(model, start, max_evaluations=MAX_EVALUATIONS):
@@ -369,6 +378,7 @@ def summary(model, size, result):
     """Figures of the chosen sizing for the sizing file: both k, and the worst case of each figure."""
     cases = model.cases
     held = judged(model)
+    sigma = model.sigma_cases
 
     def figure(values, greatest=True, mask=None):
         index = pick(values, mask=mask, greatest=greatest)
@@ -378,7 +388,7 @@ def summary(model, size, result):
     halved = np.array([float(result["x_halved"][index] - result["trip"][index]) if halved_case(model, case)
                        else math.inf for index, case in enumerate(cases)])
     setup_index = pick(result["setup"], mask=held)
-    return {
+    figures = {
         "k": round(k_of(size), 4),
         "k_enable": round(k_enable(size), 4),
         "wl_rise_ns": figure(result["rise"] * 1e9),
@@ -396,6 +406,20 @@ def summary(model, size, result):
         "worst_stages_ns": stage_table(result, worst_index),
         "setup_case_address_stages_ns": stage_table(result, setup_index, ADDRESS_STAGES, "address_stages"),
     }
+    # A model of chosen cases may hold no mismatch case.
+    if sigma.any():
+        figures.update({
+            "sigmas": SIGMAS,
+            "sigma_ratio": figure(result["sigma_ratio"], mask=sigma),
+            "sigma_ratio_enable": figure(result["sigma_ratio_e"], mask=sigma),
+            "margin_sigma": figure(result["margin_sigma"], greatest=False, mask=sigma),
+            "margin_enable_sigma": figure(result["margin_e_sigma"], greatest=False, mask=sigma),
+            "x_low_below_trip_sigma_v": figure(result["trip"] - result["x_low_sigma"], greatest=False, mask=sigma),
+            "x_low_enable_below_trip_sigma_v": figure(result["trip_e"] - result["x_low_e_sigma"], greatest=False, mask=sigma),
+            "setup_sigma_ns": figure(result["setup_sigma"] * 1e9, mask=sigma),
+            "wl_rise_sigma_ns": figure(result["rise_sigma"] * 1e9, mask=sigma),
+        })
+    return figures
 
 
 def budget_lines(stages_ns):
@@ -466,8 +490,11 @@ def report_lines(document):
     predicted = document["predicted"]
     lines = [f"k = {predicted['k']} (address), {predicted['k_enable']} (enable)"]
     for key in ("wl_rise_ns", "wl_fall_ns", "mismatch_pct", "margin", "margin_enable", "x_low_below_trip_v",
-                "x_halved_above_trip_v", "setup_ns", "address_rise_ns", "address_fall_ns"):
-        lines.append(f"{key}: {predicted[key]['value']} at {predicted[key]['case']}")
+                "x_halved_above_trip_v", "setup_ns", "address_rise_ns", "address_fall_ns", "sigma_ratio", "sigma_ratio_enable",
+                "margin_sigma", "margin_enable_sigma", "x_low_below_trip_sigma_v", "x_low_enable_below_trip_sigma_v",
+                "setup_sigma_ns", "wl_rise_sigma_ns"):
+        if key in predicted:
+            lines.append(f"{key}: {predicted[key]['value']} at {predicted[key]['case']}")
     lines.append(f"setup_ns, not judged: {predicted['setup_not_judged_ns']['value']} at {predicted['setup_not_judged_ns']['case']}")
     lines.append(f"stages at {predicted['budget_case']}:")
     lines += ["  " + line for line in budget_lines(predicted["budget_stages_ns"])]
@@ -535,6 +562,9 @@ def walk_timing(kit_name, fits_path=None, sizing_path=None):
     result = model.evaluate(flat_size(load(sizing_path or f"sizing/{kit.name}.json", kit.name)))
     held = judged(model)
     worst = {key: float(np.max(result[key][held])) * 1e9 for key in ("setup", "rise", "fall")}
+    # The walk also covers a converter at the model's sigmas of its own mismatch.
+    for key in ("setup", "rise"):
+        worst[key] = max(worst[key], float(np.max(result[key + "_sigma"][model.sigma_cases])) * 1e9)
     if not all(math.isfinite(value) for value in worst.values()):
         raise ModelError(f"{kit.name}: a judged case never switches, so no walk can be set")
     en_rise, en_fall, slot = walk_window(worst["setup"], worst["rise"], worst["fall"])

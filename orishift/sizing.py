@@ -57,7 +57,7 @@ ROLES = {
         "qo_p": "vddl_p",
     },
 }
-DECAP_RATIO = 20  # bias-line decoupling over the gate area of the loads it feeds
+DECAP_RATIO = 25  # bias-line decoupling over the gate area of the loads it feeds
 WORDS = 16
 BITS = 4  # address converters on VBIAS
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from layout.sky130 import tech
+from layout.sky130.devices import out_of_reach
 
 COMMITTED = tech.sizing()  # read before any test patches tech.sizing
 
@@ -40,3 +41,26 @@ def ports(name):
     """Port names of one subcircuit of the committed SKY130 netlist."""
     header = Path(f"netlist/sky130/{name}.spice").read_text().split(f".SUBCKT {name}\n")[1].split("\n\n")[0]
     return set(header.replace("+", " ").split())
+
+
+def wells_out_of_reach(layout, cell, y0=0.0, y1=None):
+    """Each n-well diffusion between heights y0 and y1 (um) that the well taps beside it leave partly beyond
+    the latch-up reach, as (x0, x1) in um.
+    """
+    window = db.DBox(cell.dbbox().left, y0, cell.dbbox().right, cell.dbbox().top if y1 is None else y1)
+    well = region(layout, cell, "nwell") & db.Region(window.to_itype(layout.dbu))
+    taps = [piece.bbox() for piece in (region(layout, cell, "tap") & well).merged().each()]
+    missed = []
+    for piece in (region(layout, cell, "diff") & well).merged().each():
+        box = piece.bbox()
+        beside = [tap.center().x * layout.dbu for tap in taps if tap.top > box.bottom and tap.bottom < box.top]
+        if out_of_reach(beside, box.left * layout.dbu, box.right * layout.dbu) is not None:
+            missed.append((box.left * layout.dbu, box.right * layout.dbu))
+    return missed
+
+
+def gates(layout, cell, y0=0.0, y1=None):
+    """Gates of the PMOS in the n-well between heights y0 and y1 (um)."""
+    window = db.DBox(cell.dbbox().left, y0, cell.dbbox().right, cell.dbbox().top if y1 is None else y1)
+    well = region(layout, cell, "nwell") & db.Region(window.to_itype(layout.dbu))
+    return (region(layout, cell, "poly") & region(layout, cell, "diff") & well).merged().count()

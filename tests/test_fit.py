@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from orishift import capacitance, fit, spice
+from orishift import capacitance, fit, mismatch, spice
 from orishift.cli import main
 from orishift.corners import FitError, corners
 from orishift.fit import drain_current, fit_kit, fit_linear, fit_saturation, quality_lines, saturation_current
@@ -160,7 +160,8 @@ def test_committed_fit_covers_every_corner(kit_name):
     document = json.loads(text)
     names = [corner.name for corner in corners(kit_name)]
     assert list(document["corners"]) == names
-    assert document["ngspice_runs"] == len(names) * (fit.RUNS_PER_CORNER + capacitance.RUNS_PER_CORNER)
+    assert document["ngspice_runs"] == len(names) * (fit.RUNS_PER_CORNER + capacitance.RUNS_PER_CORNER) + \
+        mismatch.RUNS_PER_CORNER * len(mismatch.CORNERS)
     assert set(document["capacitance"]) == set(document["devices"])
     for corner in names:
         assert abs(document["shift"][corner]["plus"] - 0.10) <= 0.010

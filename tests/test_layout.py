@@ -6,6 +6,7 @@ import pytest
 
 from layout.sky130 import addrconv, lcdrv, tech
 from layout.sky130.devices import WIDEST
+from layout_helpers import gates, region, wells_out_of_reach
 
 
 def draw_with(monkeypatch, change, module=lcdrv):
@@ -86,6 +87,20 @@ def test_long_stack_gets_a_second_substrate_tap(monkeypatch):
 def test_driver_beyond_tap_reach_is_refused(monkeypatch):
     with pytest.raises(ValueError, match="latch-up reach"):
         draw_with(monkeypatch, lambda sizes: sizes["drvn"].update(fingers=40))
+
+
+def test_long_load_is_split_by_a_well_tap(monkeypatch):
+    sizes = tech.sizing()[addrconv.NAME]
+    others = sum(sizes[name]["fingers"] for name in ("inv1p", "mpy", "inv2p"))
+
+    def drawn(fingers):
+        layout, cell = draw_with(monkeypatch, lambda sizes: sizes["mpl"].update(fingers=fingers), addrconv)
+        return layout, cell, (region(layout, cell, "tap") & region(layout, cell, "nwell")).count()
+
+    layout, cell, taps = drawn(32)
+    assert taps == drawn(16)[2] + 1
+    assert not wells_out_of_reach(layout, cell)
+    assert gates(layout, cell) == 32 + others
 
 
 # BIT CELL

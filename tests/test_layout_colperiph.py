@@ -164,7 +164,7 @@ def test_buffer_vddl_rail_is_tied_to_the_inverter_rail(drawn):
     (lambda sizes: sizes["webuf2_p"].update(w=WIDEST + 0.005), "does not fit"),
     (lambda sizes: sizes["webuf1_n"].update(fingers=0), "finger count"),
     (lambda sizes: sizes.pop("webuf2_n"), "missing from the sizing"),
-    (lambda sizes: sizes["webuf2_p"].update(fingers=24), "runs into the right tap column"),
+    (lambda sizes: sizes["webuf2_p"].update(fingers=25), "runs into the right tap column"),
 ])
 def test_bad_sizing_is_refused(monkeypatch, change, message):
     with pytest.raises(ValueError, match=message):

@@ -48,8 +48,9 @@ def test_gate_count_follows_the_sizing(monkeypatch):
         return gates(layout, cell)
 
     assert count(lambda sizes: None) == sum(entry["fingers"] for entry in SIZING[enconv.NAME].values())
-    assert count(lambda sizes: sizes["buf2p"].update(fingers=31)) == count(lambda sizes: None) + 5
-    assert count(lambda sizes: sizes["mne"].update(fingers=3)) == count(lambda sizes: None) - 13
+    fingers = {name: entry["fingers"] for name, entry in SIZING[enconv.NAME].items()}
+    assert count(lambda sizes: sizes["buf2p"].update(fingers=31)) == count(lambda sizes: None) + 31 - fingers["buf2p"]
+    assert count(lambda sizes: sizes["mne"].update(fingers=fingers["mne"] - 4)) == count(lambda sizes: None) - 4
 
 
 @pytest.mark.parametrize("device, row", [("buf2p", 0), ("buf1n", 0), ("mple", 1), ("inv1n", 1), ("mpre", 2)])

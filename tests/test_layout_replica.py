@@ -1,10 +1,10 @@
 import klayout.db as db
 import pytest
 
-from layout.sky130 import replica, tech
+from layout.sky130 import addrconv, replica, tech
 from layout.sky130.decap import WIDTH_LIMIT, decap
-from layout.sky130.devices import EDGE, HALF, VIA_PAD
-from layout_helpers import box_with, draw_with, labels, ports, region
+from layout.sky130.devices import EDGE, HALF, HIGH, VIA_PAD
+from layout_helpers import box_with, draw_with, gates, labels, ports, region, wells_out_of_reach
 
 ENTRY = {"w": 4.0, "l": 4.0, "fingers": 22}
 
@@ -24,7 +24,9 @@ def test_block_outline(monkeypatch):
     box = box_with(monkeypatch, lambda sizes: None, replica)
     assert box.left >= 0 and box.bottom == 0
     assert box.top % tech.ROW_PITCH == pytest.approx(0)
-    assert box.right <= WIDTH_LIMIT
+    # The replica sits under the address converters in the decoder's column, so it may be as wide as one.
+    converter = tech.new_layout("column_width")[0]
+    assert box.right <= addrconv.draw(converter).dbbox().right
 
 
 def test_every_port_is_labelled(monkeypatch):
@@ -65,6 +67,27 @@ def test_row_finger_count_follows_the_sizing(monkeypatch, device):
     assert many.height() == few.height()
 
 
+def test_long_diode_is_split_by_a_well_tap(monkeypatch):
+    def drawn(fingers):
+        def change(sizes):
+            sizes["decap"].update(fingers=3)
+            sizes["mpr"].update(fingers=fingers)
+        layout, cell = draw_with(monkeypatch, change, replica)
+        return layout, cell, (region(layout, cell, "tap") & region(layout, cell, "nwell")).count()
+
+    layout, cell, taps = drawn(40)
+    assert taps == drawn(24)[2] + 1
+    assert not wells_out_of_reach(layout, cell)
+    row = cell.dbbox().top - tech.ROW_PITCH
+    assert gates(layout, cell, row) == 40
+
+    # one gate strap over the diode pads of both parts
+    track = db.Region(um(layout, 0, row + HIGH - 0.01, cell.dbbox().right, row + HIGH + 0.01))
+    pads = region(layout, cell, "mcon") & region(layout, cell, "nwell") & track
+    assert pads.count() > 2
+    assert region(layout, cell, "met1").merged().interacting(pads).count() == 1
+
+
 def test_decap_finger_count_sets_the_height(monkeypatch):
     few = box_with(monkeypatch, lambda sizes: sizes["decap"].update(fingers=3), replica)
     many = box_with(monkeypatch, lambda sizes: sizes["decap"].update(fingers=22), replica)
@@ -79,7 +102,7 @@ def test_decap_finger_count_sets_the_height(monkeypatch):
     (lambda sizes: sizes["decap"].update(fingers="many"), "finger count"),
     (lambda sizes: sizes["decap"].update(l=None), "not a size"),
     (lambda sizes: sizes["decap"].update(l=40.0), "does not fit"),
-    (lambda sizes: sizes["mpr"].update(fingers=40), "latch-up reach"),
+    (lambda sizes: sizes["mpr"].update(l=30.0), "latch-up reach"),
 ])
 def test_garbled_sizing_is_refused(monkeypatch, change, message):
     with pytest.raises(ValueError, match=message):

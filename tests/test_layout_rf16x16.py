@@ -34,6 +34,10 @@ def origin(layout, cell):
     return round(decoder.dbbox().right + rf16x16.GAP, 3), round(bottom, 3)
 
 
+def decoder_top(cell):
+    return round(placed(cell, rowdec.NAME)[0].dbbox().top, 3)
+
+
 def probe(layout, x, y):
     return db.Region(db.DBox(x - 0.01, y - 0.01, x + 0.01, y + 0.01).to_itype(layout.dbu))
 
@@ -53,7 +57,7 @@ def test_decoder_part_labels_only_its_ports(core):
 def test_rows_sit_on_the_slices_and_mirror_on_odd_words(core):
     layout, cell = core
     left, bottom = origin(layout, cell)
-    assert bottom == 60
+    assert bottom == pytest.approx(decoder_top(cell) - floorplan.WORDS * tech.ROW_PITCH)
     rows = {}
     for instance in placed(cell, bitcell.NAME):
         trans = instance.dcplx_trans
@@ -80,7 +84,7 @@ def test_outline_of_the_decoder_part(core):
     layout, cell = core
     left, _ = origin(layout, cell)
     box = cell.dbbox()
-    assert (box.left, box.bottom, box.top) == (rowdec.LEFT, 0, 92)
+    assert (box.left, box.bottom, box.top) == (rowdec.LEFT, 0, decoder_top(cell))
     assert box.right == pytest.approx(left + floorplan.array_width())
 
 
@@ -100,7 +104,7 @@ def test_outline_with_the_periphery(whole):
     layout, cell = whole
     left, _ = origin(layout, cell)
     box = cell.dbbox()
-    assert (box.left, box.bottom, box.top) == (rowdec.LEFT, 0, 92)
+    assert (box.left, box.bottom, box.top) == (rowdec.LEFT, 0, decoder_top(cell))
     assert box.right == pytest.approx(left + floorplan.array_width())
 
 

@@ -156,7 +156,7 @@ def test_vbias_moves_less_than_10_mv_when_every_address_bit_switches(extracted, 
 # A meets VBIAS in each converter in five places (um, from the generators):
 #   the two met2 stubs, side by side over the row, 1.86 long and 0.14 apart
 #   A's met1 input on the upper track beside VBIAS's met1 jumper on the lower one, 0.54 apart, x -3.01 to 1.61
-#   VBIAS's met2 strap over A's met1 gate strap, 0.26 wide, x 1.45 to 5.735
+#   VBIAS's met2 strap over A's met1 gate strap, 0.26 wide, x 1.45 to 16.055 (MNA of 32 fingers)
 #   A's input (met1, 0.26) under the VBIAS channel line (met2, 0.28)
 #   VBIAS's jumper (met1, 0.26) under A's stub (met2, 0.26)
 
@@ -182,7 +182,7 @@ def hand_coupling_af():
 
     return (m2_side * 1.86 / (0.14 + m2_offset)
             + m1_side * (1.61 + 3.01) / (0.54 + m1_offset)
-            + m2_over_m1 * 0.26 * (5.735 - 1.45)
+            + m2_over_m1 * 0.26 * (16.055 - 1.45)
             + crossing(0.26, 0.28)
             + crossing(0.26, 0.26))
 
@@ -191,6 +191,6 @@ def test_address_coupling_agrees_with_the_hand_calculation(extracted):
     flat, _ = extracted
     found = coupling(flat.read_text(), "vbias")
     hand = hand_coupling_af()
-    assert hand == pytest.approx(758, abs=1)
+    assert hand == pytest.approx(1118, abs=1)
     for bit in range(4):
         assert found[f"a{bit}"] * 1e18 == pytest.approx(hand, rel=0.25), f"A{bit}"

@@ -2,8 +2,9 @@ import klayout.db as db
 
 from layout.sky130 import tech
 from layout.sky130.devices import (
-    HALF, HIGH, LOW, MIDDLE, NDIFF_TO_NWELL, STRAP_END, VDDH_RAIL, VIA_PAD, VSS_RAIL, buses, device, jog, nwell_end,
-    nwell_start, read_sizes, row_end, row_implants, row_tap, second_ptap, snap, strap, supply_rails, via1, wired,
+    HALF, HIGH, LOW, MIDDLE, NDIFF_TO_NWELL, STRAP_END, VDDH_RAIL, VIA_PAD, VSS_RAIL, buses, device,
+    diffusion_length, jog, nwell_end, nwell_start, read_sizes, row_end, row_implants, row_tap, second_ptap, snap,
+    strap, supply_rails, via1, well_device, wired, xs_of,
 )
 
 NAME = "addrconv"
@@ -42,12 +43,14 @@ def draw(layout):
     # N-WELL
     nwell_left, ntap_x, ntap_left, x = nwell_start(layout, cell, nmos_end)
     inv1p = device(layout, cell, x, sizes["inv1p"], "VDDH", "AH", "X")
-    mpl = device(layout, cell, inv1p.x1 + GAP, sizes["mpl"], "VDDH", "X", "VBIAS")
-    ah_drop = snap(mpl.x1 + RISE)
-    mpy = device(layout, cell, mpl.x1 + GAP, sizes["mpy"], "VDDH", "X", "AH")
+    tail = 2 * GAP + diffusion_length(sizes["mpy"]) + diffusion_length(sizes["inv2p"])
+    mpl, inner = well_device(layout, cell, inv1p.x1 + GAP, sizes["mpl"], "VDDH", "X", "VBIAS", [ntap_x], tail)
+    ah_drop = snap(mpl[-1].x1 + RISE)
+    mpy = device(layout, cell, mpl[-1].x1 + GAP, sizes["mpy"], "VDDH", "X", "AH")
     inv2p = device(layout, cell, mpy.x1 + GAP, sizes["inv2p"], "VDDH", "AHB", "AH")
-    ntap_right, nwell_right = nwell_end(layout, cell, f"{NAME} n-well", ntap_x, inv1p.x0, inv2p.x1)
-    for pmos, output, track in ((inv1p, "AH", MIDDLE), (mpl, "X", LOW), (mpy, "X", LOW), (inv2p, "AHB", LOW)):
+    ntap_right, nwell_right = nwell_end(layout, cell, f"{NAME} n-well", ntap_x, inv1p.x0, inv2p.x1, inner)
+    outputs = [(inv1p, "AH", MIDDLE)] + [(part, "X", LOW) for part in mpl] + [(mpy, "X", LOW), (inv2p, "AHB", LOW)]
+    for pmos, output, track in outputs:
         pads += wired(layout, cell, pmos, "VDDH", VDDH_RAIL, output, track)
 
     # INV2N
@@ -57,7 +60,8 @@ def draw(layout):
 
     # WELLS AND IMPLANTS
     tech.box(layout, cell, "nwell", nwell_left, 0, nwell_right, height)
-    row_implants(layout, cell, height, ptap, ptaps, mna.x0, (ntap_left, ntap_right), inv2n.x1, ptap_end, pads)
+    row_implants(layout, cell, height, ptap, ptaps, mna.x0, (ntap_left, *inner, ntap_right), inv2n.x1, ptap_end,
+                 pads)
 
     # SUPPLY RAILS
     supply_rails(layout, cell, bus, width)
@@ -67,10 +71,11 @@ def draw(layout):
     strap(layout, cell, bus["A"] - VIA_PAD[0], max(mna.xs("X")) + STRAP_END, HIGH)
 
     # VBIAS
-    vbias_via = min(mpl.xs("X"))
+    # The gate strap runs over the well taps that split MPL, and joins the gates of all its parts.
+    vbias_via = min(xs_of(mpl, "X"))
     strap(layout, cell, bus["VBIAS"], vbias_via, HIGH, metal="met2")
     via1(layout, cell, vbias_via, HIGH)
-    strap(layout, cell, vbias_via - STRAP_END, max(mpl.xs("X")) + STRAP_END, HIGH)
+    strap(layout, cell, vbias_via - STRAP_END, max(xs_of(mpl, "X")) + STRAP_END, HIGH)
 
     # X
     strap(layout, cell, min(mna.xs("X")) - STRAP_END, max(mpy.xs("X")) + STRAP_END, LOW)

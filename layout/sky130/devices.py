@@ -155,6 +155,23 @@ def device(layout, cell, x, entry, left, other, gate):
     return mos(layout, cell, x, DIFF, entry["w"], terminals, [(gate, entry["l"])] * entry["fingers"])
 
 
+def diffusion_length(entry, fingers=None):
+    """Length along the row of a device's diffusion, at its own finger count unless one is given."""
+    fingers = entry["fingers"] if fingers is None else fingers
+    return 2 * DIFF_END + fingers * entry["l"] + (fingers - 1) * CONTACTED
+
+
+def shares(fingers, parts):
+    """Finger counts of a device split into parts, as near equal as they can be, the larger first."""
+    base, extra = divmod(fingers, parts)
+    return [base + 1 if index < extra else base for index in range(parts)]
+
+
+def xs_of(parts, net):
+    """Contacts of net over every part of a split device."""
+    return [x for part in parts for x in part.xs(net)]
+
+
 def strap(layout, cell, x0, x1, y, half=HALF, metal="met1"):
     box(layout, cell, metal, snap(x0), snap(y - half), snap(x1), snap(y + half))
 
@@ -212,13 +229,19 @@ def tap_after(x):
     return snap(x + TAP_TO_DIFF + TAP_HALF)
 
 
-def check_reach(name, taps, x0, x1):
-    """Refuse diffusion from x0 to x1 that no tap contact at taps reaches."""
+def out_of_reach(taps, x0, x1):
+    """The first x from x0 to x1 that no tap contact at taps reaches, or None."""
     cursor = x0
     for centre in sorted(taps):
         if centre - REACH <= cursor + 1e-9:
             cursor = max(cursor, centre + REACH)
-    if cursor < x1 - 1e-9:
+    return cursor if cursor < x1 - 1e-9 else None
+
+
+def check_reach(name, taps, x0, x1):
+    """Refuse diffusion from x0 to x1 that no tap contact at taps reaches."""
+    cursor = out_of_reach(taps, x0, x1)
+    if cursor is not None:
         raise ValueError(f"{name}: diffusion at {cursor:.2f} um lies beyond the latch-up reach of its taps")
 
 
@@ -248,8 +271,9 @@ def wired(layout, cell, device, supply, rail, output, track):
 
 
 def row_implants(layout, cell, height, ptap, ptaps, n_start, ntaps, n_end, ptap_end, pads):
-    """Implants of a row: the first tap, the NMOS run broken by its extra taps, the n-well with its two
-    taps, the last NMOS and the last tap; then the contact-poly opening over every gate pad.
+    """Implants of a row: the first tap, the NMOS run broken by its extra taps, the n-well with the spans
+    ntaps of its taps from left to right, the last NMOS and the last tap; then the contact-poly opening
+    over every gate pad.
     """
     spans = [("psdm", ptap[0] - IMPLANT_OVER_DIFF, ptap[1] + IMPLANT_OVER_DIFF)]
     n_left = n_start - IMPLANT_OVER_DIFF
@@ -257,10 +281,15 @@ def row_implants(layout, cell, height, ptap, ptaps, n_start, ntaps, n_end, ptap_
         spans += [("nsdm", n_left, centre - TAP_HALF - IMPLANT_OVER_DIFF),
                   ("psdm", centre - TAP_HALF - IMPLANT_OVER_DIFF, centre + TAP_HALF + IMPLANT_OVER_DIFF)]
         n_left = centre + TAP_HALF + IMPLANT_OVER_DIFF
-    ntap_left, ntap_right = ntaps
-    spans += [("nsdm", n_left, ntap_left[1] + IMPLANT_OVER_DIFF),
-              ("psdm", ntap_left[1] + IMPLANT_OVER_DIFF, ntap_right[0] - IMPLANT_OVER_DIFF),
-              ("nsdm", ntap_right[0] - IMPLANT_OVER_DIFF, n_end + IMPLANT_OVER_DIFF),
+    first, *inner, last = ntaps
+    spans.append(("nsdm", n_left, first[1] + IMPLANT_OVER_DIFF))
+    p_left = first[1] + IMPLANT_OVER_DIFF
+    for span in inner:
+        spans += [("psdm", p_left, span[0] - IMPLANT_OVER_DIFF),
+                  ("nsdm", span[0] - IMPLANT_OVER_DIFF, span[1] + IMPLANT_OVER_DIFF)]
+        p_left = span[1] + IMPLANT_OVER_DIFF
+    spans += [("psdm", p_left, last[0] - IMPLANT_OVER_DIFF),
+              ("nsdm", last[0] - IMPLANT_OVER_DIFF, n_end + IMPLANT_OVER_DIFF),
               ("psdm", n_end + IMPLANT_OVER_DIFF, ptap_end[1] + IMPLANT_OVER_DIFF)]
     implants(layout, cell, spans, height)
     box(layout, cell, "npc", snap(min(pads) - CUT / 2 - 0.10), NPC[0], snap(max(pads) + CUT / 2 + 0.10), NPC[1])
@@ -296,10 +325,42 @@ def nwell_start(layout, cell, nmos_end):
     return left, tap_x, span, span[1] + TAP_TO_DIFF
 
 
-def nwell_end(layout, cell, name, first_tap, x0, x1):
-    """The n-well's second tap after its PMOS run from x0 to x1; returns the tap's span and the well's right edge."""
-    taps = [first_tap, tap_after(x1)]
-    span = row_tap(layout, cell, taps[1], VDDH_RAIL)
+def well_device(layout, cell, x, entry, left, other, gate, taps, tail=0.0):
+    """A PMOS from x, split into the fewest parts of near-equal finger counts with an n-well tap between
+    every two parts, so that the well's taps reach all of it. taps are the well's tap contacts left of x,
+    and tail is the length of the run after the device up to the well's last tap. A device that the
+    taps reach already is drawn whole. Returns the parts and the spans of the taps between them.
+    """
+    fingers = entry["fingers"]
+    for count in range(1, fingers + 1):
+        counts, centres, cursor = shares(fingers, count), [], x
+        for index, share in enumerate(counts):
+            if index:
+                centres.append(tap_after(cursor))
+                cursor = snap(centres[-1] + TAP_HALF) + TAP_TO_DIFF
+            cursor = snap(cursor + diffusion_length(entry, share))
+        end = cursor + tail
+        if out_of_reach(list(taps) + centres + [tap_after(end)], x, end) is None:
+            break
+    else:
+        raise ValueError(f"{cell.name}: a {fingers}-finger PMOS at {x:.2f} um lies beyond the latch-up reach "
+                         f"of its taps however it is split")
+
+    parts, spans, cursor = [], [], x
+    for share in counts:
+        if parts:
+            spans.append(row_tap(layout, cell, tap_after(parts[-1].x1), VDDH_RAIL))
+            cursor = spans[-1][1] + TAP_TO_DIFF
+        parts.append(device(layout, cell, cursor, dict(entry, fingers=share), left, other, gate))
+    return parts, spans
+
+
+def nwell_end(layout, cell, name, first_tap, x0, x1, inner=()):
+    """The n-well's last tap after its PMOS run from x0 to x1, which may hold further taps with spans inner;
+    returns the last tap's span and the well's right edge.
+    """
+    taps = [first_tap] + [snap((left + right) / 2) for left, right in inner] + [tap_after(x1)]
+    span = row_tap(layout, cell, taps[-1], VDDH_RAIL)
     check_reach(name, taps, x0, x1)
     return span, snap(span[1] + NWELL_OVER_DIFF)
 

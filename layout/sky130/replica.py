@@ -5,7 +5,7 @@ from layout.sky130.decap import decap
 from layout.sky130.devices import (
     BUS_FIRST, BUS_HALF, BUS_PITCH, CUT, EDGE, HIGH, IMPLANT_OVER_DIFF, LOW, NDIFF_TO_NWELL, NPC, NWELL_OVER_DIFF,
     STRAP_END, TAP_HALF, VDDH_RAIL, VIA_PAD, VSS_RAIL, buses, device, implants, li_column, nwell_end, nwell_start,
-    read_sizes, row_tap, second_ptap, snap, strap, supply_rails, via1, wired,
+    read_sizes, row_tap, second_ptap, snap, strap, supply_rails, via1, well_device, wired, xs_of,
 )
 
 NAME = "replica"
@@ -37,9 +37,11 @@ def draw_row(layout, sizes, width):
     # MPR
     nmos_end = max(nmos_end, mnr.x1 + LVT_GAP - NDIFF_TO_NWELL - NWELL_OVER_DIFF)
     nwell_left, ntap_x, ntap_left, x = nwell_start(layout, cell, nmos_end)
-    mpr = device(layout, cell, x, sizes["mpr"], "VDDH", "VBIAS", "VBIAS")
-    ntap_right, nwell_right = nwell_end(layout, cell, f"{NAME} n-well", ntap_x, mpr.x0, mpr.x1)
-    mpr_pads = wired(layout, cell, mpr, "VDDH", VDDH_RAIL, "VBIAS", LOW)
+    mpr, inner = well_device(layout, cell, x, sizes["mpr"], "VDDH", "VBIAS", "VBIAS", [ntap_x])
+    ntap_right, nwell_right = nwell_end(layout, cell, f"{NAME} n-well", ntap_x, mpr[0].x0, mpr[-1].x1, inner)
+    mpr_pads = []
+    for part in mpr:
+        mpr_pads += wired(layout, cell, part, "VDDH", VDDH_RAIL, "VBIAS", LOW)
     for x in mpr_pads:
         li_column(layout, cell, x, LOW - CUT / 2, HIGH)
     pads += mpr_pads
@@ -54,9 +56,12 @@ def draw_row(layout, sizes, width):
     for centre in ptaps[1:]:
         spans += [("nsdm", n_left, centre - around), ("psdm", centre - around, centre + around)]
         n_left = centre + around
-    spans += [("nsdm", n_left, ntap_left[1] + IMPLANT_OVER_DIFF),
-              ("psdm", ntap_left[1] + IMPLANT_OVER_DIFF, ntap_right[0] - IMPLANT_OVER_DIFF),
-              ("nsdm", ntap_right[0] - IMPLANT_OVER_DIFF, ntap_right[1] + IMPLANT_OVER_DIFF)]
+    p_left = ntap_left[1] + IMPLANT_OVER_DIFF
+    spans.append(("nsdm", n_left, p_left))
+    for span in inner + [ntap_right]:
+        spans += [("psdm", p_left, span[0] - IMPLANT_OVER_DIFF),
+                  ("nsdm", span[0] - IMPLANT_OVER_DIFF, span[1] + IMPLANT_OVER_DIFF)]
+        p_left = span[1] + IMPLANT_OVER_DIFF
     implants(layout, cell, spans, height)
     tech.box(layout, cell, "npc", snap(min(pads) - CUT / 2 - 0.10), NPC[0], snap(max(pads) + CUT / 2 + 0.10), NPC[1])
 
@@ -72,7 +77,7 @@ def draw_row(layout, sizes, width):
     # VBIAS
     vbias_x, vbias_track = STUBS["VBIAS"]
     via1(layout, cell, vbias_x, vbias_track, metals=("met1",))
-    strap(layout, cell, vbias_x - VIA_PAD[0], max(mpr.xs("VBIAS")) + STRAP_END, vbias_track)
+    strap(layout, cell, vbias_x - VIA_PAD[0], max(xs_of(mpr, "VBIAS")) + STRAP_END, vbias_track)
     strap(layout, cell, min(mpr_pads) - PAD_END, max(mpr_pads) + PAD_END, HIGH)
     return cell, width
 

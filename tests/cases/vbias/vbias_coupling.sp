@@ -32,7 +32,8 @@ cwl0 wl0 0 45f
 cwl15 wl15 0 45f
 
 .save v(xdut.vbias) v(a0) v(en)
-.options klu
+* No KLU here: at ss_hot with VDDL 0.9 V it started the transient from an operating point with VBIAS at
+* -0.61 V, and the probe read the recovery as a 453 mV move.
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ On a fresh machine of the project's kind, from the project's root:
 make        # fits and sizes both kits, builds every netlist and layout from source and runs signoff on SKY130
 make signoff-sg13g2   # signoff of the SG13G2 decoder on its schematic
 make test   # the tests
+make yield  # outside CI: the convert walk in 1,000 mismatch samples at each slow corner (YIELD_CORES=N)
 ```
 
 `make` creates the project's venv (`.venv`, from `requirements.txt`) on first use.
@@ -43,7 +44,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `orishift/circuits/` | Hdl21 generators (bitcell, row16, addrconv, enconv, replica, predecoder, lcdrv, rowdec, column, colperiph, rf16x16, reference, inbuf) |
 | `benches/` | ngspice decks that signoff runs (convert, delay, pattern); the accuracy bench is `orishift accuracy --signoff` |
 | `layout/sky130/` | klayout.db generators, one per cell, writing `build/gds/` |
-| `fits/K.json` | the alpha-power fit and device capacitances of each kit, written by `orishift fit`; `make views` refreshes it and the plots in `doc/fits/` |
+| `fits/K.json` | the alpha-power fit, device capacitances and mismatch spreads of each kit, written by `orishift fit`; `make views` refreshes it and the plots in `doc/fits/` |
 | `sizing/K.json` | the sizing of each kit, written by `orishift size` with its predicted figures and search counts |
 | `netlist/K/` | generated netlists, committed; `make views` refreshes them after a sizing change |
 | `signoff/` | sign-off configuration, locked limits (copies), pending list |
@@ -63,6 +64,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 .venv/bin/python -m layout.sky130.bitcell
 .venv/bin/python scripts/record_fit_case.py sky130 ff_cold
 .venv/bin/python scripts/fit_noise.py sky130 [--relative 1e-6] [--seeds 5]
+sh scripts/mismatch_failures.sh VALUES_CSV ROW SAMPLES
+signoff sim tests/cases/mismatch/pinned.toml convert_pinned
 ```
 
 Every package named in the plan is served by PyPI at the pinned version, so no stand-in is used. matplotlib draws the fit plots.
