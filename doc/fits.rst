@@ -222,7 +222,7 @@ The same command measures the gate and drain capacitance of one finger of every 
 Mismatch
 --------
 
-The fit also measures, from each kit's own mismatch library (SKY130 ``ss_mm``, SG13G2 ``mos_ss_mismatch``), the spread of ln I_D of one finger of the converter's input device and of its load, at ss_cold and ss_hot with VDDL 10 % low, where the specification judges mismatch. Each run holds 400 single-finger instances of each device, every one its own draw, with ``.option seed=21``. The draws follow ``.option seed`` and not the ``rndseed`` of the run folder, which left two runs of the same deck with different spreads before the seed went into the deck. The input device is held at V_GS = 0.9 VDDL and V_DS = VDDH/2, about INV1's trip. The load is swept over |V_GS| from 0.30 to 1.00 VDDH at |V_DS| = VDDH/2, because its bias follows the replica that the sizing chooses. A spread from 400 samples is known to about 3.5 %, so it is written to two significant digits. The fit file keeps them under ``mismatch``.
+The fit also measures, from each kit's own mismatch library (SKY130 ``ss_mm``, SG13G2 ``mos_ss_mismatch``), the spread of ln I_D of one finger of the converter's input device and of its load, at ss_cold and ss_hot with VDDL 10 % low, where the specification judges mismatch. Each run holds 400 single-finger instances of each device, every one its own draw, with ``.option seed=21``. The draws follow ``.option seed`` and not the ``rndseed`` of the run folder, which left two runs of the same deck with different spreads before the seed went into the deck. The input device is held at V_GS = 0.9 VDDL and V_DS = VDDH/2, about INV1's trip. The load is swept over |V_GS| from 0.30 to 1.00 VDDH at |V_DS| = VDDH/2, because its bias follows the replica that the sizing chooses. A spread from 400 samples is known to about 3.5 %, so it is written to two significant digits. The fit file keeps them under ``mismatch``. Of the 64 written spreads, the one closest to a rounding edge is the SG13G2 input finger at ss_hot (0.17491, written as 0.17), 5e-4 of its value from the edge, which is far beyond what a 1e-7 change of the currents can move. How far another host's draws move was not measured.
 
 .. list-table::
    :header-rows: 1

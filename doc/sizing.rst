@@ -173,7 +173,7 @@ On the decoder with the fixed factor the same pinned draws failed with 4, 6 and 
 
 SG13G2 holds neither the setup nor the halved-replica bound. Its walk takes slots of its own from the sized decoder's predictions (``orishift.size.walk_timing``), and its layout, where the fault would be planted, is for the next release.
 
-A second search method, SciPy's differential evolution over the same variables with seed 13 and 60,000 model evaluations, runs in ``tests/test_size.py`` on both kits, and its best score must not beat the committed sizing's by more than 2 % (DR-14). ``orishift size --second`` records the same comparison in the sizing file. On SKY130 it finds no sizing that holds every bound (score 3000 against 0.837). On SG13G2 it beats the descent, which is a listed miss. Neither holds every bound there: differential evolution scores 4182 and the descent, which ends on the least violation of the rise and fall mismatch bound, 11,012. Before the mismatch margin the second method held every SG13G2 bound at 3.7 ns (score 48.1). A grid of enable-converter cores and 300 seeded random starts were tried in the descent then and did not reach the feasible region either.
+A second search method, SciPy's differential evolution over the same variables with seed 13 and 60,000 model evaluations, runs in ``tests/test_size.py`` on both kits, and its best score must not beat the committed sizing's by more than 2 % (DR-14). ``orishift size --second`` records the same comparison in the sizing file. On SKY130 it finds no sizing that holds every bound (score 2431 against 0.816). On SG13G2 it beats the descent, which is a listed miss. Neither holds every bound there: differential evolution scores 2665 and the descent, which ends on the least violation of the rise and fall mismatch bound, 11,012. Before the mismatch margin the second method held every SG13G2 bound at 3.7 ns (score 48.1). A grid of enable-converter cores and 300 seeded random starts were tried in the descent then and did not reach the feasible region either.
 
 Sized decoder
 -------------
@@ -473,4 +473,4 @@ From ``signoff run signoff/rowdec_sky130.toml`` of the tree of the commit that b
 
 Every binding row holds, and so does the project's ``mismatch_ss_cold`` row: no event in 200 samples at ss_cold with VDDL 0.81 V, whose lowest selected word line stood at 1.796 V when EN fell, against 1.62 V for 90 % of VDDH. The three planted faults are caught. The margin cost delay and accuracy at ss_cold. The rise there grew from 0.893 to 0.908 ns, 0.092 ns under the 1.0 ns row, and the prediction error from 18.8 to 28.9 %, 1.1 points under the 30 % row (``doc/accuracy.md``, address fall with +0.10 V). The sizing still searches with the wiring estimates and not the extracted ENH load, which is the next thing to change if either row needs room.
 
-On SG13G2 the schematic converted in every walk and in the 80 mismatch samples at the slots of the sizing before the enable rise was held, and the enable path did not change, so the rise and fall mismatch at ss_cold stayed at 44.6 %. The new address converter (k = 3.25, MPL of 3 fingers) is modelled poorly on its releasing edge, so the prediction errors on the address fall grew to 94 to 159 % with +0.10 V and at ss_cold (``signoff/pending``).
+On SG13G2, in the two-core ``.ci/run`` of that commit, the schematic converts in every walk and in the 80 mismatch samples at the new slots (EN from 6.9 to 30.7 ns of 38.9 ns). The enable path changed only in its decoupling, and the rise and fall mismatch at ss_cold is 44.8 % (1.58 ns rise, 1.09 ns fall). The new address converter (k = 3.25, MPL of 3 fingers) is modelled poorly on its releasing edge, so the prediction errors on the address fall grew to 94 to 159 % with +0.10 V and at ss_cold (``signoff/pending``).

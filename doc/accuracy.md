@@ -5,7 +5,7 @@ The sizing tool's predicted word-line delays are compared with ngspice on signof
 
 ## sky130
 
-From `signoff run signoff/rowdec_sky130.toml` (verdict FAIL), whose inputs hold netlist/sky130/rowdec.spice with sha256 d69f3c06582a. Delays in ns, model / ngspice, and the error.
+From `signoff run signoff/rowdec_sky130.toml` (verdict OPEN), whose inputs hold netlist/sky130/rowdec.spice with sha256 d69f3c06582a. Delays in ns, model / ngspice, and the error.
 
 | corner | shift (V) | path | rise | fall | walk failures |
 |---|---|---|---|---|---|
@@ -44,40 +44,40 @@ Worst error: +28.9 % at ss_cold, shift +0.10 V, address fall. Misses are in bold
 
 ## sg13g2
 
-From `signoff run signoff/rowdec_sg13g2.toml` (verdict OPEN), whose inputs hold netlist/sg13g2/rowdec.spice with sha256 de4c183606e6. Delays in ns, model / ngspice, and the error.
+From `signoff run signoff/rowdec_sg13g2.toml` (verdict OPEN), whose inputs hold netlist/sg13g2/rowdec.spice with sha256 c90f8ebf45e5. Delays in ns, model / ngspice, and the error.
 
 | corner | shift (V) | path | rise | fall | walk failures |
 |---|---|---|---|---|---|
-| tt | -0.10 | enable | 0.386 / 0.430, -10.4 % | 0.335 / 0.392, -14.7 % | 0 |
+| tt | -0.10 | enable | 0.386 / 0.430, -10.3 % | 0.335 / 0.392, -14.6 % | 0 |
 | tt | -0.10 | address | 0.432 / 0.541, -20.1 % | 0.501 / 0.647, -22.6 % | - |
-| tt | +0.00 | enable | 0.508 / 0.576, -11.7 % | 0.520 / 0.554, -6.2 % | - |
-| tt | +0.00 | address | 0.553 / 0.705, -21.6 % | 0.514 / 0.620, -17.1 % | - |
-| tt | +0.10 | enable | 1.008 / 0.988, +2.0 % | 1.245 / 0.971, +28.2 % | 0 |
-| tt | +0.10 | address | **0.714 / 1.081, -33.9 %** | **0.826 / 0.318, +159.4 %** | - |
-| ss_cold | -0.10 | enable | 0.863 / 1.067, -19.1 % | 0.478 / 0.561, -14.7 % | 0 |
+| tt | +0.00 | enable | 0.508 / 0.575, -11.7 % | 0.520 / 0.554, -6.1 % | - |
+| tt | +0.00 | address | 0.553 / 0.705, -21.6 % | 0.514 / 0.620, -17.0 % | - |
+| tt | +0.10 | enable | 1.008 / 0.987, +2.1 % | 1.245 / 0.969, +28.5 % | 0 |
+| tt | +0.10 | address | **0.714 / 1.080, -33.9 %** | **0.826 / 0.318, +159.4 %** | - |
+| ss_cold | -0.10 | enable | 0.863 / 1.066, -19.1 % | 0.478 / 0.560, -14.6 % | 0 |
 | ss_cold | -0.10 | address | **0.924 / 1.603, -42.4 %** | 0.517 / 0.617, -16.2 % | - |
-| ss_cold | +0.00 | enable | 1.259 / 1.601, -21.4 % | 1.198 / 1.080, +10.9 % | - |
-| ss_cold | +0.00 | address | **1.286 / 2.161, -40.5 %** | **0.746 / 0.327, +128.5 %** | - |
-| ss_cold | +0.10 | enable | **9.552 / 5.900, +61.9 %** | **10.040 / 4.048, +148.0 %** | 0 |
+| ss_cold | +0.00 | enable | 1.259 / 1.599, -21.3 % | 1.198 / 1.077, +11.2 % | - |
+| ss_cold | +0.00 | address | **1.286 / 2.161, -40.5 %** | **0.746 / 0.327, +128.4 %** | - |
+| ss_cold | +0.10 | enable | **9.552 / 5.878, +62.5 %** | **10.040 / 3.949, +154.2 %** | 0 |
 | ss_cold | +0.10 | address | no figure | no figure | - |
 | ss_cold | | | failed: ss_cold VDDL 0.6 V shift +0.10 V address: run address_ss_cold_+0.10: ngspice reported 'Error: measure  t_en_fall  when(WHEN) : out of interval' | | |
-| ss_hot | -0.10 | enable | 0.471 / 0.519, -9.2 % | 0.427 / 0.495, -13.7 % | 0 |
+| ss_hot | -0.10 | enable | 0.471 / 0.518, -9.2 % | 0.427 / 0.494, -13.6 % | 0 |
 | ss_hot | -0.10 | address | 0.526 / 0.641, -18.0 % | 0.664 / 0.839, -20.8 % | - |
-| ss_hot | +0.00 | enable | 0.619 / 0.682, -9.3 % | 0.640 / 0.679, -5.7 % | - |
-| ss_hot | +0.00 | address | 0.660 / 0.827, -20.1 % | 0.715 / 0.850, -15.9 % | - |
-| ss_hot | +0.10 | enable | 1.104 / 1.110, -0.5 % | 1.379 / 1.121, +23.0 % | 0 |
-| ss_hot | +0.10 | address | 0.858 / 1.218, -29.6 % | **1.133 / 0.585, +93.7 %** | - |
-| ff_cold | -0.10 | enable | 0.290 / 0.327, -11.2 % | 0.256 / 0.307, -16.4 % | 0 |
+| ss_hot | +0.00 | enable | 0.619 / 0.682, -9.3 % | 0.640 / 0.678, -5.6 % | - |
+| ss_hot | +0.00 | address | 0.660 / 0.827, -20.2 % | 0.715 / 0.850, -15.8 % | - |
+| ss_hot | +0.10 | enable | 1.104 / 1.108, -0.4 % | 1.379 / 1.120, +23.1 % | 0 |
+| ss_hot | +0.10 | address | 0.858 / 1.218, -29.6 % | **1.133 / 0.585, +93.6 %** | - |
+| ff_cold | -0.10 | enable | 0.290 / 0.327, -11.2 % | 0.256 / 0.306, -16.4 % | 0 |
 | ff_cold | -0.10 | address | 0.323 / 0.409, -21.0 % | 0.385 / 0.509, -24.3 % | - |
-| ff_cold | +0.00 | enable | 0.383 / 0.434, -11.9 % | 0.390 / 0.426, -8.6 % | - |
+| ff_cold | +0.00 | enable | 0.383 / 0.434, -11.8 % | 0.390 / 0.426, -8.5 % | - |
 | ff_cold | +0.00 | address | 0.412 / 0.531, -22.4 % | 0.387 / 0.482, -19.7 % | - |
-| ff_cold | +0.10 | enable | 0.733 / 0.731, +0.2 % | 0.880 / 0.741, +18.8 % | 0 |
-| ff_cold | +0.10 | address | **0.534 / 0.807, -33.7 %** | **0.561 / 0.260, +116.0 %** | - |
+| ff_cold | +0.10 | enable | 0.733 / 0.730, +0.4 % | 0.880 / 0.738, +19.2 % | 0 |
+| ff_cold | +0.10 | address | **0.534 / 0.806, -33.7 %** | **0.561 / 0.260, +116.0 %** | - |
 | ff_hot | -0.10 | enable | 0.243 / 0.268, -9.2 % | 0.260 / 0.311, -16.6 % | 0 |
 | ff_hot | -0.10 | address | 0.269 / 0.316, -14.8 % | 0.490 / 0.610, -19.6 % | - |
-| ff_hot | +0.00 | enable | 0.296 / 0.324, -8.7 % | 0.333 / 0.374, -11.1 % | - |
+| ff_hot | +0.00 | enable | 0.296 / 0.324, -8.6 % | 0.333 / 0.374, -11.1 % | - |
 | ff_hot | +0.00 | address | 0.316 / 0.382, -17.3 % | 0.531 / 0.655, -19.0 % | - |
-| ff_hot | +0.10 | enable | 0.406 / 0.426, -4.7 % | 0.497 / 0.499, -0.6 % | 0 |
-| ff_hot | +0.10 | address | 0.385 / 0.489, -21.2 % | 0.573 / 0.668, -14.2 % | - |
+| ff_hot | +0.10 | enable | 0.406 / 0.426, -4.6 % | 0.497 / 0.499, -0.5 % | 0 |
+| ff_hot | +0.10 | address | 0.385 / 0.489, -21.1 % | 0.573 / 0.668, -14.2 % | - |
 
 Worst error: +159.4 % at tt, shift +0.10 V, address fall. Misses are in bold. Walk failures under the two shifts: 0.
