@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 # faults) would otherwise build with the original code.
 ORISHIFT := $(PYTHON) -m orishift
 KITS := sky130 sg13g2
-CELLS_SKY130 := bitcell lcdrv row16 addrconv predecoder replica enconv rowdec column colperiph rf16x16
+CELLS_SKY130 := bitcell lcdrv row16 addrconv predecoder replica enconv rowdec rowdec_rc column colperiph rf16x16
 PYTHON_FOR_VENV ?=  # interpreter for the venv (default: the first of python3.12, python3.11, python3 that fits)
 
 .PHONY: all venv fit size netlist schematics views accuracy-doc layout nwell pex signoff signoff-sg13g2 yield test clean

@@ -185,7 +185,7 @@ Each row is a fault of the plan that was found before design work began, with th
    * - DR-38
      - The first sizing with the margin of DR-37 held the converters' DC levels and the setup at 4.5 sigma but not the enable path's timing. In sample 125 of the ``mismatch_ss_cold`` row (ss_cold, VDDL 0.81 V) every selected word line stood at 1.57 to 1.61 V when EN fell, under 90 % of VDDH, so the walk counted 14 events. The enable replica's 4-finger MNRE gave a ratio spread of 0.177, and the model put the rise at 4.5 sigma at 1.878 ns against the walk's 2.0 ns of EN. Holding that rise to 1.33 ns (2.0 ns over the SG13G2 walk's 1.5) was too little: on the next extraction sample 67 failed one slot (word 7 at 1.612 V), and a rerun of its deck put every word line's half swing 1.9 ns after EN while the predecoded lines settled 3.0 ns after the address, 0.5 ns before EN.
      - critical
-     - The sizing holds the word line's rise from EN at 4.5 sigma to the specification's 1.0 ns delay row, which leaves half of the EN window for the edge's last 40 % and the model's error. The enable converter's input device and its replica's are 20 fingers each (spread 0.101, rise 0.962 ns at 4.5 sigma). MNE is bounded at 25 fingers, because the array's precharge converter is the same cell and 26 fingers push the PRE inverter past its VDDL riser. The SG13G2 walk takes its EN window from the rise at 4.5 sigma.
+     - The sizing holds the word line's rise from EN at 4.5 sigma to the specification's 1.0 ns delay row, which leaves half of the EN window for the edge's last 40 % and the model's error. The enable converter's input device and its replica's are 20 fingers each (spread 0.101, rise 0.939 ns at 4.5 sigma). MNE is bounded at 25 fingers, because the array's precharge converter is the same cell and 26 fingers push the PRE inverter past its VDDL riser. The SG13G2 walk takes its EN window from the rise at 4.5 sigma.
      - The ``mismatch_ss_cold`` row of ``signoff/rowdec_sky130.toml``, where the cases showed (samples 125 and 67 on two earlier extractions, whose draws fall on the devices in another order), and ``make yield``. ``tests/test_size.py::test_case_limits`` for the rise limit and ``test_sky130_rise_under_mismatch_is_held_to_the_delay_row``.
    * - DR-39
      - With the 32-finger mpl of DR-37 and the VBIAS decoupling at 20 times the four mpl gates, VBIAS moved 10.11 mV at ff_hot with VDDL 0.9 V when all four address bits switched, over the 10 mV of the plan. The converter's A, X and AH straps beside VBIAS grew with it (1.12 to 1.16, 1.25 to 1.44 and 4.36 to 4.58 fF per converter).
@@ -197,3 +197,8 @@ Each row is a fault of the plan that was found before design work began, with th
      - minor
      - The VBIAS probe no longer uses KLU. The benches keep it, because SG13G2's decks are about ten times slower without it. Not mended in the benches.
      - Open. The probe's table in ``doc/cells.rst``. The convert walks that start from such a point are listed by their logs (``xdut.vbias`` in the initial transient solution).
+   * - DR-41
+     - Extracted with wire resistance, the word line rose 1.038 ns after EN at ss_cold. Single-licon sources and drains slow each enable stage.
+     - major
+     - Low-threshold NMOS in the ENH buffer and slices.
+     - The ``rc_*`` rows (cell ``rowdec_rc``).

@@ -53,6 +53,29 @@ def test_finger_count_follows_the_sizing(monkeypatch, module, device):
     assert many.top <= tech.ROW_PITCH + 1e-9
 
 
+def test_slice_nmos_alone_carry_lvtn(monkeypatch):
+    layout, cell = draw_with(monkeypatch, lambda sizes: None)
+    channels = (region(layout, cell, "poly") & region(layout, cell, "diff")).merged()
+    marked = channels & region(layout, cell, "lvtn")
+    nmos = channels - region(layout, cell, "nwell")
+    sizes = tech.sizing()[lcdrv.NAME]
+    assert marked.count() == nmos.count() == 3 * sizes["nandn"]["fingers"] + sizes["drvn"]["fingers"]
+    assert (marked & region(layout, cell, "nwell")).is_empty()
+
+
+def test_enh_crosses_the_slice_in_met3(monkeypatch):
+    layout, cell = draw_with(monkeypatch, lambda sizes: None)
+    run = region(layout, cell, "met3").merged()
+    assert run.count() == 1
+    box = run.bbox().to_dtype(layout.dbu)
+    assert box.left < lcdrv.ENH_CLIMB < box.right and box.bottom < lcdrv.ENH_Y < box.top
+    assert region(layout, cell, "via2").count() == 3
+    # no met2 run of its own at its height, only the via2 landings
+    band = db.Region(db.DBox(0, lcdrv.ENH_Y - 0.15, box.right, lcdrv.ENH_Y + 0.15).to_itype(layout.dbu))
+    pieces = (region(layout, cell, "met2") & band).merged()
+    assert max(piece.bbox().width() for piece in pieces.each()) * layout.dbu < 0.5
+
+
 @pytest.mark.parametrize("module, device", [(lcdrv, "drvp"), (addrconv, "mpy")])
 def test_widest_finger_that_fits(monkeypatch, module, device):
     box = box_with(monkeypatch, lambda sizes: sizes[device].update(w=WIDEST), module)

@@ -136,7 +136,7 @@ def assert_only_mpr_halved(clean, patched):
         assert lines(patched["netlists"]["sky130"][cell]) == expected, cell
         if changed:
             touched.append(cell)
-    assert sorted(touched) == ["replica", "rf16x16", "rowdec"]
+    assert sorted(touched) == ["replica", "rf16x16", "rowdec", "rowdec_rc"]
 
 
 def test_patch_says_it_is_a_test_bug():

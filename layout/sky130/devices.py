@@ -14,6 +14,8 @@ LI_OVER_CUT = 0.08  # li.5
 POLY_OVER_CUT = (0.08, 0.05)  # licon.8a along x, licon.8 along y
 M1_OVER_CUT = 0.06  # met1.5
 VIA_PAD = (0.16, 0.13)  # via1 landing half sizes, 0.085 and 0.055 past the cut
+VIA2 = 0.20
+VIA2_PAD = (0.185, 0.14)  # met2 landing of a via2, half sizes
 
 
 def snap(value):
@@ -170,6 +172,22 @@ def shares(fingers, parts):
 def xs_of(parts, net):
     """Contacts of net over every part of a split device."""
     return [x for part in parts for x in part.xs(net)]
+
+
+def drop(layout, cell, x, y):
+    """A via2 from a met3 run onto a met2 line."""
+    cut(layout, cell, "via2", x, y, VIA2)
+    reach = VIA2 / 2 + 0.065
+    box(layout, cell, "met3", snap(x - reach), snap(y - reach), snap(x + reach), snap(y + reach))
+
+
+def stack(layout, cell, x, y, via=True):
+    """A met2 pad with a via2 up to met3, and via1 down to a met1 end unless via is false."""
+    if via:
+        cut(layout, cell, "via", x, y, VIA)
+    along, across = VIA2_PAD
+    box(layout, cell, "met2", snap(x - along), snap(y - across), snap(x + along), snap(y + across))
+    drop(layout, cell, x, y)
 
 
 def strap(layout, cell, x0, x1, y, half=HALF, metal="met1"):

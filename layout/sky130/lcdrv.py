@@ -1,10 +1,11 @@
 import klayout.db as db
 
 from layout.sky130 import tech
+from layout.sky130.column import LVT_MARGIN
 from layout.sky130.devices import (
     CUT, HALF, HIGH, LOW, MIDDLE, NDIFF_TO_NWELL, STRAP_END, VDDH_RAIL, VIA_PAD, VSS_RAIL, buses, cut, device,
     gate_contacts, jog, li_column, nwell_end, nwell_start, read_sizes, row_end, row_implants, row_tap, second_ptap,
-    snap, sources, strap, supply_rails, to_track, via1, wired,
+    snap, sources, stack, strap, supply_rails, to_track, via1, wired,
 )
 
 NAME = "lcdrv"
@@ -21,7 +22,10 @@ PA_DROP = 0.32  # PA's via and jog, past the PB device
 ENH_DROP = 0.42  # ENH's via and gate contact, past the PA device
 ENH_CLEAR = 0.25  # from that contact's li to the ENH device
 WLB_RISE = 0.335  # WLB's jog to the driver gates, past the last NAND pull-up
-MET2_JOG = VIA_PAD[0] + 0.14 + HALF  # a met2 jog beside a via
+# ENH crosses the slice in met3, because in met2 it ran beside PA and PB, and that coupling was most of
+# its 99 fF of wire. The run sits low enough that its via2 pads clear PA's met2 on MIDDLE.
+ENH_Y, ENH_HALF = 0.59, 0.15
+ENH_CLIMB = 1.905  # the via2 off the ENH bus, its met2 pad clear of the PB stub
 
 
 def draw(layout):
@@ -53,6 +57,8 @@ def draw(layout):
     strap(layout, cell, min(lower.xs("S1")) - STRAP_END, max(middle.xs("S1")) + STRAP_END, LOW)
     strap(layout, cell, min(middle.xs("S0")) - STRAP_END, max(upper.xs("S0")) + STRAP_END, MIDDLE)
 
+    tech.box(layout, cell, "lvtn", lower.x0 - LVT_MARGIN, lower.y0 - LVT_MARGIN, upper.x1 + LVT_MARGIN, upper.y1 + LVT_MARGIN)
+
     # SECOND SUBSTRATE TAP
     ptaps, nmos_end = second_ptap(layout, cell, f"{NAME}.nandn", PTAP_X, lower.x0, upper.x1)
 
@@ -71,6 +77,7 @@ def draw(layout):
     # DRIVER NMOS
     drvn = device(layout, cell, nwell_right + NDIFF_TO_NWELL, sizes["drvn"], "VSS", "WL", "WLB")
     pads += wired(layout, cell, drvn, "VSS", VSS_RAIL, "WL", LOW)
+    tech.box(layout, cell, "lvtn", drvn.x0 - LVT_MARGIN, drvn.y0 - LVT_MARGIN, drvn.x1 + LVT_MARGIN, drvn.y1 + LVT_MARGIN)
     ptap_end, width = row_end(layout, cell, f"{NAME}.drvn", drvn)
 
     # WELLS AND IMPLANTS
@@ -102,15 +109,15 @@ def draw(layout):
 
     # ENH
     # Li carries ENH from its via up to the gate contact, because the S0 track crosses the drop.
-    enh_jog = snap(pa_via + MET2_JOG)
     enh_via = min(pull_ups["ENH"].xs("WLB"))
-    strap(layout, cell, bus["ENH"], enh_jog, LOW, metal="met2")
+    for x in (ENH_CLIMB, enh_drop, enh_via):
+        stack(layout, cell, x, ENH_Y, via=False)
+    strap(layout, cell, ENH_CLIMB, enh_via, ENH_Y, half=ENH_HALF, metal="met3")
     via1(layout, cell, enh_drop, LOW)
     cut(layout, cell, "mcon", enh_drop, LOW)
     li_column(layout, cell, enh_drop, LOW - CUT / 2, HIGH)
     strap(layout, cell, enh_drop - STRAP_END, max(upper.xs("WLB")) + STRAP_END, HIGH)
-    jog(layout, cell, enh_jog, LOW, MIDDLE, half=HALF, metal="met2")
-    strap(layout, cell, enh_jog, enh_via, MIDDLE, metal="met2")
+    jog(layout, cell, enh_via, ENH_Y, MIDDLE, half=HALF, metal="met2")
     via1(layout, cell, enh_via, MIDDLE)
     jog(layout, cell, enh_via, MIDDLE, HIGH, half=VIA_PAD[0])
 

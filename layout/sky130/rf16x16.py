@@ -1,8 +1,8 @@
 import klayout.db as db
 
 from layout.sky130 import bitcell, colperiph, floorplan, lcdrv, rowdec, tech
-from layout.sky130.devices import CUT, LI_OVER_CUT, VIA, VIA_PAD, cut, snap, via1
-from layout.sky130.rowdec import VIA2, VIA2_PAD, drop, ports, run3
+from layout.sky130.devices import CUT, LI_OVER_CUT, VIA, VIA2, VIA2_PAD, VIA_PAD, cut, drop, snap, via1
+from layout.sky130.rowdec import ports, run3
 
 NAME = "rf16x16"
 TAP_NAME = "tapcol"

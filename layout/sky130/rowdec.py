@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from layout.sky130 import addrconv, enconv, lcdrv, predecoder, replica, tech
-from layout.sky130.devices import BUS_FIRST, BUS_PITCH, HALF, LOW, VDDH_RAIL, VIA, VIA_PAD, VSS_RAIL, cut, snap, strap, via1
+from layout.sky130.devices import BUS_FIRST, BUS_PITCH, HALF, LOW, VDDH_RAIL, VIA_PAD, VSS_RAIL, drop, snap, stack, strap, via1
 
 NAME = "rowdec"
 WORDS = 16
@@ -35,29 +35,12 @@ BARE_STUB_TRACK = {"VBIAS": LOW}  # the jumper track of a stub that has no via1 
 
 # STRAPS (met3, right of the blocks)
 STRAP_GAP, STRAP_WIDTH, STRAP_SPACE = 0.60, 1.00, 0.40
-VIA2, VIA2_PAD, M3_OVER_VIA2 = 0.20, (0.185, 0.14), 0.165
+M3_OVER_VIA2 = 0.165
 
 
 # PRIMITIVES
 def line(layout, cell, x, y0, y1):
     tech.box(layout, cell, "met2", snap(x - LINE_HALF), snap(y0), snap(x + LINE_HALF), snap(y1))
-
-
-def drop(layout, cell, x, y):
-    """A via2 from a met3 run onto a channel line."""
-    cut(layout, cell, "via2", x, y, VIA2)
-    reach = VIA2 / 2 + 0.065
-    tech.box(layout, cell, "met3", snap(x - reach), snap(y - reach), snap(x + reach), snap(y + reach))
-
-
-def stack(layout, cell, x, y):
-    """Via1, a met2 pad and via2 from a met1 end up to met3."""
-    cut(layout, cell, "via", x, y, VIA)
-    cut(layout, cell, "via2", x, y, VIA2)
-    along, across = VIA2_PAD
-    tech.box(layout, cell, "met2", snap(x - along), snap(y - across), snap(x + along), snap(y + across))
-    reach = VIA2 / 2 + 0.065
-    tech.box(layout, cell, "met3", snap(x - reach), snap(y - reach), snap(x + reach), snap(y + reach))
 
 
 def run3(layout, cell, x0, x1, y):

@@ -10,7 +10,7 @@ from .reference import reference
 from .rf16x16 import rf16x16
 from .replica import replica
 from .row16 import row16
-from .rowdec import rowdec
+from .rowdec import rowdec, rowdec_rc
 
 GENERATORS = {
     "bitcell": bitcell,
@@ -21,6 +21,7 @@ GENERATORS = {
     "predecoder": predecoder,
     "replica": replica,
     "rowdec": rowdec,
+    "rowdec_rc": rowdec_rc,
     "column": column,
     "colperiph": colperiph,
     "rf16x16": rf16x16,

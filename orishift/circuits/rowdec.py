@@ -48,3 +48,11 @@ def decode(module, kit, sizing, high, low, enh, word_lines, vdd, vss):
     slice_cell = lcdrv(kit, sizing)
     for word, line in enumerate(word_lines):
         module.add(slice_cell(PA=pa[word % 4], PB=pb[word // 4], ENH=enh, WL=line, VDDH=vdd, VSS=vss), name=f"slice{word}")
+
+
+def rowdec_rc(kit, sizing):
+    """The decoder as one instance, the cell that signoff extracts with wire resistance."""
+    module = h.Module(name="rowdec_rc")
+    named = dict(zip(PORTS, ports(module, PORTS)))
+    module.add(rowdec(kit, sizing)(**named), name="decoder")
+    return module

@@ -41,8 +41,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | path | content |
 |---|---|
 | `orishift/` | the tool: kit table, ngspice runner, alpha-power fit, device capacitance, threshold shift, delay model, sizing search, stage timing in ngspice, prediction accuracy and the shifted walk, sizing file reader, netlist writer, command line |
-| `orishift/circuits/` | Hdl21 generators (bitcell, row16, addrconv, enconv, replica, predecoder, lcdrv, rowdec, column, colperiph, rf16x16, reference, inbuf) |
-| `benches/` | ngspice decks that signoff runs (convert, delay, pattern); the accuracy bench is `orishift accuracy --signoff` |
+| `orishift/circuits/` | Hdl21 generators (bitcell, row16, addrconv, enconv, replica, predecoder, lcdrv, rowdec, rowdec_rc, column, colperiph, rf16x16, reference, inbuf) |
+| `benches/` | ngspice decks that signoff runs (convert, delay, delay_rc, pattern); the accuracy bench is `orishift accuracy --signoff` |
 | `layout/sky130/` | klayout.db generators, one per cell, writing `build/gds/` |
 | `fits/K.json` | the alpha-power fit, device capacitances and mismatch spreads of each kit, written by `orishift fit`; `make views` refreshes it and the plots in `doc/fits/` |
 | `sizing/K.json` | the sizing of each kit, written by `orishift size` with its predicted figures and search counts |
