@@ -6,12 +6,13 @@ vl vddl 0 {vddl}
 
 * INPUTS
 * Each input goes through a VDDL inverter of the stated size, so the sources drive the complement.
-* Address 0 is held, and EN is high from about 1 ns to 31 ns, long enough for the slowest corner.
+* Address 0 is held, and EN is high from about 1 ns to 11 ns, long enough for SKY130's slowest corner.
+* The resistive extraction is slow to simulate, so the window is kept short.
 va0 a0_n 0 {vddl}
 va1 a1_n 0 {vddl}
 va2 a2_n 0 {vddl}
 va3 a3_n 0 {vddl}
-ven en_n 0 pulse({vddl} 0 1n 50p 50p 29.95n 100n)
+ven en_n 0 pulse({vddl} 0 1n 50p 50p 9.95n 100n)
 xia0 a0_n a0 vddl 0 inbuf
 xia1 a1_n a1 vddl 0 inbuf
 xia2 a2_n a2 vddl 0 inbuf
@@ -28,7 +29,7 @@ xrow wl0 vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh v
 
 .control
 set num_threads=1
-tran 20p 60n
+tran 20p 20n
 let enhalf = v(vddl)[0] / 2
 let wlhalf = v(vddh)[0] / 2
 meas tran t_rise trig v(en) val=$&enhalf rise=1 targ v(wl0) val=$&wlhalf rise=1

@@ -196,7 +196,7 @@ Each row is a fault of the plan that was found before design work began, with th
      - On the extraction of DR-39, KLU starts some transients from an operating point with VBIAS below VSS (-0.61 V in the convert walk at ss_hot with VDDL 0.9 V, -0.68 V in its ss_hot mismatch sample 4, and 12 of the 1,000 ss_hot samples of the yield run, down to -0.66 V), which no circuit of these devices can hold. The default solver finds the right point. The walks recover within their first slot and count no event, but their first slot then starts from a state that the circuit never reaches.
      - minor
      - The VBIAS probe no longer uses KLU. The benches keep it, because SG13G2's decks are about ten times slower without it. Not mended in the benches.
-     - Open. The probe's table in ``doc/cells.rst``. The convert walks that start from such a point are listed by their logs (``xdut.vbias`` in the initial transient solution).
+     - Open. The probe's table in ``doc/cells.rst``. The convert walks that start from such a point are listed by their logs (``xdut.vbias`` in the initial transient solution). On the extraction of DR-41 none of the sign-off's walks and none of the 2,000 samples of ``make yield`` started with VBIAS below VSS.
    * - DR-41
      - Extracted with wire resistance, the word line rose 1.038 ns after EN at ss_cold. Single-licon sources and drains slow each enable stage.
      - major

@@ -158,12 +158,12 @@ Yield run
      - Highest unselected word line (mV)
    * - ss_cold, 1,000 samples
      - 0
-     - 1.788
-     - 1.0
+     - 1.795
+     - 0.9
    * - ss_hot, 1,000 samples
      - 0
      - 1.799
-     - 1.5
+     - 1.3
    * - seeds 7062, 7131 and 7194 at ss_cold
      - 0
      -
