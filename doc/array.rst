@@ -35,6 +35,8 @@
      -
      - 1.8 V and 0.9 V nominal, ground
 
+Every input must swing to the block's own VDDL.
+
 Column periphery
 ----------------
 
@@ -42,7 +44,7 @@ Each column holds a PMOS precharge on each bit line and an equaliser between the
 
 - The write driver is two series nfet_01v8_lvt per bit line. WE gates the device at the bit line and the data (D for BLB, its VDDL complement DB for BL) gates the device at VSS, so the VDDL data needs no converter. With WE low an idle driver leaves only one drain on the bit line.
 - The read path is an inverter at VDDH on BL followed by an inverter at VDDL, which drives Q at VDDL. Its PMOS sees a VDDH gate level, which only turns it off harder.
-- PRE is inverted at VDDL and converted by a second copy of the enable converter (``enconv``, with its own replica and VBIASE decoupling), whose buffered output is PCHB, the gate line of the 48 precharge and equaliser devices. The inversion puts the converter's input high only while the bit lines are released, so its pseudo-NMOS load current flows during an access rather than for the whole precharge. In the pattern bench's operating point at tt (PRE high), the array drew 1.76 mA from VDDH with PRE converted directly and 0.46 mA with the inversion.
+- PRE is inverted at VDDL and converted by a second copy of the enable converter (``enconv``, with its own replica and VBIASE decoupling), whose buffered output is PCHB, the gate line of the 48 precharge and equaliser devices. The inversion puts the converter's input high only while the bit lines are released, so its pseudo-NMOS load current flows during an access rather than for the whole precharge. The replicas of the decoder and of both enable converters draw their bias current whenever VDDL is up.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +84,7 @@ The sizes are stated in ``orishift/size.py`` (``PERIPHERY``) and written into ``
 
 - A bit line carries sixteen access drains, the periphery's drains and the read inverter's gate, and about 32 um of met2 over the array, about 15 fF in all. One precharge finger gives about 140 uA at ss_cold with its gate at VSS, so a bit line written to 0 returns to VDDH in about 0.3 ns, against the 2.8 ns between PRE's rise and its next fall.
 - PCHB carries 48 gates of 0.55 / 0.15 um at about 1 fF each and about 50 um of met1, near 60 fF. The enable converter's buffer drives ENH's 16 slices and 76 fF of wiring in the decoder, so PCHB follows PRE within the enable path's 0.5 ns at ss_cold.
-- The write driver must pull a bit line under the cell's write trip against the cell's pull-up seen through its access device, with its gates at VDDL only. At ss and -40 C the low-threshold devices have about 0.3 V of overdrive at VDDL 0.81 V. A probe of one cell with 20 fF on its bit line and the driver's gates at 0.81 V did not flip the cell at ss_cold with stacks of 0.55, 0.84 or 1.1 um (the bit line stalled at 0.80 V with 1.1 um), flipped it 2.1 ns after the word line with 1.65 um and 1.2 ns after it with 2.2 um. With 2.2 um the margins bench below still lost the write at ss_cold and ss_hot with VDDL 0.81 V, and the pattern on the schematic with 0.55 um drivers had 233 wrong bits at tt and 256 at ss_cold. The driver is 4.4 um, which writes at every corner with VDDL 10 % low.
+- The write driver must pull a bit line under the cell's write trip against the cell's pull-up seen through its access device, with its gates at VDDL only. At ss and -40 C the low-threshold devices have about 0.3 V of overdrive at VDDL 0.81 V. A probe of one cell with 20 fF on its bit line and the driver's gates at 0.81 V did not flip the cell at ss_cold with stacks of 0.55, 0.84 or 1.1 um (the bit line stalled at 0.80 V with 1.1 um), flipped it 2.1 ns after the word line with 1.65 um and 1.2 ns after it with 2.2 um. With 2.2 um the margins bench below still lost the write at ss_cold and ss_hot with VDDL 0.81 V, and the pattern on the schematic with 0.55 um drivers had 233 wrong bits at tt and 256 at ss_cold. The driver is 4.4 um, which writes in the margins bench at every corner with VDDL 10 % low. In the array at ss_cold with VDDL 0.81 V the pattern fails: a write that follows a read leaves cells unwritten, because WEI is still rising while the word line is high.
 - The data complement drives one 4.4 um gate (about 6 fF), and the output inverter a reader's gate, so both are minimum size.
 - WE reaches 64 write-driver gates of 4.4 um (282 um of gate, about 0.5 pF with their overlap and wiring), so the port drives a two-stage VDDL buffer whose output WEI feeds the columns. Even so WEI takes about 2 ns to settle at ss_cold on the schematic, so WE must be set up 2 ns before EN, which the pattern bench does. The second stage is held to 16 PMOS fingers by the room beside the precharge converter (about 20 fit).
 - PREB drives the input device of the precharge converter (16 fingers, about 25 fF with its overlap to a node that swings to VDDH). With an inverter of 2 and 2 fingers, PCHB rose 2.5 ns after PRE fell at ss_cold on the extracted array, so the precharge was still on while the word line rose and the write drivers pulled, and 256 bits read back wrong. The inverter is 4 and 8 fingers, the input inverter's size for EN in the decoder benches.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault of the plan that was found before design work began, with the case that shows it. The plan has been corrected for every one. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. DR-26 to DR-28 come from the array. DR-30 is a finding of a later review of the plan, whose other findings belong to parts not built yet, and DR-34 to DR-36 were found while DR-30 was mended. DR-37 came from a run of 200 further mismatch samples, and DR-38 to DR-40 from the sizings and layouts that mended it. The last column names the test or run that covers each case, or the part that will cover it once it is built.
+Each row is a fault of the plan that was found before design work began, with the case that shows it. The fourth column gives the design's answer, or says that none is built yet. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. DR-26 to DR-28 come from the array. DR-30 is a finding of a later review of the plan, whose other findings belong to parts not built yet, and DR-34 to DR-36 were found while DR-30 was mended. DR-37 came from a run of 200 further mismatch samples, DR-38 to DR-40 from the sizings and layouts that mended it, DR-41 from the extraction with wire resistance, and DR-42 from the crossings of corner and supply. The last column names the test or run that covers each case, or the part that will cover it once it is built.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ Each row is a fault of the plan that was found before design work began, with th
    * - DR-26
      - The write driver's low-threshold stack has its gates at VDDL only. At ss and -40 C with VDDL 0.81 V a stack of 1.1 um stalls the bit line at 0.80 V against the cell's pull-up seen through the access device, and the cell keeps its data. A stack of 2.2 um still lost the write at ss_cold and ss_hot with VDDL 0.81 V.
      - critical
-     - The write stacks are 4.4 um, which write at every corner with VDDL 10 % low, with 39 mV of gate headroom left at ss_cold. WE rises 2 ns before EN through a two-stage VDDL buffer, which its 64 write-driver gates slow to about 2 ns at ss_cold, so the bit line is already low when the word line arrives.
+     - The write stacks are 4.4 um, which write in the margins bench at every corner with VDDL 10 % low (39 mV of gate headroom at ss_cold). In the array at ss_cold with VDDL 0.81 V a write after a read fails. WE rises 2 ns before EN through a two-stage VDDL buffer, which its 64 write-driver gates slow to about 2 ns at ss_cold, so the bit line is already low when the word line arrives.
      - The ``array_pattern`` row of ``signoff/rowdec_sky130.toml`` on the extracted array, and ``orishift margins`` at every corner with VDDL nominal and 10 % low (``doc/array.rst``), whose limits and hand calculation are tested in ``tests/test_margins.py``.
    * - DR-27
      - A pseudo-NMOS converter draws its load current whenever its input is high. Converting PRE directly keeps the precharge converter on for the whole precharge, about 1.3 mA from VDDH at tt.
@@ -202,3 +202,8 @@ Each row is a fault of the plan that was found before design work began, with th
      - major
      - Low-threshold NMOS in the ENH buffer and slices.
      - The ``rc_*`` rows (cell ``rowdec_rc``).
+   * - DR-42
+     - At ss_cold with VDDL 0.81 V the word line rises after 1.0 ns and the array's pattern fails. At ff_hot with VDDL 0.99 V rise and fall differ by over 25 %.
+     - major
+     - Not mended.
+     - Open, ``study:crossings``.

@@ -58,6 +58,8 @@ Cells
      - supply
      -
 
+A0 to A3 and EN must swing to the decoder's own VDDL, driven from that net as ``inbuf`` is in the benches. Each converter's trip point follows its replica, close to VDDL at the slow corners, so a lower input high level can stop conversion.
+
 A device of several fingers is one instance of the kit's single-finger device with the instance multiplier ``m``, because ngspice spends about 30 ms expanding each flattened SKY130 instance. The kit's multi-finger parameter is not used, because it moves the device to another model bin. On SKY130 the subcircuit parameter ``mult`` carries the same count, because the kit's cards divide each instance's mismatch draw by the square root of ``mult`` and not of ``m``. Without it one draw moved every finger of a device alike, and two of the first 80 mismatch samples failed for it. Our own subcircuits are never multiplied.
 
 Why the address is converted first
@@ -220,7 +222,7 @@ Finger counts of ``sizing/K.json`` at this commit. Fingers are 0.55 um wide, wit
      - 300,015, 32
      - 300,015, 33
 
-Every SKY130 constraint holds. The halved-replica bound and the mismatch margin together set k = 1.25, MNA and MNR of 32 fingers, and a low-density mirror (MPR 40 fingers for MPL's 32). The sizing keeps the halved X 0.145 V over INV1's trip at ss_cold with VDDL 0.81 V. At 4.5 sigma the ratio spread is 0.079 and the margin 1.129, the settled X sits 0.201 V under the trip and the setup is 2.69 ns, all at ss_cold with VDDL 0.81 V. The worst judged setup without mismatch is 1.25 ns at the same case. The enable converter's input device and its replica's grew to 20 fingers each (MNRE was 4), which brings its ratio spread to 0.101 and its margin at 4.5 sigma to 1.872, and the word line rises 0.939 ns after EN at 4.5 sigma (0.712 ns without mismatch). With VDDL 0.81 V and +0.10 V, a case that is not judged, the model's setup is 8.71 ns. That case was not simulated. The SG13G2 sizing breaks the rise and fall mismatch bound at ss_cold with VDDL 0.6 V and -0.10 V (80 %), where the search ends on the least violation. Its converters hold 4.5 sigma of their own mismatch (ratio spreads 0.112 and 0.160, margins 1.905 and 1.230, the enable converter's X 0.153 V under its trip), after its enable replica grew to 8 fingers with MPRE 16.
+Every SKY130 constraint holds in the model. In simulation of the extracted decoder at ss_cold with VDDL 0.81 V the word line rises later than 1.0 ns after EN, and rise and fall differ by more than 25 %. The halved-replica bound and the mismatch margin together set k = 1.25, MNA and MNR of 32 fingers, and a low-density mirror (MPR 40 fingers for MPL's 32). The sizing keeps the halved X 0.145 V over INV1's trip at ss_cold with VDDL 0.81 V. At 4.5 sigma the ratio spread is 0.079 and the margin 1.129, the settled X sits 0.201 V under the trip and the setup is 2.69 ns, all at ss_cold with VDDL 0.81 V. The worst judged setup without mismatch is 1.25 ns at the same case. The enable converter's input device and its replica's grew to 20 fingers each (MNRE was 4), which brings its ratio spread to 0.101 and its margin at 4.5 sigma to 1.872, and the word line rises 0.939 ns after EN at 4.5 sigma (0.712 ns without mismatch). With VDDL 0.81 V and +0.10 V, a case that is not judged, the model's setup is 8.71 ns. That case was not simulated. The SG13G2 sizing breaks the rise and fall mismatch bound at ss_cold with VDDL 0.6 V and -0.10 V (80 %), where the search ends on the least violation. Its converters hold 4.5 sigma of their own mismatch (ratio spreads 0.112 and 0.160, margins 1.905 and 1.230, the enable converter's X 0.153 V under its trip), after its enable replica grew to 8 fingers with MPRE 16.
 
 The DC probe ``tests/cases/probes/halved_replica.sp`` checks the halved-replica bound in ngspice on the committed ``netlist/sky130/addrconv.spice`` under ``netlist/sky130/replica.spice`` (k = 1.25, MPR 40 fingers and then 20). The address input rises slowly to VDDL, so X leaves its high state with MPY on, as on a selecting edge. INV1's trip is read from a second converter with MPL off and AH held at half VDDH, and X with MPY held on from a third with AH at VSS. The figures below are from ``tests/test_probes.py`` at this commit, VDDH 1.8 V.
 
