@@ -24,7 +24,7 @@ xdut a0 a1 a2 a3 en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 
 xrow wl0 vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh
 + vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh vddh 0 row16
 
-* KLU factors the larger decks about ten times faster than the default solver on SG13G2.
+* Same solver as the delay bench, so the two extractions differ only in their parasitics.
 .options klu
 
 .control

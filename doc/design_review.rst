@@ -145,7 +145,7 @@ Each row is a fault of the plan that was found before design work began, with th
    * - DR-26
      - The write driver's low-threshold stack has its gates at VDDL only. At ss and -40 C with VDDL 0.81 V a stack of 1.1 um stalls the bit line at 0.80 V against the cell's pull-up seen through the access device, and the cell keeps its data. A stack of 2.2 um still lost the write at ss_cold and ss_hot with VDDL 0.81 V.
      - critical
-     - The write stacks are 4.4 um, which write in the margins bench at every corner with VDDL 10 % low (39 mV of gate headroom at ss_cold). In the array at ss_cold with VDDL 0.81 V a write after a read fails. WE rises 2 ns before EN through a two-stage VDDL buffer, which its 64 write-driver gates slow to about 2 ns at ss_cold, so the bit line is already low when the word line arrives.
+     - The write stacks are 4.4 um, which write in the margins bench at every corner with VDDL 10 % low (39 mV of gate headroom at ss_cold). WE rises 2 ns before EN through a two-stage VDDL buffer, which its 64 write-driver gates slow to about 2 ns at ss_cold, so the bit line is already low when the word line arrives. In the array at ss_cold with VDDL 0.81 V a write after a read fails.
      - The ``array_pattern`` row of ``signoff/rowdec_sky130.toml`` on the extracted array, and ``orishift margins`` at every corner with VDDL nominal and 10 % low (``doc/array.rst``), whose limits and hand calculation are tested in ``tests/test_margins.py``.
    * - DR-27
      - A pseudo-NMOS converter draws its load current whenever its input is high. Converting PRE directly keeps the precharge converter on for the whole precharge, about 1.3 mA from VDDH at tt.
