@@ -83,7 +83,7 @@ Each column holds a PMOS precharge on each bit line and an equaliser between the
 The sizes are stated in ``orishift/size.py`` (``PERIPHERY``) and written into ``sizing/sky130.json`` by ``orishift size``, which does not search them. They follow from this hand calculation:
 
 - A bit line carries sixteen access drains, the periphery's drains and the read inverter's gate, and about 32 um of met2 over the array, about 15 fF in all. One precharge finger gives about 140 uA at ss_cold with its gate at VSS, so a bit line written to 0 returns to VDDH in about 0.3 ns, against the 2.8 ns between PRE's rise and its next fall.
-- PCHB carries 48 gates of 0.55 / 0.15 um at about 1 fF each and about 50 um of met1, near 60 fF. The enable converter's buffer drives ENH's 16 slices and 76 fF of wiring in the decoder, so PCHB follows PRE within the enable path's 0.5 ns at ss_cold.
+- PCHB carries 48 gates of 0.55 / 0.15 um at about 1 fF each and about 50 um of met1, near 60 fF. The enable converter's buffer drives ENH's 16 slices and 69 fF of wiring in the decoder, so PCHB follows PRE within the enable path's 0.5 ns at ss_cold.
 - The write driver must pull a bit line under the cell's write trip against the cell's pull-up seen through its access device, with its gates at VDDL only. At ss and -40 C the low-threshold devices have about 0.3 V of overdrive at VDDL 0.81 V. A probe of one cell with 20 fF on its bit line and the driver's gates at 0.81 V did not flip the cell at ss_cold with stacks of 0.55, 0.84 or 1.1 um (the bit line stalled at 0.80 V with 1.1 um), flipped it 2.1 ns after the word line with 1.65 um and 1.2 ns after it with 2.2 um. With 2.2 um the margins bench below still lost the write at ss_cold and ss_hot with VDDL 0.81 V, and the pattern on the schematic with 0.55 um drivers had 233 wrong bits at tt and 256 at ss_cold. The driver is 4.4 um, which writes in the margins bench at every corner with VDDL 10 % low. In the array at ss_cold with VDDL 0.81 V the pattern fails: a write that follows a read leaves cells unwritten, because WEI is still rising while the word line is high.
 - The data complement drives one 4.4 um gate (about 6 fF), and the output inverter a reader's gate, so both are minimum size.
 - WE reaches 64 write-driver gates of 4.4 um (282 um of gate, about 0.5 pF with their overlap and wiring), so the port drives a two-stage VDDL buffer whose output WEI feeds the columns. Even so WEI takes about 2 ns to settle at ss_cold on the schematic, so WE must be set up 2 ns before EN, which the pattern bench does. The second stage is held to 16 PMOS fingers by the room beside the precharge converter (about 20 fit).

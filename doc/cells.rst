@@ -54,7 +54,7 @@ Row of sixteen cells
 Row slice
 ---------
 
-``lcdrv`` is one word-line slice, and all of it runs at VDDH. A NAND3 of PA, PB and ENH gives WLB, and one inverter (drvn, drvp) drives WL. Its NMOS, the NAND stack and drvn, are nfet_01v8_lvt under lvtn, as are the ENH buffer's two pull-downs in the enable converter. With the current sizing it is 27.7 um long and 2.0 um high. All devices sit side by side along the row with vertical poly, so a wider device costs length, not height. Fingers are at most 0.55 um wide, and the generator refuses a wider one.
+``lcdrv`` is one word-line slice, and all of it runs at VDDH. A NAND3 of PA, PB and ENH gives WLB, and one inverter (drvn, drvp) drives WL. With the current sizing it is 26.4 um long and 2.0 um high. All devices sit side by side along the row with vertical poly, so a wider device costs length, not height. Fingers are at most 0.55 um wide, and the generator refuses a wider one.
 
 From left to right the slice holds:
 
@@ -293,6 +293,6 @@ The outline is 67.975 um by 122.000 um (8,293 um2), of which the slices take the
 
 .. image:: rowdec.png
 
-Benches simulate the decoder's Magic extraction with its parallel fingers merged (``orishift merge-fingers``, 1,339 instances to 218), because ngspice spends about 12 ms expanding each kit instance. On the extracted decoder the word line takes 0.843 ns rising and 0.697 ns falling at ss_cold (0.582 and 0.490 ns on the schematic), and the mismatch is at most 21.1 % (ss_cold), from the sign-off run in ``doc/sizing.rst``. The time goes into wiring: ENH carries 76 fF of extracted wire, most of it to the supplies, each PA line up to 47 fF and each AH line up to 32 fF. The delay model reads these figures from the netlist that signoff passes (``orishift/wiring.py``), and ``doc/accuracy.md`` gives its error at every corner.
+Benches simulate the decoder's Magic extraction with its parallel fingers merged (``orishift merge-fingers``, 1,296 instances to 218), because ngspice spends about 12 ms expanding each kit instance. On the extracted decoder the word line takes 0.889 ns rising and 0.768 ns falling at ss_cold (0.620 and 0.543 ns on the schematic, from ``signoff sim`` of the delay bench), and the mismatch is at most 17.7 % (ff_hot), from the sign-off run in ``doc/sizing.rst``. The time goes into wiring: ENH carries 69 fF of extracted wire, half of it to the supplies, each PA line up to 43 fF and each AH line up to 32 fF. The delay model reads these figures from the netlist that signoff passes (``orishift/wiring.py``), and ``doc/accuracy.md`` gives its error at every corner.
 
-That extraction holds capacitance alone. The delay rows are held again on the decoder extracted with the resistance of its wires and contacts: ``rowdec_rc`` is the decoder as one instance, which signoff extracts with ``parasitics = "rc"``, and ``benches/delay_rc.sp`` is the delay bench on it (rows ``rc_wl_rise_delay``, ``rc_wl_fall_delay`` and ``rc_rise_fall_mismatch``). In the kit's Magic technology file each licon costs 185 ohm on n-diffusion and 585 ohm on p-diffusion, and a 0.55 um finger holds one, shared with its neighbour, so every stage of the enable path is slower on this extraction, through its sources most of all. The low-threshold NMOS of the ENH buffer and the slices and the met3 run of ENH make up for it. The word line rises 0.965 ns and falls 0.810 ns after EN at ss_cold, with the mismatch at most 19.0 % (ss_cold), from the same sign-off run.
+That extraction holds capacitance alone. The delay rows are held again on the decoder extracted with the resistance of its wires and contacts: ``rowdec_rc`` is the decoder as one instance, which signoff extracts with ``parasitics = "rc"``, and ``benches/delay_rc.sp`` is the delay bench on it (rows ``rc_wl_rise_delay``, ``rc_wl_fall_delay`` and ``rc_rise_fall_mismatch``). In the kit's Magic technology file each licon costs 185 ohm on n-diffusion and 585 ohm on p-diffusion, and a 0.55 um finger holds one, shared with its neighbour, so every stage of the enable path is slower on this extraction, through its sources most of all. The word line rises 1.010 ns and falls 0.893 ns after EN at ss_cold, with the mismatch at most 18.5 % (ff_hot), from the same sign-off run. The rise misses the 1.0 ns row, which stands in ``signoff/pending``.

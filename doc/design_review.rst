@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault of the plan that was found before design work began, with the case that shows it. The fourth column gives the design's answer, or says that none is built yet. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. DR-26 to DR-28 come from the array. DR-30 is a finding of a later review of the plan, whose other findings belong to parts not built yet, and DR-34 to DR-36 were found while DR-30 was mended. DR-37 came from a run of 200 further mismatch samples, DR-38 to DR-40 from the sizings and layouts that mended it, DR-41 from the extraction with wire resistance, and DR-42 from the crossings of corner and supply. The last column names the test or run that covers each case, or the part that will cover it once it is built.
+Each row is a fault of the plan that was found before design work began, with the case that shows it. The fourth column gives the design's answer, or says that none is built yet. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. DR-26 to DR-28 come from the array. DR-30 is a finding of a later review of the plan, whose other findings belong to parts not built yet, and DR-34 to DR-36 were found while DR-30 was mended. DR-37 came from a run of 200 further mismatch samples, DR-38 to DR-40 from the sizings and layouts that mended it, DR-41 from the extraction with wire resistance, DR-42 from the crossings of corner and supply, and DR-43 from DR-41's first repair. The last column names the test or run that covers each case, or the part that will cover it once it is built.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ Each row is a fault of the plan that was found before design work began, with th
    * - DR-38
      - The first sizing with the margin of DR-37 held the converters' DC levels and the setup at 4.5 sigma but not the enable path's timing. In sample 125 of the ``mismatch_ss_cold`` row (ss_cold, VDDL 0.81 V) every selected word line stood at 1.57 to 1.61 V when EN fell, under 90 % of VDDH, so the walk counted 14 events. The enable replica's 4-finger MNRE gave a ratio spread of 0.177, and the model put the rise at 4.5 sigma at 1.878 ns against the walk's 2.0 ns of EN. Holding that rise to 1.33 ns (2.0 ns over the SG13G2 walk's 1.5) was too little: on the next extraction sample 67 failed one slot (word 7 at 1.612 V), and a rerun of its deck put every word line's half swing 1.9 ns after EN while the predecoded lines settled 3.0 ns after the address, 0.5 ns before EN.
      - critical
-     - The sizing holds the word line's rise from EN at 4.5 sigma to the specification's 1.0 ns delay row, which leaves half of the EN window for the edge's last 40 % and the model's error. The enable converter's input device and its replica's are 20 fingers each (spread 0.101, rise 0.939 ns at 4.5 sigma). MNE is bounded at 25 fingers, because the array's precharge converter is the same cell and 26 fingers push the PRE inverter past its VDDL riser. The SG13G2 walk takes its EN window from the rise at 4.5 sigma.
+     - The sizing holds the word line's rise from EN at 4.5 sigma to the specification's 1.0 ns delay row, which leaves half of the EN window for the edge's last 40 % and the model's error. The enable converter's input device and its replica's are 20 fingers each (spread 0.101, rise 0.962 ns at 4.5 sigma). MNE is bounded at 25 fingers, because the array's precharge converter is the same cell and 26 fingers push the PRE inverter past its VDDL riser. The SG13G2 walk takes its EN window from the rise at 4.5 sigma.
      - The ``mismatch_ss_cold`` row of ``signoff/rowdec_sky130.toml``, where the cases showed (samples 125 and 67 on two earlier extractions, whose draws fall on the devices in another order), and ``make yield``. ``tests/test_size.py::test_case_limits`` for the rise limit and ``test_sky130_rise_under_mismatch_is_held_to_the_delay_row``.
    * - DR-39
      - With the 32-finger mpl of DR-37 and the VBIAS decoupling at 20 times the four mpl gates, VBIAS moved 10.11 mV at ff_hot with VDDL 0.9 V when all four address bits switched, over the 10 mV of the plan. The converter's A, X and AH straps beside VBIAS grew with it (1.12 to 1.16, 1.25 to 1.44 and 4.36 to 4.58 fF per converter).
@@ -196,14 +196,19 @@ Each row is a fault of the plan that was found before design work began, with th
      - On the extraction of DR-39, KLU starts some transients from an operating point with VBIAS below VSS (-0.61 V in the convert walk at ss_hot with VDDL 0.9 V, -0.68 V in its ss_hot mismatch sample 4, and 12 of the 1,000 ss_hot samples of the yield run, down to -0.66 V), which no circuit of these devices can hold. The default solver finds the right point. The walks recover within their first slot and count no event, but their first slot then starts from a state that the circuit never reaches.
      - minor
      - The VBIAS probe no longer uses KLU. The benches keep it, because SG13G2's decks are about ten times slower without it. Not mended in the benches.
-     - Open. The probe's table in ``doc/cells.rst``. The convert walks that start from such a point are listed by their logs (``xdut.vbias`` in the initial transient solution). On the extraction of DR-41 none of the sign-off's walks and none of the 2,000 samples of ``make yield`` started with VBIAS below VSS.
+     - Open. The probe's table in ``doc/cells.rst``. The convert walks that start from such a point are listed by their logs (``xdut.vbias`` in the initial transient solution). On the extraction with ENH in met3, 13 of the 1,000 ss_hot samples of ``make yield`` (down to -0.66 V) and, in the sign-off, the ss_hot walk with VDDL 0.9 V and its mismatch sample 4 start so.
    * - DR-41
      - Extracted with wire resistance, the word line rose 1.038 ns after EN at ss_cold. Single-licon sources and drains slow each enable stage.
      - major
-     - Low-threshold NMOS in the ENH buffer and slices.
-     - The ``rc_*`` rows (cell ``rowdec_rc``).
+     - ENH crosses each slice in met3. The rise is 1.010 ns, still over the row.
+     - Open, the ``rc_*`` rows (cell ``rowdec_rc``).
    * - DR-42
-     - At ss_cold with VDDL 0.81 V the word line rises after 1.0 ns and the array's pattern fails. At ff_hot with VDDL 0.99 V rise and fall differ by over 25 %.
+     - At ss_cold with VDDL 0.81 V the word line rises after 1.0 ns and the array's pattern fails. At ff_cold and ff_hot with VDDL 0.99 V rise and fall differ by over 25 %.
      - major
      - Not mended.
-     - Open, ``study:crossings``.
+     - Open, the ``crossing_*`` rows and ``study:crossings``.
+   * - DR-43
+     - Low-threshold NMOS in the enable path met DR-41's row but raised the ss_cold mismatch with VDDL 0.81 V from 57 to 67 %.
+     - major
+     - Left out.
+     - The ``crossing_*`` rows.

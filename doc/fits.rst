@@ -30,7 +30,7 @@ Windows
      - VDDH/2 to VDDH
      - load, keeper, driver, bit cell
 
-A shifted device is fitted once over all three shifted sweeps, with V_TH moved by the shift measured at that corner. Its constants then hold over VDDL ±10 % widened by ±0.10 V, and the delay model applies a shift by moving V_TH alone. On SKY130 the shift reaches nfet_01v8_lvt only, which holds the converters' input devices, the ENH buffer's NMOS and the slices' NMOS (vddh_nlvt). On SG13G2 it reaches every sg13_lv_nmos, the driver and the bit cell included.
+A shifted device is fitted once over all three shifted sweeps, with V_TH moved by the shift measured at that corner. Its constants then hold over VDDL ±10 % widened by ±0.10 V, and the delay model applies a shift by moving V_TH alone. On SKY130 the shift reaches nfet_01v8_lvt only. On SG13G2 it reaches every sg13_lv_nmos, the driver and the bit cell included.
 
 The fitted geometries are listed per kit in ``orishift/kits.py`` (``fit_devices``). A test holds every device of ``sizing/K.json`` to one of them, so the sizing can only pick a length and finger width that has a fit.
 
@@ -94,7 +94,7 @@ The sizing reads nothing but the written fit. Its finger counts are integers and
 
 ``tests/test_fit_reproducible.py`` takes the recorded data of one corner per kit (``tests/cases/fit/sky130_ff_cold.json`` and ``sg13g2_ss_cold.json``, the corners that moved, written by ``scripts/record_fit_case.py``). Each must give exactly the committed part of its fit file, and again with every current nudged by a relative 1e-7 of random sign under seeds 1 to 4. A nudge of 1e-3 must change the bytes.
 
-The chance that a nudge changes the bytes is estimated from how far each value moves before its rounding, in its own steps: twice that move over the step, summed over every value. A value is left out of a seed in which a value rounded before it in the same device already changed. ``scripts/fit_noise.py K --relative R --seeds 5`` on the runs of ``make views`` at this commit gives the following for all five corners (102 values a corner):
+The chance that a nudge changes the bytes is estimated from how far each value moves before its rounding, in its own steps: twice that move over the step, summed over every value. A value is left out of a seed in which a value rounded before it in the same device already changed. ``scripts/fit_noise.py K --relative R --seeds 5`` on the runs of ``make views`` at this commit gives the following for all five corners (93 values a corner):
 
 .. list-table::
    :header-rows: 1
@@ -107,28 +107,28 @@ The chance that a nudge changes the bytes is estimated from how far each value m
      - Seeds that changed the bytes
    * - sky130
      - 1e-7
-     - 0.24
-     - 0.071 (ff_hot)
-     - 0.018 (vddl_p m, ff_cold)
+     - 0.22
+     - 0.060 (ff_hot)
+     - 0.016 (vddl_p m, ff_cold)
      - none of 25
    * - sky130
      - 1e-6
-     - 2.3
-     - 0.70 (ff_hot)
-     - 0.18 (vddl_p m, ff_cold)
-     - 4 of 25
+     - 2.2
+     - 0.60 (ff_hot)
+     - 0.16 (vddl_p m, ff_cold)
+     - 1 of 25
    * - sg13g2
      - 1e-7
-     - 0.20
-     - 0.082 (ff_hot)
-     - 0.024 (vddl_p vth, ff_hot)
+     - 0.22
+     - 0.097 (ff_hot)
+     - 0.029 (vddl_p vth, ff_hot)
      - none of 25
    * - sg13g2
      - 1e-6
-     - 2.0
-     - 0.82 (ff_hot)
-     - 0.24 (vddl_p vth, ff_hot)
-     - 1 of 25
+     - 2.2
+     - 0.97 (ff_hot)
+     - 0.29 (vddl_p vth, ff_hot)
+     - 2 of 25
 
 At 1e-6 the sum is above 1, so it counts the values expected to differ rather than a chance, and about two values a kit would differ on such a host. The largest moves are always the VDDL PMOS (vddl_p), whose window lies 0.3 to 0.5 V above its threshold, so its V_TH, alpha and m are poorly separated. A host whose currents differ by 1e-6 would likely fail the ``rebuilt`` check. Two significant digits would hold the bytes there, but DR-30 puts the cost at about 10 % of the SKY130 input current at ss_cold with +0.10 V. The data did not move at all under the libm change above, and wrdata writes nine digits, so we keep the steps of the table.
 
@@ -160,12 +160,6 @@ alpha and V_TH (V) of the main devices, from ``make views`` at this commit (``fi
      - 1.10 / 0.798
      - 0.95 / 0.803
      - 0.97 / 0.726
-   * - sky130 vddh_nlvt (nfet_01v8_lvt 0.55/0.15)
-     - 1.09 / 0.680
-     - 1.11 / 0.771
-     - 1.09 / 0.710
-     - 1.06 / 0.655
-     - 1.05 / 0.600
    * - sky130 vddh_p (pfet_01v8 0.55/0.15)
      - 1.49 / 0.704
      - 1.54 / 0.883
@@ -210,9 +204,6 @@ The same command measures the gate and drain capacitance of one finger of every 
    * - vddh_n
      - 0.692 / 0.416
      - 0.932 / 0.509
-   * - vddh_nlvt
-     - 0.644 / 0.358
-     - 0.931 / 0.509
    * - vddh_p
      - 0.599 / 0.306
      - 0.778 / 0.420

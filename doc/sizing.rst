@@ -149,7 +149,7 @@ The halved-replica bound and the mismatch margin pull k in opposite directions, 
 Yield run
 ~~~~~~~~~
 
-``make yield`` runs ``signoff sim`` of the convert walk on the extracted decoder at ss_cold and ss_hot with VDDL 0.81 V, 1,000 mismatch samples at each with ``--seed 1`` (seeds 10001 to 11000), and the three draws that failed the decoder sized with the fixed factor, pinned in ``tests/cases/mismatch/pinned.toml``. ``scripts/mismatch_failures.sh`` lists every failing sample from signoff's ``spec/values.csv`` and fails the target if there is one. On five cores it takes about 30 minutes. The runs on the committed decoder gave:
+``make yield`` runs ``signoff sim`` of the convert walk on the extracted decoder at ss_cold and ss_hot with VDDL 0.81 V, 1,000 mismatch samples at each with ``--seed 1`` (seeds 10001 to 11000), and the three draws that failed the decoder sized with the fixed factor, pinned in ``tests/cases/mismatch/pinned.toml``. ``scripts/mismatch_failures.sh`` lists every failing sample from signoff's ``spec/values.csv`` and fails the target if there is one. On four cores beside other runs it took about 55 minutes. The runs on the decoder of the commit that added the crossing rows gave:
 
 .. list-table::
    :header-rows: 1
@@ -160,12 +160,12 @@ Yield run
      - Highest unselected word line (mV)
    * - ss_cold, 1,000 samples
      - 0
-     - 1.795
-     - 0.9
+     - 1.794
+     - 1.1
    * - ss_hot, 1,000 samples
      - 0
      - 1.799
-     - 1.3
+     - 1.5
    * - seeds 7062, 7131 and 7194 at ss_cold
      - 0
      -
@@ -175,12 +175,12 @@ On the decoder with the fixed factor the same pinned draws failed with 4, 6 and 
 
 SG13G2 holds neither the setup nor the halved-replica bound. Its walk takes slots of its own from the sized decoder's predictions (``orishift.size.walk_timing``), and its layout, where the fault would be planted, is for the next release.
 
-A second search method, SciPy's differential evolution over the same variables with seed 13 and 60,000 model evaluations, runs in ``tests/test_size.py`` on both kits, and its best score must not beat the committed sizing's by more than 2 % (DR-14). ``orishift size --second`` records the same comparison in the sizing file. On SKY130 it finds no sizing that holds every bound (score 3087 against 0.791). On SG13G2 it beats the descent, which is a listed miss. Neither holds every bound there: differential evolution scores 2665 and the descent, which ends on the least violation of the rise and fall mismatch bound, 11,012. Before the mismatch margin the second method held every SG13G2 bound at 3.7 ns (score 48.1). A grid of enable-converter cores and 300 seeded random starts were tried in the descent then and did not reach the feasible region either.
+A second search method, SciPy's differential evolution over the same variables with seed 13 and 60,000 model evaluations, runs in ``tests/test_size.py`` on both kits, and its best score must not beat the committed sizing's by more than 2 % (DR-14). ``orishift size --second`` records the same comparison in the sizing file. On SKY130 it finds no sizing that holds every bound (score 2431 against 0.816). On SG13G2 it beats the descent, which is a listed miss. Neither holds every bound there: differential evolution scores 2665 and the descent, which ends on the least violation of the rise and fall mismatch bound, 11,012. Before the mismatch margin the second method held every SG13G2 bound at 3.7 ns (score 48.1). A grid of enable-converter cores and 300 seeded random starts were tried in the descent then and did not reach the feasible region either.
 
 Sized decoder
 -------------
 
-Finger counts of ``sizing/K.json`` at this commit. Fingers are 0.55 um wide, with L of 0.15 um on SKY130 (0.13 um on SG13G2), 0.5 um for every load and diode, 2 um for the SKY130 keeper and 8 um for the SG13G2 one. Each decoupling finger is 4/4 um. On SKY130 the NMOS of the ENH buffer and of the slices are nfet_01v8_lvt, which the model takes from their own fit (vddh_nlvt).
+Finger counts of ``sizing/K.json`` at this commit. Fingers are 0.55 um wide, with L of 0.15 um on SKY130 (0.13 um on SG13G2), 0.5 um for every load and diode, 2 um for the SKY130 keeper and 8 um for the SG13G2 one. Each decoupling finger is 4/4 um.
 
 .. list-table::
    :header-rows: 1
@@ -207,22 +207,22 @@ Finger counts of ``sizing/K.json`` at this commit. Fingers are 0.55 um wide, wit
      - 1 / 2
      - 2 / 2
    * - ENH buffer n / p, first and second
-     - 2 / 4 / 8 / 18
+     - 2 / 4 / 8 / 23
      - 5 / 4 / 8 / 17
    * - predecoder NAND2 n / p, inverter n / p
      - 2 / 2 / 3 / 6
      - 2 / 2 / 4 / 5
    * - slice NAND3 n / p, driver n / p
-     - 5 / 3 / 6 / 12
+     - 4 / 3 / 6 / 12
      - 6 / 3 / 6 / 11
    * - k, address and enable
      - 1.25, 2.0
      - 3.25, 2.91
    * - model evaluations, descent steps
-     - 300,015, 32
+     - 300,015, 33
      - 300,015, 33
 
-Every SKY130 constraint holds in the model. In simulation of the extracted decoder at ss_cold with VDDL 0.81 V the word line rises later than 1.0 ns after EN, and rise and fall differ by more than 25 %. The halved-replica bound and the mismatch margin together set k = 1.25, MNA and MNR of 32 fingers, and a low-density mirror (MPR 40 fingers for MPL's 32). The sizing keeps the halved X 0.145 V over INV1's trip at ss_cold with VDDL 0.81 V. At 4.5 sigma the ratio spread is 0.079 and the margin 1.129, the settled X sits 0.201 V under the trip and the setup is 2.69 ns, all at ss_cold with VDDL 0.81 V. The worst judged setup without mismatch is 1.25 ns at the same case. The enable converter's input device and its replica's grew to 20 fingers each (MNRE was 4), which brings its ratio spread to 0.101 and its margin at 4.5 sigma to 1.872, and the word line rises 0.939 ns after EN at 4.5 sigma (0.712 ns without mismatch). With VDDL 0.81 V and +0.10 V, a case that is not judged, the model's setup is 8.71 ns. That case was not simulated. The SG13G2 sizing breaks the rise and fall mismatch bound at ss_cold with VDDL 0.6 V and -0.10 V (80 %), where the search ends on the least violation. Its converters hold 4.5 sigma of their own mismatch (ratio spreads 0.112 and 0.160, margins 1.905 and 1.230, the enable converter's X 0.153 V under its trip), after its enable replica grew to 8 fingers with MPRE 16.
+Every SKY130 constraint holds in the model. In simulation of the extracted decoder at ss_cold with VDDL 0.81 V the word line rises later than 1.0 ns after EN, and rise and fall differ by more than 25 %. The halved-replica bound and the mismatch margin together set k = 1.25, MNA and MNR of 32 fingers, and a low-density mirror (MPR 40 fingers for MPL's 32). The sizing keeps the halved X 0.145 V over INV1's trip at ss_cold with VDDL 0.81 V. At 4.5 sigma the ratio spread is 0.079 and the margin 1.129, the settled X sits 0.201 V under the trip and the setup is 2.69 ns, all at ss_cold with VDDL 0.81 V. The worst judged setup without mismatch is 1.25 ns at the same case. The enable converter's input device and its replica's grew to 20 fingers each (MNRE was 4), which brings its ratio spread to 0.101 and its margin at 4.5 sigma to 1.872, and the word line rises 0.962 ns after EN at 4.5 sigma (0.735 ns without mismatch). With VDDL 0.81 V and +0.10 V, a case that is not judged, the model's setup is 8.71 ns. That case was not simulated. The SG13G2 sizing breaks the rise and fall mismatch bound at ss_cold with VDDL 0.6 V and -0.10 V (80 %), where the search ends on the least violation. Its converters hold 4.5 sigma of their own mismatch (ratio spreads 0.112 and 0.160, margins 1.905 and 1.230, the enable converter's X 0.153 V under its trip), after its enable replica grew to 8 fingers with MPRE 16.
 
 The DC probe ``tests/cases/probes/halved_replica.sp`` checks the halved-replica bound in ngspice on the committed ``netlist/sky130/addrconv.spice`` under ``netlist/sky130/replica.spice`` (k = 1.25, MPR 40 fingers and then 20). The address input rises slowly to VDDL, so X leaves its high state with MPY on, as on a selecting edge. INV1's trip is read from a second converter with MPL off and AH held at half VDDH, and X with MPY held on from a third with AH at VSS. The figures below are from ``tests/test_probes.py`` at this commit, VDDH 1.8 V.
 
@@ -271,72 +271,72 @@ Stage delays at ss_cold, VDDL nominal and no shift, predicted against ngspice on
      - sg13g2 rise
      - sg13g2 fall
    * - enable converter, EN to X at INV1's trip
-     - 0.151 / 0.203
-     - 0.058 / 0.069
+     - 0.153 / 0.203
+     - 0.048 / 0.058
      - 0.734 / 0.958
      - 0.438 / 0.345
    * - enable INV1
-     - 0.080 / 0.109
-     - 0.070 / 0.077
+     - 0.092 / 0.113
+     - 0.063 / 0.075
      - 0.298 / 0.298
      - 0.457 / 0.283
    * - ENH buffer, first inverter
-     - 0.045 / 0.059
-     - 0.067 / 0.100
+     - 0.062 / 0.080
+     - 0.083 / 0.122
      - 0.037 / 0.124
      - 0.049 / 0.143
    * - ENH buffer, second inverter and ENH
-     - 0.090 / 0.099
-     - 0.071 / 0.067
+     - 0.081 / 0.095
+     - 0.094 / 0.095
      - 0.066 / 0.090
      - 0.091 / 0.105
    * - slice NAND3
-     - 0.067 / 0.053
-     - 0.110 / 0.127
+     - 0.068 / 0.063
+     - 0.122 / 0.139
      - 0.073 / 0.070
      - 0.098 / 0.102
    * - word-line driver
-     - 0.075 / 0.085
-     - 0.071 / 0.070
+     - 0.080 / 0.091
+     - 0.084 / 0.086
      - 0.052 / 0.062
      - 0.067 / 0.078
    * - EN to word line
-     - 0.509 / 0.608
-     - 0.446 / 0.510
+     - 0.536 / 0.645
+     - 0.494 / 0.574
      - 1.260 / 1.602
      - 1.201 / 1.056
    * - address converter, A0 to X at INV1's trip
-     - 0.300 / 0.386
-     - 0.000 / -0.030
+     - 0.239 / 0.276
+     - 0.080 / 0.092
      - 0.631 / 1.011
      - 0.222 / -0.054
    * - address INV1 to AH
-     - 0.099 / 0.188
-     - 0.054 / 0.066
+     - 0.193 / 0.197
+     - 0.113 / 0.125
      - 0.173 / 0.491
      - 0.399 / 0.366
    * - predecoder NAND2
-     - 0.048 / 0.079
-     - 0.067 / 0.113
+     - 0.053 / 0.080
+     - 0.087 / 0.144
      - 0.080 / 0.177
      - 0.083 / 0.193
    * - predecoder inverter and PA
-     - 0.097 / 0.086
-     - 0.079 / 0.070
+     - 0.099 / 0.088
+     - 0.081 / 0.073
      - 0.084 / 0.081
      - 0.066 / 0.086
    * - slice NAND3 and driver
-     - 0.146 / 0.144
-     - 0.184 / 0.226
+     - 0.163 / 0.170
+     - 0.204 / 0.250
      - 0.129 / 0.147
      - 0.151 / 0.183
    * - A0 to word line
-     - 0.690 / 0.883
-     - 0.384 / 0.444
+     - 0.748 / 0.812
+     - 0.564 / 0.684
      - 1.096 / 1.907
      - 0.920 / 0.773
 
-At SKY130's budget case the enable converter with its INV1 takes 0.312 ns in ngspice against a budget of 0.3 ns, the ENH buffer 0.158 ns against 0.2 ns, and the slice 0.138 ns against 0.3 ns, so the 0.2 ns kept for extraction is still there (0.608 ns in all). The model is 13 to 22 % fast on SKY130. On SG13G2 it is 42 % fast on the address path's rise, where the input device of the address converter runs near threshold at 0.6 V and its gate ramp and INV1's slow input are underestimated. The negative SG13G2 converter stage on the releasing edge is real: X passes INV1's trip before A0 is half down, because the input device is off once A0 drops below its V_TH.
+At SKY130's budget case the enable converter with its INV1 takes 0.316 ns in ngspice against a budget of 0.3 ns, the ENH buffer 0.175 ns against 0.2 ns, and the slice 0.154 ns against 0.3 ns, so the 0.2 ns kept for extraction is still there (0.645 ns in all). The model is 8 to 17 % fast on SKY130. On SG13G2 it is 42 % fast on the address path's rise, where the input device of the address converter runs near threshold at 0.6 V and its gate ramp and INV1's slow input are underestimated. The negative SG13G2 converter stage on the releasing edge is real: X passes INV1's trip before A0 is half down, because the input device is off once A0 drops below its V_TH.
 
 Model changes
 -------------
@@ -480,7 +480,7 @@ On SG13G2, in the two-core ``.ci/run`` of that commit, the schematic converts in
 Sign-off with wire resistance
 -----------------------------
 
-From ``signoff run signoff/rowdec_sky130.toml`` of the tree of the commit that brought the low-threshold slices, on eight cores. The first columns are on the merged capacitance-only extraction as above, and the ``rc`` columns on ``rowdec_rc``, the decoder extracted with the resistance of its wires and contacts (``doc/cells.rst``).
+From the ``signoff run signoff/rowdec_sky130.toml`` of the two-core ``.ci/run`` of the commit that added the crossing rows. The first columns are on the merged capacitance-only extraction as above, and the ``rc`` columns on ``rowdec_rc``, the decoder extracted with the resistance of its wires and contacts (``doc/cells.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -493,39 +493,65 @@ From ``signoff run signoff/rowdec_sky130.toml`` of the tree of the commit that b
      - rc mismatch
      - events at VDDL 0.6 V (stretch)
    * - tt
-     - 0.525 / 0.560
-     - 6.6 %
-     - 13.9 %
-     - 0.612 / 0.657
-     - 7.5 %
+     - 0.572 / 0.622
+     - 8.8 %
+     - 14.3 %
+     - 0.665 / 0.731
+     - 9.9 %
      - 41
    * - ss_cold
-     - 0.843 / 0.697
-     - 21.1 %
-     - 28.4 %
-     - 0.965 / 0.810
-     - 19.0 %
+     - 0.889 / 0.768
+     - 15.7 %
+     - 28.9 %
+     - 1.010 / 0.893
+     - 13.0 %
      - 27
    * - ss_hot
-     - 0.681 / 0.671
-     - 1.5 %
-     - 12.9 %
-     - 0.773 / 0.766
-     - 0.9 %
+     - 0.741 / 0.734
+     - 1.0 %
+     - 13.1 %
+     - 0.830 / 0.839
+     - 1.0 %
      - 41
    * - ff_cold
-     - 0.399 / 0.459
-     - 15.0 %
-     - 14.7 %
-     - 0.485 / 0.555
-     - 14.5 %
+     - 0.433 / 0.505
+     - 16.6 %
+     - 15.3 %
+     - 0.525 / 0.613
+     - 16.9 %
      - 0
    * - ff_hot
-     - 0.390 / 0.463
-     - 18.8 %
-     - 15.8 %
-     - 0.464 / 0.548
-     - 18.0 %
+     - 0.432 / 0.509
+     - 17.7 %
+     - 15.7 %
+     - 0.508 / 0.603
+     - 18.5 %
      - 0
 
-Every binding row holds, the three ``rc_*`` rows hold at every corner, and so does ``mismatch_ss_cold``, whose lowest selected word line stood at 1.799 V when EN fell. The three planted faults are caught. The rise at ss_cold with resistance keeps 0.035 ns under the 1.0 ns row, and two extractions of the same layout gave rises 0.5 % apart, because Magic numbered and split the pieces of the supply nets differently in the two runs. The sizing does not model the contact resistance, so it does not see the 14 % that the resistance adds to the rise at ss_cold.
+Every binding row holds, and so do ``mismatch_ss_cold``, whose lowest selected word line stood at 1.797 V when EN fell, and the three planted faults. With resistance the word line rises 1.010 ns after EN at ss_cold, so ``rc_wl_rise_delay`` misses the 1.0 ns row and stands in ``signoff/pending``. Two extractions of the same layout gave rises 0.5 % apart, because Magic numbered and split the pieces of the supply nets differently. The sizing does not model the contact resistance, which adds 14 % to the rise at ss_cold.
+
+Crossings
+---------
+
+The ``crossing_*`` rows run the delay bench at ss with VDDL 0.81 V and at ff with VDDL 0.99 V, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VDDL
+     - rise / fall (ns)
+     - mismatch
+   * - ss_cold, 0.81 V
+     - 1.322 / 0.834
+     - 58.5 %
+   * - ss_hot, 0.81 V
+     - 0.891 / 0.727
+     - 22.5 %
+   * - ff_cold, 0.99 V
+     - 0.400 / 0.509
+     - 27.4 %
+   * - ff_hot, 0.99 V
+     - 0.408 / 0.512
+     - 25.8 %
+
+Only ss_hot holds. Copies of the run's decks at ss_cold and ff_cold, which also time X in the enable converter and ENH at VDDH/2, show where the edges part. Their totals are within 2 % of the table's. At ss_cold with VDDL 0.81 V EN takes 0.52 ns to pull X down and 0.08 ns to release it, so the converter makes 0.44 ns of the 0.49 ns between rise and fall. At ff_cold with VDDL 0.99 V the fall is the longer edge by 0.11 ns, spread over the converter, the ENH buffer and the slice at about 0.04 ns each.

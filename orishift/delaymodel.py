@@ -57,8 +57,7 @@ STAGE_BLOCK = {"enconv": "converter", "inv1": "converter", "buf1": "buffer", "bu
 ADDRESS_STAGES = ("aconv", "ainv1", "pnand", "pinv", "rnand", "rdrv")
 
 # Fitted devices that the model reads
-FIT_OF = {name: name for name in ("stack", "load", "keeper", "vddh_n", "vddh_p", "vddh_nlvt", "vddl_n", "vddl_p", "cell_access")}
-LOW_THRESHOLD = ("buf1n", "buf2n", "nandn", "drvn")  # NMOS of the enable buffer and the slices
+FIT_OF = {name: name for name in ("stack", "load", "keeper", "vddh_n", "vddh_p", "vddl_n", "vddl_p", "cell_access")}
 
 
 @dataclass(frozen=True)
@@ -300,12 +299,12 @@ class Model:
         delay = self.slope_term(role, supply, transition) + charge
         return delay, load * supply / half
 
-    def vddh_gate(self, load, edge, fingers_n, fingers_p, transition, series=1, load_up=None, role_n="vddh_n"):
+    def vddh_gate(self, load, edge, fingers_n, fingers_p, transition, series=1, load_up=None):
         """A VDDH gate whose output moves by edge: pulled down by its NMOS (series of them) or lifted by one
         PMOS, with load_up in place of load where rising also lifts inner nodes.
         """
         if edge == "fall":
-            return self.gate(load, "fall", role_n, fingers_n, self.vddh, transition, series=series)
+            return self.gate(load, "fall", "vddh_n", fingers_n, self.vddh, transition, series=series)
         return self.gate(load if load_up is None else load_up, "rise", "vddh_p", fingers_p, self.vddh, transition)
 
     # STAGES
@@ -315,10 +314,10 @@ class Model:
         cg, cd = (lambda role: self.cap(role, "cg")), (lambda role: self.cap(role, "cd"))
 
         def inverter_in(n, p):
-            return size[n] * cg(n_role(n)) + size[p] * cg("vddh_p")
+            return size[n] * cg("vddh_n") + size[p] * cg("vddh_p")
 
         def inverter_out(n, p, parallel_p=1):
-            return size[n] * cd(n_role(n)) + parallel_p * size[p] * cd("vddh_p")
+            return size[n] * cd("vddh_n") + parallel_p * size[p] * cd("vddh_p")
 
         per_um = self.wire_ff / WORD_LINE_UM * 1e-15
         bench = size["bench_n"] * cd("vddl_n") + size["bench_p"] * cd("vddl_p")
@@ -338,7 +337,7 @@ class Model:
             "buf2": inverter_out("buf2n", "buf2p") + SLICES_PER_LINE["enh"] * slice_in,
             "nand": inverter_out("nandn", "nandp", parallel_p=3) + inverter_in("drvn", "drvp"),
             # Rising, WLB also lifts the stack's inner nodes through the devices still on, to about VDDH - V_TH.
-            "nand_up": inverter_out("nandn", "nandp", parallel_p=3) + inverter_in("drvn", "drvp") + 2 * size["nandn"] * cd(n_role("nandn")),
+            "nand_up": inverter_out("nandn", "nandp", parallel_p=3) + inverter_in("drvn", "drvp") + 2 * size["nandn"] * cd("vddh_n"),
             "drv": inverter_out("drvn", "drvp") + 2 * WORDS * cg("cell_access") + self.wire_ff * 1e-15,
             "aconv_up": size["mna"] * cd("stack") + size["mpl"] * cd("load") + size["mpy"] * cd("keeper")
             + inverter_in("inv1n", "inv1p"),
@@ -467,9 +466,9 @@ class Model:
         rise, fall = self.enable_rise(size, loads, enable), {"enconv": enable_fall["release"]}
         fall["inv1"], slope = self.gate(loads["inv1"], "fall", "vddh_n", size["einv1n"], vddh, enable_fall["release_slope"])
         fall["buf1"], slope = self.gate(loads["buf1"], "rise", "vddh_p", size["buf1p"], vddh, slope)
-        fall["buf2"], slope = self.gate(loads["buf2"], "fall", n_role("buf2n"), size["buf2n"], vddh, slope)
+        fall["buf2"], slope = self.gate(loads["buf2"], "fall", "vddh_n", size["buf2n"], vddh, slope)
         fall["nand"], slope = self.gate(loads["nand_up"], "rise", "vddh_p", size["nandp"], vddh, slope)
-        fall["drv"], _ = self.gate(loads["drv"], "fall", n_role("drvn"), size["drvn"], vddh, slope)
+        fall["drv"], _ = self.gate(loads["drv"], "fall", "vddh_n", size["drvn"], vddh, slope)
         result["stages"] = {"rise": rise, "fall": fall}
         result["rise"] = sum(rise.values())
         result["fall"] = sum(fall.values())
@@ -521,9 +520,9 @@ class Model:
         vddh = self.vddh
         rise = {"enconv": enable["select"]}
         rise["inv1"], slope = self.gate(loads["inv1"], "rise", "vddh_p", size["einv1p"], vddh, enable["select_slope"])
-        rise["buf1"], slope = self.gate(loads["buf1"], "fall", n_role("buf1n"), size["buf1n"], vddh, slope)
+        rise["buf1"], slope = self.gate(loads["buf1"], "fall", "vddh_n", size["buf1n"], vddh, slope)
         rise["buf2"], slope = self.gate(loads["buf2"], "rise", "vddh_p", size["buf2p"], vddh, slope)
-        rise["nand"], slope = self.gate(loads["nand"], "fall", n_role("nandn"), size["nandn"], vddh, slope, series=3)
+        rise["nand"], slope = self.gate(loads["nand"], "fall", "vddh_n", size["nandn"], vddh, slope, series=3)
         rise["drv"], _ = self.gate(loads["drv"], "rise", "vddh_p", size["drvp"], vddh, slope)
         return rise
 
@@ -540,8 +539,8 @@ class Model:
             stages["pinv"], pa = self.vddh_gate(loads["pinv"], edge, size["pinv_n"], size["pinv_p"], line)
             late.append(sum(stages.values()) + SETTLE_SHARE * pa)
             stages["rnand"], line = self.vddh_gate(loads["nand"], other, size["nandn"], size["nandp"], pa,
-                                                   series=3, load_up=loads["nand_up"], role_n=n_role("nandn"))
-            stages["rdrv"], _ = self.vddh_gate(loads["drv"], edge, size["drvn"], size["drvp"], line, role_n=n_role("drvn"))
+                                                   series=3, load_up=loads["nand_up"])
+            stages["rdrv"], _ = self.vddh_gate(loads["drv"], edge, size["drvn"], size["drvp"], line)
             address[edge] = stages
 
             ahb_delay, ahb = self.vddh_gate(loads["ainv2"], other, size["inv2n"], size["inv2p"], ah)
@@ -550,11 +549,6 @@ class Model:
             inv_delay, pa = self.vddh_gate(loads["pinv"], other, size["pinv_n"], size["pinv_p"], line)
             late.append(stages["aconv"] + stages["ainv1"] + ahb_delay + nand_delay + inv_delay + SETTLE_SHARE * pa)
         return address, np.max(np.stack(late), axis=0)
-
-
-def n_role(name):
-    """Fitted device of a VDDH gate's NMOS by its sizing name."""
-    return "vddh_nlvt" if name in LOW_THRESHOLD else "vddh_n"
 
 
 def edge_name(edge):

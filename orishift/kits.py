@@ -121,7 +121,6 @@ class Kit:
 # stack     converter pull-down inputs, gated at VDDL swing
 # vddl_n/p  predecoder and other VDDL logic
 # vddh_n/p  load, bypass, driver and periphery at VDDH
-# vddh_nlvt NMOS of the enable buffer and the word-line slices, low threshold at VDDH
 # cell_n/p  bit cell
 
 _SKY130_N = Device("sky130_fd_pr__nfet_01v8", "n", "NMOS_1p8V_STD", 0.42, 0.15)
@@ -143,7 +142,6 @@ KITS = {
             "vddl_p": _SKY130_PLVT,
             "vddh_n": _SKY130_N,
             "vddh_p": _SKY130_P,
-            "vddh_nlvt": _SKY130_NLVT,
             "cell_n": _SKY130_N,
             "cell_p": _SKY130_P,
         },
@@ -161,7 +159,6 @@ KITS = {
             FitDevice("vddl_p", "vddl_p", 0.55, 0.35, "vddl", "vddl"),
             FitDevice("vddh_n", "vddh_n", 0.55, 0.15, "vddh", "vddh"),
             FitDevice("vddh_p", "vddh_p", 0.55, 0.15, "vddh", "vddh"),
-            FitDevice("vddh_nlvt", "vddh_nlvt", 0.55, 0.15, "vddh", "vddh"),
             FitDevice("load", "vddh_p", 0.55, 0.50, "vddh", "vddh"),
             FitDevice("keeper", "vddh_p", 0.42, 2.00, "vddh", "vddh"),
             FitDevice("cell_pd", "cell_n", 0.42, 0.15, "vddh", "vddh"),
@@ -184,7 +181,6 @@ KITS = {
             "vddl_p": _SG13_P,
             "vddh_n": _SG13_N,
             "vddh_p": _SG13_P,
-            "vddh_nlvt": _SG13_N,
             "cell_n": _SG13_N,
             "cell_p": _SG13_P,
         },
@@ -202,7 +198,6 @@ KITS = {
             FitDevice("vddl_p", "vddl_p", 0.55, 0.13, "vddl", "vddl"),
             FitDevice("vddh_n", "vddh_n", 0.55, 0.13, "vddh", "vddh"),
             FitDevice("vddh_p", "vddh_p", 0.55, 0.13, "vddh", "vddh"),
-            FitDevice("vddh_nlvt", "vddh_nlvt", 0.55, 0.13, "vddh", "vddh"),
             FitDevice("load", "vddh_p", 0.55, 0.50, "vddh", "vddh"),
             FitDevice("keeper", "vddh_p", 0.15, 8.00, "vddh", "vddh"),
             FitDevice("cell_pd", "cell_n", 0.30, 0.13, "vddh", "vddh"),

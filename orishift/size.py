@@ -72,10 +72,8 @@ GEOMETRY = {  # sizing device: fitted device whose finger it uses
     ("replica", "mnr"): "stack", ("replica", "mpr"): "load",
     ("enconv", "mne"): "stack", ("enconv", "mple"): "load", ("enconv", "mnre"): "stack", ("enconv", "mpre"): "load",
     **{("enconv", f"{stage}{polarity}"): f"vddh_{polarity}" for stage in ("inv1", "buf1", "buf2") for polarity in "np"},
-    ("enconv", "buf1n"): "vddh_nlvt", ("enconv", "buf2n"): "vddh_nlvt",
     **{("predecoder", f"{gate}_{polarity}"): f"vddh_{polarity}" for gate in ("nand", "inv") for polarity in "np"},
     **{("lcdrv", f"{gate}{polarity}"): f"vddh_{polarity}" for gate in ("nand", "drv") for polarity in "np"},
-    ("lcdrv", "nandn"): "vddh_nlvt", ("lcdrv", "drvn"): "vddh_nlvt",
     **{("bench", f"inv_{polarity}"): f"vddl_{polarity}" for polarity in "np"},
 }
 # COLUMN PERIPHERY

@@ -53,14 +53,9 @@ def test_finger_count_follows_the_sizing(monkeypatch, module, device):
     assert many.top <= tech.ROW_PITCH + 1e-9
 
 
-def test_slice_nmos_alone_carry_lvtn(monkeypatch):
+def test_slice_carries_no_lvtn(monkeypatch):
     layout, cell = draw_with(monkeypatch, lambda sizes: None)
-    channels = (region(layout, cell, "poly") & region(layout, cell, "diff")).merged()
-    marked = channels & region(layout, cell, "lvtn")
-    nmos = channels - region(layout, cell, "nwell")
-    sizes = tech.sizing()[lcdrv.NAME]
-    assert marked.count() == nmos.count() == 3 * sizes["nandn"]["fingers"] + sizes["drvn"]["fingers"]
-    assert (marked & region(layout, cell, "nwell")).is_empty()
+    assert region(layout, cell, "lvtn").is_empty()
 
 
 def test_enh_crosses_the_slice_in_met3(monkeypatch):

@@ -66,13 +66,8 @@ def test_finger_count_widens_its_row(monkeypatch, device, row):
 
 
 def test_long_input_device_gets_a_second_substrate_tap(monkeypatch):
-    # A buffer of 23 PMOS fingers, so that the n-wells of its row and of the long converter row merge.
     def taps(fingers):
-        def change(sizes):
-            sizes["mne"].update(fingers=fingers)
-            sizes["buf2p"].update(fingers=23)
-
-        layout, cell = draw_with(monkeypatch, change, enconv)
+        layout, cell = draw_with(monkeypatch, lambda sizes: sizes["mne"].update(fingers=fingers), enconv)
         return region(layout, cell, "tap").count()
 
     assert taps(34) == taps(16) + 1
@@ -83,7 +78,7 @@ def test_low_threshold_devices_carry_lvtn(monkeypatch):
     channels = (region(layout, cell, "poly") & region(layout, cell, "diff")).merged()
     marked = channels & region(layout, cell, "lvtn")
     sizes = SIZING[enconv.NAME]
-    assert marked.count() == sum(sizes[name]["fingers"] for name in ("mne", "mnre", "buf1n", "buf2n"))
+    assert marked.count() == sizes["mne"]["fingers"] + sizes["mnre"]["fingers"]
 
 
 @pytest.mark.parametrize("change, message", [

@@ -74,35 +74,15 @@ def test_stack_device_per_kit(written):
         assert inverters and model not in inverters
 
 
-def test_slice_holds_low_threshold_nmos_and_no_bias(written):
+def test_slice_holds_no_low_threshold_device_and_no_bias(written):
     kit_name, texts = written
     kit = get_kit(kit_name)
     text = texts["lcdrv"]
-    found = models(text)
-    assert {found[name] for name in found if name.startswith(("xnandn", "xdrvn"))} == {kit.device("vddh_nlvt").model}
-    assert {found[name] for name in found if name.startswith(("xnandp", "xdrvp"))} == {kit.device("vddh_p").model}
+    assert set(models(text).values()) == {kit.device("vddh_n").model, kit.device("vddh_p").model}
     if kit_name == "sky130":
-        assert kit.device("vddh_nlvt").model.endswith("_lvt") and not kit.device("vddh_p").model.endswith("_lvt")
+        assert "lvt" not in text
     assert "VBIAS" not in text
     assert subckt(text, "lcdrv").splitlines()[1].split() == ["+", "PA", "PB", "ENH", "WL", "VDDH", "VSS"]
-
-
-def test_netlist_sizing_and_model_agree_on_each_vddh_nmos(written):
-    from orishift.delaymodel import n_role
-    from orishift.size import GEOMETRY
-    from orishift.sizing import ROLES
-
-    kit_name, texts = written
-    kit = get_kit(kit_name)
-    # (cell, sizing name, instances in the cell's netlist, the model's name)
-    for cell, name, netlisted, flat in (("enconv", "inv1n", ["xinv1n"], "einv1n"), ("enconv", "buf1n", ["xbuf1n"], "buf1n"),
-                                        ("enconv", "buf2n", ["xbuf2n"], "buf2n"),
-                                        ("lcdrv", "nandn", ["xnandn0", "xnandn1", "xnandn2"], "nandn"),
-                                        ("lcdrv", "drvn", ["xdrvn"], "drvn"), ("predecoder", "nand_n", ["xnand0n0"], "pnand_n")):
-        role = ROLES[cell][name]
-        assert role == n_role(flat) == GEOMETRY[(cell, name)], (cell, name)
-        found = models(texts[cell])
-        assert [found[instance] for instance in netlisted] == [kit.device(role).model] * len(netlisted), (cell, name)
 
 
 def test_keeper_sits_in_the_address_converter(written):

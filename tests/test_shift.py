@@ -53,13 +53,10 @@ DECODER_STACK = ["xdut.xaconv0.xmna", "xdut.xaconv1.xmna", "xdut.xaconv2.xmna", 
 DECODER = "xdut a0 a1 a2 a3 en " + " ".join(f"wl{word}" for word in range(16)) + " vddh vddl 0 rowdec"
 
 
-def test_every_low_threshold_device_of_the_decoder_is_found():
+def test_every_stack_device_of_the_decoder_is_found():
     netlist = Path("netlist/sky130/rowdec.spice").read_text()
-    slice_nmos = ["xnandn0", "xnandn1", "xnandn2", "xdrvn"]
-    logic = ["xdut.xenconv.xbuf1n", "xdut.xenconv.xbuf2n"] + [f"xdut.xslice{word}.{name}" for word in range(16)
-                                                              for name in slice_nmos]
-    assert sorted(device_paths(netlist + DECODER + "\n", LVT)) == sorted(DECODER_STACK + logic)
-    assert sorted(device_paths(netlist, LVT, top="lcdrv")) == sorted(slice_nmos)
+    assert sorted(device_paths(netlist + DECODER + "\n", LVT)) == sorted(DECODER_STACK)
+    assert device_paths(netlist, LVT, top="lcdrv") == []
 
 
 def test_standard_devices_are_not_shifted():

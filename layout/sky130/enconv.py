@@ -12,7 +12,7 @@ from layout.sky130.devices import (
 
 NAME = "enconv"
 DEVICES = ("mne", "mple", "mnre", "mpre", "inv1n", "inv1p", "buf1n", "buf1p", "buf2n", "buf2p")
-LVT = {"mne", "mnre", "buf1n", "buf2n"}
+LVT = {"mne", "mnre"}
 
 # COLUMN PLAN (um)
 BUSES = ["VDDH", "VSS"]  # met2, edge to edge

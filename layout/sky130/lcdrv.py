@@ -1,7 +1,6 @@
 import klayout.db as db
 
 from layout.sky130 import tech
-from layout.sky130.column import LVT_MARGIN
 from layout.sky130.devices import (
     CUT, HALF, HIGH, LOW, MIDDLE, NDIFF_TO_NWELL, STRAP_END, VDDH_RAIL, VIA_PAD, VSS_RAIL, buses, cut, device,
     gate_contacts, jog, li_column, nwell_end, nwell_start, read_sizes, row_end, row_implants, row_tap, second_ptap,
@@ -57,8 +56,6 @@ def draw(layout):
     strap(layout, cell, min(lower.xs("S1")) - STRAP_END, max(middle.xs("S1")) + STRAP_END, LOW)
     strap(layout, cell, min(middle.xs("S0")) - STRAP_END, max(upper.xs("S0")) + STRAP_END, MIDDLE)
 
-    tech.box(layout, cell, "lvtn", lower.x0 - LVT_MARGIN, lower.y0 - LVT_MARGIN, upper.x1 + LVT_MARGIN, upper.y1 + LVT_MARGIN)
-
     # SECOND SUBSTRATE TAP
     ptaps, nmos_end = second_ptap(layout, cell, f"{NAME}.nandn", PTAP_X, lower.x0, upper.x1)
 
@@ -77,7 +74,6 @@ def draw(layout):
     # DRIVER NMOS
     drvn = device(layout, cell, nwell_right + NDIFF_TO_NWELL, sizes["drvn"], "VSS", "WL", "WLB")
     pads += wired(layout, cell, drvn, "VSS", VSS_RAIL, "WL", LOW)
-    tech.box(layout, cell, "lvtn", drvn.x0 - LVT_MARGIN, drvn.y0 - LVT_MARGIN, drvn.x1 + LVT_MARGIN, drvn.y1 + LVT_MARGIN)
     ptap_end, width = row_end(layout, cell, f"{NAME}.drvn", drvn)
 
     # WELLS AND IMPLANTS

@@ -1,7 +1,7 @@
 import hdl21 as h
 
 from .devices import add_mos, ports, signals
-from .predecoder import FAST_ROLES, VDDH_ROLES, inverter
+from .predecoder import VDDH_ROLES, inverter
 
 PORTS = ["EN", "ENH", "VDDL", "VDDH", "VSS"]
 
@@ -23,8 +23,7 @@ def enconv(kit, sizing):
     add_mos(module, kit, "vddh_p", "mcde", size["decap"], d=vdd, g=vbiase, s=vdd, b=vdd)
 
     # ENH BUFFER
-    # INV1 keeps the standard threshold, because its trip sets the converter's margin.
     inverter(module, kit, "inv1", size["inv1n"], size["inv1p"], x, xb, vdd, vss, VDDH_ROLES)
-    inverter(module, kit, "buf1", size["buf1n"], size["buf1p"], xb, enhb, vdd, vss, FAST_ROLES)
-    inverter(module, kit, "buf2", size["buf2n"], size["buf2p"], enhb, enh, vdd, vss, FAST_ROLES)
+    inverter(module, kit, "buf1", size["buf1n"], size["buf1p"], xb, enhb, vdd, vss, VDDH_ROLES)
+    inverter(module, kit, "buf2", size["buf2n"], size["buf2p"], enhb, enh, vdd, vss, VDDH_ROLES)
     return module

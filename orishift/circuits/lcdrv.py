@@ -1,7 +1,7 @@
 import hdl21 as h
 
 from .devices import ports, signals
-from .predecoder import FAST_ROLES, inverter, nand
+from .predecoder import VDDH_ROLES, inverter, nand
 
 PORTS = ["PA", "PB", "ENH", "WL", "VDDH", "VSS"]
 
@@ -14,8 +14,7 @@ def lcdrv(kit, sizing):
 
     # ENABLE GATE AND DRIVER
     # ENH sits next to WLB in the NMOS stack, because it is the timed input and the address has
-    # already discharged the nodes below it. The NMOS are low-threshold for drive at ss and -40 C, where
-    # the single contact in each source and drain of a finger slows every stage of the extraction.
-    nand(module, kit, "nand", size["nandn"], size["nandp"], [enh, pa, pb], wlb, vdd, vss, FAST_ROLES)
-    inverter(module, kit, "drv", size["drvn"], size["drvp"], wlb, wl, vdd, vss, FAST_ROLES)
+    # already discharged the nodes below it.
+    nand(module, kit, "nand", size["nandn"], size["nandp"], [enh, pa, pb], wlb, vdd, vss, VDDH_ROLES)
+    inverter(module, kit, "drv", size["drvn"], size["drvp"], wlb, wl, vdd, vss, VDDH_ROLES)
     return module

@@ -4,7 +4,6 @@ from .devices import add_mos, ports
 
 PORTS = ["A0", "A0B", "A1", "A1B", "P0", "P1", "P2", "P3", "VDDH", "VSS"]
 VDDH_ROLES = ("vddh_n", "vddh_p")
-FAST_ROLES = ("vddh_nlvt", "vddh_p")  # the enable path and the slices
 
 
 def inverter(module, kit, name, size_n, size_p, inp, out, vdd, vss, roles=("vddl_n", "vddl_p")):

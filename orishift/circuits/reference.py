@@ -1,7 +1,7 @@
 import hdl21 as h
 
 from .devices import add_mos, ports, signals
-from .predecoder import FAST_ROLES, VDDH_ROLES, inverter
+from .predecoder import VDDH_ROLES, inverter
 from .rowdec import WORDS, decode
 
 PORTS = ["A0", "A1", "A2", "A3", "EN"] + [f"WL{word}" for word in range(WORDS)] + ["VDDH", "VSS"]
@@ -29,8 +29,8 @@ def refenable(kit, sizing):
     add_mos(module, kit, "stack", "mne", size["mne"], d=x, g=en, s=vss, b=vss)
     add_mos(module, kit, "vddh_p", "mple", size["mple"], d=x, g=en, s=vdd, b=vdd)
     inverter(module, kit, "inv1", size["inv1n"], size["inv1p"], x, xb, vdd, vss, VDDH_ROLES)
-    inverter(module, kit, "buf1", size["buf1n"], size["buf1p"], xb, enhb, vdd, vss, FAST_ROLES)
-    inverter(module, kit, "buf2", size["buf2n"], size["buf2p"], enhb, enh, vdd, vss, FAST_ROLES)
+    inverter(module, kit, "buf1", size["buf1n"], size["buf1p"], xb, enhb, vdd, vss, VDDH_ROLES)
+    inverter(module, kit, "buf2", size["buf2n"], size["buf2p"], enhb, enh, vdd, vss, VDDH_ROLES)
     return module
 
 
