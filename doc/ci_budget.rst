@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each of its steps and prints the times at the end. The table holds six runs of the script under two cores each. The first is the decoder layout (d397cc3) under ``taskset -c 0,1`` while other jobs held the remaining six cores. The second is the 16x16 array (b4a73a6) under ``taskset -c 2,3`` while another ``.ci/run`` of the same tree ran on cores 0 and 1, so both shared the machine's memory bandwidth. The third is 5d881ed, after the reproducibility repair and the probe and VBIAS tests, under ``taskset -c 0,1`` while sizing searches and ngspice runs of other work held two to four of the remaining cores. The fourth is dbc1acf, the mismatch margin with its 200-sample ``mismatch_ss_cold`` row, the mismatch runs of the fit and the longer SG13G2 walk, under ``taskset -c 0,1`` while one sizing search at a time ran on the other cores. The fifth is a6b1b1a, which added the extraction of ``rowdec_rc`` and five runs of the resistive delay bench, under ``taskset -c 0,1`` while two pattern runs and a test run of other work held up to four of the remaining cores. The machine ran 1.5 to 2 times slower that day on steps the change does not touch (fits 110 s against 72 s, signoff sg13g2 917 s against 600 s), and that run took 68 minutes, past the 60 of the budget. The sixth is 449478c, the same design and benches with changed documents only, under ``taskset -c 0,1`` while the other six cores were idle. It took 52 minutes.
+CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each of its steps and prints the times at the end. The table holds seven runs of the script under two cores each. The first is the decoder layout (d397cc3) under ``taskset -c 0,1`` while other jobs held the remaining six cores. The second is the 16x16 array (b4a73a6) under ``taskset -c 2,3`` while another ``.ci/run`` of the same tree ran on cores 0 and 1, so both shared the machine's memory bandwidth. The third is 5d881ed, after the reproducibility repair and the probe and VBIAS tests, under ``taskset -c 0,1`` while sizing searches and ngspice runs of other work held two to four of the remaining cores. The fourth is dbc1acf, the mismatch margin with its 200-sample ``mismatch_ss_cold`` row, the mismatch runs of the fit and the longer SG13G2 walk, under ``taskset -c 0,1`` while one sizing search at a time ran on the other cores. The fifth is a6b1b1a, which added the extraction of ``rowdec_rc`` and five runs of the resistive delay bench, under ``taskset -c 0,1`` while two pattern runs and a test run of other work held up to four of the remaining cores. The machine ran 1.5 to 2 times slower that day on steps the change does not touch (fits 110 s against 72 s, signoff sg13g2 917 s against 600 s), and that run took 68 minutes, past the 60 of the budget. The sixth is 449478c, the same design and benches with changed documents only, under ``taskset -c 0,1`` while the other six cores were idle. It took 52 minutes. The seventh is 6e57daa, which added five runs of the delay bench at the crossings and put the slices back on standard-threshold NMOS, under ``taskset -c 0,1`` while a sizing search and its ngspice check held six other cores for the first four minutes. It took 45 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,9 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - dbc1acf, 2 cores (s)
      - a6b1b1a, 2 cores (s)
      - 449478c, 2 cores (s)
+     - 6e57daa, 2 cores (s)
    * - system packages
+     - 0
      - 0
      - 0
      - 0
@@ -27,6 +29,7 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 47
      - 61
      - 45
+     - 40
    * - fits, capacitances and mismatch (20 ngspice runs, 24 since dbc1acf)
      - 54
      - 54
@@ -34,6 +37,7 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 72
      - 110
      - 79
+     - 70
    * - sizing (two searches, one per core, no ngspice)
      - 104
      - 109
@@ -41,12 +45,14 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 146
      - 218
      - 150
+     - 107
    * - netlists and layouts
      - 5
      - 8
      - 9
      - 7
      - 9
+     - 6
      - 6
    * - n-well check and extraction
      - 5
@@ -55,6 +61,7 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 9
      - 13
      - 11
+     - 9
    * - signoff sky130
      - 396
      - 1049
@@ -62,6 +69,7 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 1146
      - 1919
      - 1405
+     - 1362
    * - signoff sg13g2
      - 589
      - 612
@@ -69,6 +77,7 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 600
      - 917
      - 668
+     - 560
    * - tests
      - 332
      - 465
@@ -76,6 +85,7 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 523
      - 850
      - 727
+     - 544
    * - whole script
      - 1540 (25.7 min)
      - 2361 (39.4 min)
@@ -83,6 +93,7 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 2550 (42.5 min)
      - 4097 (68.3 min)
      - 3091 (51.5 min)
+     - 2698 (45.0 min)
 
 Benches
 -------

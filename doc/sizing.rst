@@ -271,72 +271,72 @@ Stage delays at ss_cold, VDDL nominal and no shift, predicted against ngspice on
      - sg13g2 rise
      - sg13g2 fall
    * - enable converter, EN to X at INV1's trip
-     - 0.153 / 0.203
-     - 0.048 / 0.058
+     - 0.151 / 0.203
+     - 0.058 / 0.069
      - 0.734 / 0.958
      - 0.438 / 0.345
    * - enable INV1
-     - 0.092 / 0.113
-     - 0.063 / 0.075
+     - 0.081 / 0.110
+     - 0.070 / 0.079
      - 0.298 / 0.298
      - 0.457 / 0.283
    * - ENH buffer, first inverter
-     - 0.062 / 0.080
-     - 0.083 / 0.122
+     - 0.059 / 0.076
+     - 0.078 / 0.115
      - 0.037 / 0.124
      - 0.049 / 0.143
    * - ENH buffer, second inverter and ENH
-     - 0.081 / 0.095
-     - 0.094 / 0.095
+     - 0.079 / 0.093
+     - 0.085 / 0.086
      - 0.066 / 0.090
      - 0.091 / 0.105
    * - slice NAND3
-     - 0.068 / 0.063
-     - 0.122 / 0.139
+     - 0.077 / 0.070
+     - 0.112 / 0.131
      - 0.073 / 0.070
      - 0.098 / 0.102
    * - word-line driver
-     - 0.080 / 0.091
-     - 0.084 / 0.086
+     - 0.085 / 0.096
+     - 0.081 / 0.085
      - 0.052 / 0.062
      - 0.067 / 0.078
    * - EN to word line
-     - 0.536 / 0.645
-     - 0.494 / 0.574
+     - 0.532 / 0.649
+     - 0.484 / 0.565
      - 1.260 / 1.602
      - 1.201 / 1.056
    * - address converter, A0 to X at INV1's trip
-     - 0.239 / 0.276
-     - 0.080 / 0.092
+     - 0.300 / 0.386
+     - 0.000 / -0.030
      - 0.631 / 1.011
      - 0.222 / -0.054
    * - address INV1 to AH
-     - 0.193 / 0.197
-     - 0.113 / 0.125
+     - 0.099 / 0.188
+     - 0.054 / 0.066
      - 0.173 / 0.491
      - 0.399 / 0.366
    * - predecoder NAND2
-     - 0.053 / 0.080
-     - 0.087 / 0.144
+     - 0.048 / 0.079
+     - 0.067 / 0.113
      - 0.080 / 0.177
      - 0.083 / 0.193
    * - predecoder inverter and PA
-     - 0.099 / 0.088
-     - 0.081 / 0.073
+     - 0.093 / 0.083
+     - 0.077 / 0.068
      - 0.084 / 0.081
      - 0.066 / 0.086
    * - slice NAND3 and driver
-     - 0.163 / 0.170
-     - 0.204 / 0.250
+     - 0.173 / 0.181
+     - 0.192 / 0.236
      - 0.129 / 0.147
      - 0.151 / 0.183
    * - A0 to word line
-     - 0.748 / 0.812
-     - 0.564 / 0.684
+     - 0.714 / 0.917
+     - 0.390 / 0.452
      - 1.096 / 1.907
      - 0.920 / 0.773
 
-At SKY130's budget case the enable converter with its INV1 takes 0.316 ns in ngspice against a budget of 0.3 ns, the ENH buffer 0.175 ns against 0.2 ns, and the slice 0.154 ns against 0.3 ns, so the 0.2 ns kept for extraction is still there (0.645 ns in all). The model is 8 to 17 % fast on SKY130. On SG13G2 it is 42 % fast on the address path's rise, where the input device of the address converter runs near threshold at 0.6 V and its gate ramp and INV1's slow input are underestimated. The negative SG13G2 converter stage on the releasing edge is real: X passes INV1's trip before A0 is half down, because the input device is off once A0 drops below its V_TH.
+At SKY130's budget case the enable converter with its INV1 takes 0.313 ns in ngspice against a budget of 0.3 ns, the ENH buffer 0.169 ns against 0.2 ns, and the slice 0.166 ns against 0.3 ns, so the 0.2 ns kept for extraction is still there (0.649 ns in all). The model is 14 to 22 % fast on SKY130. On SG13G2 it is 42 % fast on the address path's rise, where the input device of the address converter runs near threshold at 0.6 V and its gate ramp and INV1's slow input are underestimated. The negative converter stages on the releasing edge are real: X passes INV1's trip before A0 is half down, because the input device is off once A0 drops below its V_TH.
 
 Model changes
 -------------
@@ -496,8 +496,8 @@ From the ``signoff run signoff/rowdec_sky130.toml`` of the two-core ``.ci/run`` 
      - 0.572 / 0.622
      - 8.8 %
      - 14.3 %
-     - 0.665 / 0.731
-     - 9.9 %
+     - 0.669 / 0.731
+     - 9.3 %
      - 41
    * - ss_cold
      - 0.889 / 0.768
@@ -528,7 +528,7 @@ From the ``signoff run signoff/rowdec_sky130.toml`` of the two-core ``.ci/run`` 
      - 18.5 %
      - 0
 
-Every binding row holds, and so do ``mismatch_ss_cold``, whose lowest selected word line stood at 1.797 V when EN fell, and the three planted faults. With resistance the word line rises 1.010 ns after EN at ss_cold, so ``rc_wl_rise_delay`` misses the 1.0 ns row and stands in ``signoff/pending``. Two extractions of the same layout gave rises 0.5 % apart, because Magic numbered and split the pieces of the supply nets differently. The sizing does not model the contact resistance, which adds 14 % to the rise at ss_cold.
+Every binding row that has a bench holds, and so do ``mismatch_ss_cold``, whose lowest selected word line stood at 1.797 V when EN fell, and the three planted faults. With resistance the word line rises 1.010 ns after EN at ss_cold, so ``rc_wl_rise_delay`` misses the 1.0 ns row and stands in ``signoff/pending``. A local run of the same tree extracted ``rowdec_rc`` with a rise at tt 0.5 % faster and the same rise at ss_cold, because Magic numbers and splits the pieces of the supply nets differently from run to run. The sizing does not model the contact resistance, which adds 14 % to the rise at ss_cold.
 
 Crossings
 ---------

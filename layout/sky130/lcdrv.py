@@ -21,8 +21,8 @@ PA_DROP = 0.32  # PA's via and jog, past the PB device
 ENH_DROP = 0.42  # ENH's via and gate contact, past the PA device
 ENH_CLEAR = 0.25  # from that contact's li to the ENH device
 WLB_RISE = 0.335  # WLB's jog to the driver gates, past the last NAND pull-up
-# ENH crosses the slice in met3, because in met2 it ran beside PA and PB, and that coupling was most of
-# its 99 fF of wire. The run sits low enough that its via2 pads clear PA's met2 on MIDDLE.
+# ENH crosses the slice in met3, because in met2 it would run beside PA and PB along the whole stack. The run
+# sits low enough that its via2 pads clear PA's met2 on MIDDLE.
 ENH_Y, ENH_HALF = 0.59, 0.15
 ENH_CLIMB = 1.905  # the via2 off the ENH bus, its met2 pad clear of the PB stub
 
