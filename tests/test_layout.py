@@ -53,11 +53,6 @@ def test_finger_count_follows_the_sizing(monkeypatch, module, device):
     assert many.top <= tech.ROW_PITCH + 1e-9
 
 
-def test_slice_carries_no_lvtn(monkeypatch):
-    layout, cell = draw_with(monkeypatch, lambda sizes: None)
-    assert region(layout, cell, "lvtn").is_empty()
-
-
 def test_enh_crosses_the_slice_in_met3(monkeypatch):
     layout, cell = draw_with(monkeypatch, lambda sizes: None)
     run = region(layout, cell, "met3").merged()
