@@ -7,9 +7,9 @@ KITS := sky130 sg13g2
 CELLS_SKY130 := bitcell lcdrv row16 addrconv predecoder replica enconv rowdec rowdec_rc column colperiph rf16x16
 PYTHON_FOR_VENV ?=  # interpreter for the venv (default: the first of python3.12, python3.11, python3 that fits)
 
-.PHONY: all venv fit size netlist schematics views accuracy-doc layout nwell pex signoff signoff-sg13g2 yield test clean
+.PHONY: all venv fit size netlist schematics views accuracy-doc layout nwell implants pex signoff signoff-sg13g2 yield test clean
 
-all: fit size netlist layout nwell pex signoff
+all: fit size netlist layout nwell implants pex signoff
 
 venv: .venv/.installed
 
@@ -62,6 +62,10 @@ layout: venv
 nwell: venv
 	$(PYTHON) checks/nwell_split.py build/gds/rowdec.gds
 	$(PYTHON) checks/nwell_split.py build/gds/rf16x16.gds
+
+# Each implant's own enclosure of diffusion and tap, which the kit's KLayout decks do not measure implant by implant
+implants: venv
+	$(PYTHON) checks/implant_enclosure.py $(CELLS_SKY130:%=build/gds/%.gds)
 
 # The extractions of the decoder and the array with their parallel fingers merged, which signoff
 # simulates in place of Magic's.

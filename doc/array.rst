@@ -211,3 +211,5 @@ The outline is 120.255 um by 122.000 um (14,671 um2). The decoder takes x from -
 The column periphery (``colperiph``, 50.56 um by 30.175 um) sits under the array with its columns on the array's column pitch. Each column is 2.98 um by 16.175 um with six rows, bottom to top: the VDDL PMOS (output and data complement), their NMOS, the read NMOS, the read PMOS and the precharge row in one VDDH well, and the write row. The VDDL and VDDH wells of a column are 4 um apart. Under the columns a 2 um channel carries D and Q down to met3, PCHB from the converter to the columns, and PREB to the converter, which sits below the channel with the PRE inverter to its right and the WE buffer two rows under that. WEI climbs to the columns' WE line just right of the last column. VDDL reaches the periphery from the decoder's pin in met4 along the bottom edge. The space under the periphery (about 51 um by 30 um) holds only the D, Q, PRE and WE lines down to the bottom edge, because the decoder's 122 um sets the outline.
 
 ``checks/nwell_split.py`` passes on ``rf16x16`` with 14 n-well regions, the three VDDL wells of the periphery each tapped to VDDL and the rest to VDDH.
+
+Each implant must enclose its own diffusion and taps by 0.125 um (psd.5a, psd.5b, nsd.5a and nsd.5b), also at a cell's side, where the neighbour's implant may be the other one. A column's write row ends in nsdm at its right side, so the row's substrate tap stands 0.125 um in from the left side and its psdm starts there. The p-tap of a tap column ends 0.135 um from the column's right side, because at the array's right edge no bit cell carries its psdm on. Of the kit's KLayout decks, ``sky130A.lydrc`` measures this enclosure against nsdm and psdm together (n/psdm.5a and n/psdm.5b) and ``sky130A_mr.drc`` does not measure it, so an implant edge at the tap's side passes both. ``checks/implant_enclosure.py`` (``make implants``) therefore measures each implant alone, with no exemption for butting edges, on every SKY130 layout.

@@ -54,7 +54,7 @@ CI runs ``.ci/run`` on a fresh clone with an empty HOME. The script times each o
      - 9
      - 6
      - 6
-   * - n-well check and extraction
+   * - n-well check (implant check from the eighth run) and extraction
      - 5
      - 11
      - 12

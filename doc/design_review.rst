@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault of the plan that was found before design work began, with the case that shows it. The fourth column gives the design's answer, or says that none is built yet. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. DR-26 to DR-28 come from the array. DR-30 is a finding of a later review of the plan, whose other findings belong to parts not built yet, and DR-34 to DR-36 were found while DR-30 was mended. DR-37 came from a run of 200 further mismatch samples, DR-38 to DR-40 from the sizings and layouts that mended it, DR-41 from the extraction with wire resistance, DR-42 from the crossings of corner and supply, and DR-43 from DR-41's first repair. The last column names the test or run that covers each case, or the part that will cover it once it is built.
+Each row is a fault of the plan that was found before design work began, with the case that shows it. The fourth column gives the design's answer, or says that none is built yet. R2-1 came later, from a second reading of the plan, and was confirmed by a probe. DR-12 to DR-19 are the faults of the first sized decoder and of the plan's new topology, and DR-20 is the address path of that topology, which a probe found 2 times over its setup budget before the decoder was sized, so the address is now converted before it is decoded. DR-21 to DR-23 come from a review of that change, with ngspice probes on SKY130, and DR-24 and DR-25 from the layout of the whole decoder. DR-26 to DR-28 come from the array. DR-30 is a finding of a later review of the plan, whose other findings belong to parts not built yet, and DR-34 to DR-36 were found while DR-30 was mended. DR-37 came from a run of 200 further mismatch samples, DR-38 to DR-40 from the sizings and layouts that mended it, DR-41 from the extraction with wire resistance, DR-42 from the crossings of corner and supply, DR-43 from DR-41's first repair, and DR-44 from a KLayout run of the implant enclosure rules on 8c395ce. The last column names the test or run that covers each case, or the part that will cover it once it is built.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ Each row is a fault of the plan that was found before design work began, with th
      - major
      - Left out.
      - The ``crossing_*`` rows.
+   * - DR-44
+     - psdm enclosed two kinds of substrate tap in the array by less than 0.125 um (psd.5b), where the next cell's implant is nsdm or nothing. The write row's tap stood 0.055 um from each column's left side (16 places in ``colperiph``, 16 in ``rf16x16`` and one in ``column``), and the tap column at the array's right edge held its p-tap 0.09 um from the edge (16 places in ``rf16x16``). Signoff's DRC passed both.
+     - major
+     - The write row's tap stands 0.125 um in from the column's side and its strip 0.07 um further right. The tap column's p-tap ends 0.135 um from its right side. ``column.implants`` and the tap column refuse a tap whose implant would leave the cell.
+     - ``make implants`` (``checks/implant_enclosure.py`` on every SKY130 layout) in every ``.ci/run``. ``tests/test_implant_enclosure.py`` with enclosures 1 nm short on each side, a cut corner 1 nm inside the rule, diffusion under no implant and a butting edge, which fail, and the generators' guards.

@@ -73,6 +73,9 @@ def implants(layout, cell, base, taps, y0, y1):
     cursor = 0
     for left, right in sorted(taps):
         left, right = left - IMPLANT_OVER_DIFF, right + IMPLANT_OVER_DIFF
+        if left < -1e-9 or right > WIDTH + 1e-9:
+            raise ValueError(f"{NAME}: the {other} of the tap from {left:.3f} to {right:.3f} um leaves the column, "
+                             f"where the next column's {base} takes over")
         left = 0 if left < IMPLANT_WIDTH else left
         right = WIDTH if right > WIDTH - IMPLANT_WIDTH else right
         if left > cursor:
@@ -212,15 +215,17 @@ def write_row(layout, sizes):
     entry = sizes["wr_n"]
     length, width = entry["l"], entry["w"]
     gates = [("WE", length), ("DB", length), ("D", length), ("WE", length)]
-    strip = mos(layout, cell, snap(BL_X - END), WRITE_DIFF, width, ["BL", None, "VSS", None, "BLB"], gates)
-    lvt(layout, cell, strip)
     centre = WRITE_DIFF + width / 2
     pad_y, we_y, vss_y, height = write_heights(width)
 
     # SUBSTRATE TAP
     # The VDDH well runs unbroken under the whole array, and Magic's reach from a substrate tap does not
-    # cross it, so the write row keeps its own tap.
-    tap_x = snap(strip.x0 - TAP_TO_DIFF - TAP_HALF)
+    # cross it, so the write row keeps its own tap. The left column's row ends in nsdm, so the tap's psdm
+    # starts at the edge and the tap stands its implant enclosure in from it.
+    tap_x = snap(IMPLANT_OVER_DIFF + TAP_HALF)
+    strip = mos(layout, cell, snap(tap_x + TAP_HALF + TAP_TO_DIFF), WRITE_DIFF, width,
+                ["BL", None, "VSS", None, "BLB"], gates)
+    lvt(layout, cell, strip)
     ptap = tap(layout, cell, tap_x, strip.y0, strip.y1)
     to_rail(layout, cell, tap_x, centre, vss_y)
     fits("write", ptap[0], strip.x1)

@@ -1,7 +1,9 @@
 import klayout.db as db
 
 from layout.sky130 import bitcell, colperiph, floorplan, lcdrv, rowdec, tech
-from layout.sky130.devices import CUT, LI_OVER_CUT, VIA, VIA2, VIA2_PAD, VIA_PAD, cut, drop, snap, via1
+from layout.sky130.devices import (
+    CUT, IMPLANT_OVER_DIFF, LI_OVER_CUT, VIA, VIA2, VIA2_PAD, VIA_PAD, cut, drop, snap, via1,
+)
 from layout.sky130.rowdec import ports, run3
 
 NAME = "rf16x16"
@@ -11,7 +13,7 @@ GAP = 1.00  # um between the decoder's straps and the array
 
 # TAP COLUMN PLAN (um from the column's left edge)
 STRAPS = {"VDDH": (0.12, 0.38), "VSS": (0.52, 0.78)}  # met2, full height, continued by the periphery's buses
-PTAP_SPAN = (0.135, 1.11)  # a diffusion space from both neighbours' nearest diffusion
+PTAP_SPAN = (0.135, 1.065)  # a diffusion space from the left neighbour's nearest diffusion
 NTAP_SPAN = (0.18, 1.02)  # also inside the well's ends at the array's edges
 CONTACTS = {"VSS": 0.84, "VDDH": 0.36}  # x of each tap's licon, li column and mcon
 END_PAD = (0.50, 0.29)  # met1 widened around via1 where no neighbouring row shares the rail
@@ -63,6 +65,11 @@ def draw_tap_column(layout):
     width, height = floorplan.TAP_COLUMN, WORDS * tech.ROW_PITCH
     if PTAP_SPAN[1] + bitcell.DIFF_SPACE > width + p["tap"] + 1e-9:
         raise ValueError("the tap column is too narrow for its taps")
+
+    # At the array's left and right edges nothing carries the taps' implants on past the column.
+    for span in (PTAP_SPAN, NTAP_SPAN):
+        if min(span[0], width - span[1]) < IMPLANT_OVER_DIFF - 1e-9:
+            raise ValueError(f"the tap column's tap from {span[0]} to {span[1]} um leaves no room for its implant")
 
     def rect(name, word, x1, x2, low, high):
         y1, y2 = row_span(word, low, high)

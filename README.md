@@ -44,6 +44,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `orishift/circuits/` | Hdl21 generators (bitcell, row16, addrconv, enconv, replica, predecoder, lcdrv, rowdec, rowdec_rc, column, colperiph, rf16x16, reference, inbuf) |
 | `benches/` | ngspice decks that signoff runs (convert, delay, delay_rc, pattern); the accuracy bench is `orishift accuracy --signoff` |
 | `layout/sky130/` | klayout.db generators, one per cell, writing `build/gds/` |
+| `checks/` | own layout checks that `make` runs before signoff: the n-well split of VDDH and VDDL (`make nwell`) and each implant's enclosure of diffusion and tap (`make implants`) |
 | `fits/K.json` | the alpha-power fit, device capacitances and mismatch spreads of each kit, written by `orishift fit`; `make views` refreshes it and the plots in `doc/fits/` |
 | `sizing/K.json` | the sizing of each kit, written by `orishift size` with its predicted figures and search counts |
 | `netlist/K/` | generated netlists, committed; `make views` refreshes them after a sizing change |
