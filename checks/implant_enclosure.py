@@ -51,7 +51,7 @@ def shortfalls(layout, top):
         raise Refused(f"{top.name}: no diffusion or tap")
 
     # Mode 1 grows a corner into an octagon drawn around the rules' circle, so at a corner the test is never
-    # looser than the Euclidean one and at most 8 % stricter.
+    # looser than the Euclidean one and at most 8.2 % stricter.
     found = []
     implanted = db.Region()
     for name, number in IMPLANTS.items():
