@@ -1,52 +1,30 @@
-import argparse
-import sys
 import traceback
-from pathlib import Path
 
 import klayout.db as db
+
+from common import Parser, Refused, finish, flat, read
 
 # SKY130 LAYERS
 DIFF = (65, 20)
 TAP = (65, 44)
 IMPLANTS = {"psdm": (94, 20), "nsdm": (93, 44)}
 
+NAME = "implant_enclosure"
 ENCLOSURE = 125  # nm of implant around diffusion and tap (psd.5a, psd.5b, nsd.5a, nsd.5b)
 
 
-class Refused(Exception):
-    """The check cannot run on this input."""
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise Refused(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        raise Refused(f"{path}: not a readable layout ({str(error).strip()})") from None
+def read_layout(path):
+    layout, top = read(path)
     if abs(layout.dbu - 0.001) > 1e-9:
         raise Refused(f"{path}: database unit {layout.dbu} um, where the kit's is 0.001 um")
-
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Refused(f"{path}: {len(tops)} top cells, where one is needed")
-    return layout, tops[0]
-
-
-def region(layout, top, number):
-    index = layout.find_layer(*number)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
+    return layout, top
 
 
 def shortfalls(layout, top):
     """(problem, box) for every place within the enclosure of some diffusion or tap that its implant leaves
     uncovered, and for every piece of diffusion or tap under neither implant.
     """
-    active = (region(layout, top, DIFF) + region(layout, top, TAP)).merged()
+    active = (flat(layout, top, DIFF) + flat(layout, top, TAP)).merged()
     if active.is_empty():
         raise Refused(f"{top.name}: no diffusion or tap")
 
@@ -55,7 +33,7 @@ def shortfalls(layout, top):
     found = []
     implanted = db.Region()
     for name, number in IMPLANTS.items():
-        implant = region(layout, top, number).merged()
+        implant = flat(layout, top, number).merged()
         implanted += implant
         short = ((active & implant).sized(ENCLOSURE, ENCLOSURE, 1) - implant).merged()
         found += [(f"{name} encloses diffusion or tap by less than 0.125 um", piece.bbox()) for piece in short.each()]
@@ -70,41 +48,25 @@ def where(box):
             f"{box.width() / 1000:.3f} x {box.height() / 1000:.3f} um uncovered")
 
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stdout)
-        finish([f"usage: {message}"], 2)
-
-
-def finish(failures, code):
-    for failure in failures:
-        print(f"FAIL {failure}")
-    if code == 0:
-        print("implant_enclosure: PASS")
-    else:
-        count = len(failures)
-        print(f"implant_enclosure: FAIL ({count} failure{'' if count == 1 else 's'})")
-    sys.exit(code)
-
-
 def main(argv=None):
-    parser = Parser(description="Implant enclosure of diffusion and tap in SKY130 layouts, butting edges included.")
+    parser = Parser(prog=NAME,
+                    description="Implant enclosure of diffusion and tap in SKY130 layouts, butting edges included.")
     parser.add_argument("gds", nargs="+")
     options = parser.parse_args(argv)
     failures = []
     try:
         for path in options.gds:
-            layout, top = read(path)
+            layout, top = read_layout(path)
             found = shortfalls(layout, top)
             print(f"{path}: cell {top.name}, {len(found)} place{'' if len(found) == 1 else 's'}")
             failures += [f"{top.name}: {problem} {where(box)}" for problem, box in found]
     except Refused as error:
-        finish(failures + [str(error)], 2)
+        finish(NAME, failures + [str(error)], 2)
     except Exception as error:
         # A crash is reported as a failure, never as a pass.
         traceback.print_exc()
-        finish(failures + [f"check stopped ({type(error).__name__}: {error})"], 2)
-    finish(failures, 1 if failures else 0)
+        finish(NAME, failures + [f"check stopped ({type(error).__name__}: {error})"], 2)
+    finish(NAME, failures, 1 if failures else 0)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 import argparse
-import sys
 import traceback
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
+
+from common import Parser, Refused, finish, flat, read
 
 # SKY130 LAYERS
 NWELL = (64, 20)
@@ -28,12 +28,9 @@ CUTS = [  # (cut, lower, upper)
 ]
 LICON = (66, 44)
 
+NAME = "nwell_split"
 NO_SUPPLY = "no supply"
 UNNAMED = "<unnamed>"
-
-
-class Refused(Exception):
-    """The check cannot run on this input."""
 
 
 @dataclass
@@ -56,41 +53,6 @@ class Net:
 
     def name(self):
         return "+".join(sorted(self.labels)) or UNNAMED
-
-
-# READING
-def read(path, top_name):
-    path = Path(path)
-    if not path.is_file():
-        raise Refused(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        raise Refused(f"{path}: not a readable layout ({str(error).strip()})") from None
-
-    if top_name:
-        top = layout.cell(top_name)
-        if top is None:
-            raise Refused(f"{path}: no cell named {top_name}")
-    else:
-        tops = layout.top_cells()
-        if not tops:
-            raise Refused(f"{path}: no top cell")
-        if len(tops) > 1:
-            names = ", ".join(sorted(cell.name for cell in tops))
-            raise Refused(f"{path}: {len(tops)} top cells ({names}), name one with --top")
-        top = tops[0]
-
-    layout.flatten(top.cell_index(), -1, True)
-    return layout, top
-
-
-def flat(layout, top, number):
-    index = layout.find_layer(*number)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
 
 
 # CONNECTIVITY
@@ -219,23 +181,6 @@ def describe(well, supplies):
 
 
 # COMMAND LINE
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stdout)
-        finish([f"{self.prog}: {message}"], 2)
-
-
-def finish(failures, code):
-    for failure in failures:
-        print(f"FAIL {failure}")
-    if code == 0:
-        print("nwell_split: PASS")
-    else:
-        count = len(failures)
-        print(f"nwell_split: FAIL ({count} failure{'' if count == 1 else 's'})")
-    sys.exit(code)
-
-
 def supply_names(text):
     names = [name.strip() for name in text.split(",")]
     if not all(names) or len(set(names)) != len(names):
@@ -256,7 +201,7 @@ def run(options):
 
 
 def main(argv=None):
-    parser = Parser(prog="nwell_split", description="Check that no n-well joins two supplies.")
+    parser = Parser(prog=NAME, description="Check that no n-well joins two supplies.")
     parser.add_argument("gds")
     parser.add_argument("--top", help="cell to check (default: the only top cell)")
     parser.add_argument("--supplies", type=supply_names, default=["VDDH", "VDDL"],
@@ -266,12 +211,12 @@ def main(argv=None):
     try:
         failures = run(options)
     except Refused as error:
-        finish([str(error)], 2)
+        finish(NAME, [str(error)], 2)
     except Exception as error:
         # A crash is reported as a failure, never as a pass.
         traceback.print_exc()
-        finish([f"{options.gds}: check stopped ({type(error).__name__}: {error})"], 2)
-    finish(failures, 1 if failures else 0)
+        finish(NAME, [f"{options.gds}: check stopped ({type(error).__name__}: {error})"], 2)
+    finish(NAME, failures, 1 if failures else 0)
 
 if __name__ == "__main__":
     main()

@@ -145,6 +145,7 @@ def test_refusal_after_a_failure_keeps_both(tmp_path, shapes):
 
 
 def test_crash_is_a_failure(monkeypatch, tmp_path, shapes, capsys):
+    monkeypatch.syspath_prepend(str(CHECK.parent))  # the check's own folder, as when it runs as a script
     spec = importlib.util.spec_from_file_location("implant_enclosure", CHECK)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

@@ -182,6 +182,7 @@ def test_bad_supply_list_is_refused(planted):
 
 
 def test_crash_is_a_failure(monkeypatch, planted, capsys):
+    monkeypatch.syspath_prepend(str(CHECK.parent))  # the check's own folder, as when it runs as a script
     spec = importlib.util.spec_from_file_location("nwell_split", CHECK)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
